@@ -1,0 +1,116 @@
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from . import benches, design, gmid, kits, latch, readpath, views
+
+C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
+C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
+TAIL_V = 0.1       # tail node while the pair integrates
+LATCH_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "OUTP": "opin", "OUTN": "opin"}
+
+
+def locked_corners(root, kit):
+    path = Path(root) / "signoff" / f"sense_{kit}.limits.toml"
+    if not path.exists():
+        raise design.DesignError(f"the locked limits {path} are missing")
+    with path.open("rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
+
+
+def size(kit_name, design_path, build_root, root="."):
+    kit = kits.get(kit_name)
+    spec = design.load(design_path)
+    design.require(spec.get("kit") == kit.name, f"design file {design_path} is for kit {spec.get('kit')!r}, "
+                                                f"not {kit.name!r}")
+    tables = gmid.load(kit.name, build_root=build_root)
+    corners = locked_corners(root, kit.name)
+
+    read_path = readpath.size_read_path(spec, tables, kit, corners)
+    cm_floor = tables[kit.nmos]["tt"].at_gm_id(spec["latch"]["pair_length"], 0.0, 10.0)["vgs"] + TAIL_V
+    r_load, windows = readpath.size_load(read_path, spec, cm_floor)
+    source = readpath.trim_source(read_path, spec, r_load)
+    gain_source = {"cm_fraction": source["cm_fraction"], "v_cm": source["v_cm"], "r_load": r_load,
+                   "r_reference": source["r_reference"], "c_vin": C_VIN, "c_vref": C_VREF}
+    cell = latch.size(kit, spec, tables, gain_source, Path(build_root) / kit.name)
+    return {
+        "kit": kit.name,
+        "vdd": spec["vdd"],
+        "read": dict(read_path, r_load=r_load, windows_mv=windows, latch_cm_floor=cm_floor, **source),
+        "sa_latch": cell,
+    }
+
+
+def write_sizes(sizes, build_root):
+    out = Path(build_root) / sizes["kit"]
+    out.mkdir(parents=True, exist_ok=True)
+    target = out / "sizes.json"
+    target.write_text(json.dumps(sizes, indent=2, sort_keys=True) + "\n")
+    return target
+
+
+def draw_views(sizes, build_root):
+    kit = kits.get(sizes["kit"])
+    out = Path(build_root) / kit.name
+    xschem_dir = out / "xschem"
+    xschem_dir.mkdir(parents=True, exist_ok=True)
+
+    # sa_latch schematic and symbol
+    cell = sizes["sa_latch"]
+    ports = cell["ports"]
+    instances = [views.mos_instance(name, device, *views.grid(index))
+                 for index, (name, device) in enumerate(cell["devices"].items())]
+    (xschem_dir / "sa_latch.sch").write_text(
+        views.render_schematic([(port, LATCH_PORT_KINDS.get(port, "ipin")) for port in ports], instances))
+    directions = {port: {"opin": "out", "iopin": "inout"}.get(LATCH_PORT_KINDS.get(port), "in") for port in ports}
+    (xschem_dir / "sa_latch.sym").write_text(views.render_symbol(ports, directions))
+
+    # offset bench
+    read = sizes["read"]
+    source = {"cm_fraction": read["cm_fraction"], "r_load": read["r_load"],
+              "r_reference": read["r_reference"], "c_vin": C_VIN, "c_vref": C_VREF}
+    dut = views.subcircuit_instance("x1", "sa_latch", ports, {port: port for port in ports}, 0, 0)
+    (xschem_dir / "offset.sch").write_text(
+        views.render_schematic([], [dut], code=benches.offset_control(source)))
+
+    netlist_dir = out / "netlist"
+    views.netlist(xschem_dir / "sa_latch.sch", netlist_dir, kit, subckt=True)
+    views.netlist(xschem_dir / "offset.sch", netlist_dir, kit, subckt=False)
+    return netlist_dir
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ambra")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("size", "views"):
+        command = commands.add_parser(name)
+        command.add_argument("--kit", default="sky130")
+        command.add_argument("--design", default=None)
+        command.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+
+    design_path = args.design or f"designs/{args.kit}.toml"
+    try:
+        if args.command == "size":
+            sizes = size(args.kit, design_path, args.build)
+            target = write_sizes(sizes, args.build)
+            prediction = sizes["sa_latch"]["prediction"]
+            print(f"wrote {target}: predicted latch offset sigma {prediction['sigma_mv']:.2f} mV, "
+                  f"RL {sizes['read']['r_load']:g} ohm")
+        elif args.command == "views":
+            sizes_path = Path(args.build) / args.kit / "sizes.json"
+            if not sizes_path.exists():
+                raise design.DesignError(f"{sizes_path} is missing: run ambra size first")
+            out = draw_views(json.loads(sizes_path.read_text()), args.build)
+            print(f"wrote schematics and netlists under {out.parent}")
+    except (design.DesignError, kits.KitError, ValueError) as error:
+        print(f"ambra: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+import tomllib
+from pathlib import Path
+
+
+class DesignError(ValueError):
+    """A design input that cannot be met; the message names the limit."""
+
+
+def load(path):
+    path = Path(path)
+    if not path.exists():
+        raise DesignError(f"design file {path} does not exist")
+    try:
+        with path.open("rb") as handle:
+            design = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    for section in ("cells", "read", "ladder", "latch"):
+        if section not in design:
+            raise DesignError(f"design file {path} has no [{section}] section")
+    return design
+
+
+def require(condition, message):
+    if not condition:
+        raise DesignError(message)

@@ -1,0 +1,77 @@
+"""Small ngspice helpers for AMBRA's own sizing runs."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kits
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def header(kit, corner="tt", temperature=27, vdd=None, mismatch=False):
+    section = f"{corner}_mm" if mismatch else corner
+    lines = [f".lib {kit.model_library} {section}", f".temp {temperature}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    return "\n".join(lines)
+
+
+def device_line(name, device, gate=None, prefix="X"):
+    return (f"{prefix}{name} {device['d']} {gate or device['g']} {device['s']} {device['b']} "
+            f"sky130_fd_pr__{device['model']} L={device['l']} W={device['w']} nf={device['nf']}")
+
+
+def subcircuit(name, ports, devices, shifts=None):
+    """A subcircuit of kit devices; `shifts` puts a series source in chosen gates."""
+    shifts = shifts or {}
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for device_name, device in devices.items():
+        gate = device["g"]
+        if device_name in shifts:
+            lines.append(f"VSHIFT{device_name} {gate}_{device_name} {gate} {shifts[device_name]}")
+            gate = f"{gate}_{device_name}"
+        lines.append(device_line(device_name, device, gate))
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def run(deck, folder, name="deck"):
+    """Run one ngspice batch job in its own folder with one thread, and return its output."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([program, "-b", path.name], cwd=folder, capture_output=True, text=True,
+                            env=environment, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed on {path} (status {result.returncode}); see {name}.log")
+    fatal = [line for line in output.splitlines()
+             if re.match(r"\s*Error", line) or "could not find a valid modelname" in line]
+    if fatal:
+        raise SpiceError(f"ngspice reported errors on {path}: {fatal[0].strip()}")
+    return output
+
+
+def figures(output, name):
+    """Every value printed as `name = number` (or `name[i] = number`), in order."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}(?:\[\d+\])?\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+    values = [float(match) for match in pattern.findall(output)]
+    return values
+
+
+def single(output, name):
+    values = figures(output, name)
+    if len(values) != 1:
+        raise SpiceError(f"expected one value of {name}, found {len(values)}")
+    return values[0]
