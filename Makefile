@@ -4,7 +4,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all venv size views build test signoff clean
+.PHONY: all venv size views layout build test signoff clean
 
 all: build
 
@@ -21,13 +21,20 @@ size: $(PYTHON)
 views: size
 	$(PYTHON) -m ambra.cli views --kit $(KIT) --build $(BUILD)
 
-build: views
+layout: size
+	$(PYTHON) -m ambra.cli layout --kit $(KIT) --build $(BUILD)
+
+build: views layout
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
 signoff: build
 	$(SIGNOFF) run signoff/sense_$(KIT).toml
+
+.PHONY: check-prediction
+check-prediction: size
+	$(PYTHON) -m ambra.cli check-prediction --kit $(KIT) --build $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import benches, design, gmid, kits, latch, readpath, views
+from . import benches, design, gmid, kits, latch, layout, prediction, readpath, spice, views
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
 C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
@@ -82,15 +82,42 @@ def draw_views(sizes, build_root):
     return netlist_dir
 
 
+def check_prediction(kit_name, build_root):
+    report_path = Path(build_root) / kit_name / "prediction.txt"
+    try:
+        kit = kits.get(kit_name)
+        sizes_path = Path(build_root) / kit.name / "sizes.json"
+        if not sizes_path.exists():
+            raise design.DesignError(f"{sizes_path} is missing: run ambra size first")
+        sizes = json.loads(sizes_path.read_text())
+        source = prediction.latch_source(sizes, C_VIN, C_VREF)
+        passed, text = prediction.check(kit, sizes, source, Path(build_root) / kit.name / "prediction")
+    except (design.DesignError, kits.KitError, spice.SpiceError, ValueError) as error:
+        # a stale PASS report must not outlive a check that could not run
+        if report_path.parent.is_dir():
+            report_path.write_text(f"PREDICTION ERROR: {error}\n")
+        print(f"ambra: prediction check could not run: {error}", file=sys.stderr)
+        return 2
+    report_path.write_text(text)
+    print(text, end="")
+    print(f"wrote {report_path}")
+    return 0 if passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ambra")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("size", "views"):
+    for name in ("size", "views", "layout"):
         command = commands.add_parser(name)
         command.add_argument("--kit", default="sky130")
         command.add_argument("--design", default=None)
         command.add_argument("--build", default="build")
+    check = commands.add_parser("check-prediction")
+    check.add_argument("--kit", default="sky130")
+    check.add_argument("--build", default="build")
     args = parser.parse_args(argv)
+    if args.command == "check-prediction":
+        return check_prediction(args.kit, args.build)
 
     design_path = args.design or f"designs/{args.kit}.toml"
     try:
@@ -106,7 +133,14 @@ def main(argv=None):
                 raise design.DesignError(f"{sizes_path} is missing: run ambra size first")
             out = draw_views(json.loads(sizes_path.read_text()), args.build)
             print(f"wrote schematics and netlists under {out.parent}")
-    except (design.DesignError, kits.KitError, ValueError) as error:
+        elif args.command == "layout":
+            sizes_path = Path(args.build) / args.kit / "sizes.json"
+            if not sizes_path.exists():
+                raise design.DesignError(f"{sizes_path} is missing: run ambra size first")
+            sizes = json.loads(sizes_path.read_text())
+            drawn = layout.draw(kits.get(args.kit), "sa_latch", sizes["sa_latch"]["devices"], args.build)
+            print(f"wrote {drawn['gds']}")
+    except (design.DesignError, kits.KitError, layout.LayoutError, ValueError) as error:
         print(f"ambra: {error}", file=sys.stderr)
         return 2
     return 0

@@ -31,11 +31,13 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width):
     pair_length = spec["pair_length"]
     pair_width = fingers * pair_finger
     cross_n_fingers = max(1, math.ceil(cross_n_width / MAX_FINGER_UM - 1e-9))
+    cross_n_width = cross_n_fingers * _snap_up(cross_n_width / cross_n_fingers)
     cross_n = _device(n, cross_n_width, spec["cross_n_length"], cross_n_fingers, "ON", "OP", "DP", "VSS")
     cross_p = _device(p, spec["cross_p_width"], spec["cross_p_length"], 1, "ON", "OP", "VDD", "VDD")
     pair = _device(n, pair_width, pair_length, fingers, "DP", "INP", "TAIL", "VSS")
     tail_width = _snap_up(pair_width / 2)
     tail_fingers = max(1, math.ceil(tail_width / MAX_FINGER_UM - 1e-9))
+    tail_width = tail_fingers * _snap_up(tail_width / tail_fingers)
     switch = spec["switch_width"]
     return {
         "MTN": _device(n, 0.5, 0.15, 1, "TRACKB", "TRACK", "VSS", "VSS"),

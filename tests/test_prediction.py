@@ -1,0 +1,193 @@
+import copy
+import json
+import math
+
+import pytest
+
+from ambra import benches, cli, kits, prediction, spice
+
+PAIR = {"model": "nfet_01v8", "w": 10.48, "l": 0.5, "nf": 4, "d": "DP", "g": "INP", "s": "TAIL", "b": "VSS"}
+SIZES = {
+    "kit": "sky130",
+    "read": {"cm_fraction": 0.74, "r_load": 22400.0, "r_reference": 64000.0},
+    "sa_latch": {"ports": ["VDD", "VSS", "VIN", "VREF", "TRACK", "SAE", "OUTP", "OUTN"],
+                 "devices": {"MIP": PAIR},
+                 "prediction": {"sigma_mv": 3.6, "area_law_ratio": 2.2}},
+}
+
+
+def _runs(sigma_mv, ratio):
+    latch_run = prediction.LatchRun(sigma_mv, 0.3, 40, (101, 102))
+    pair_run = prediction.PairRun(2.0, 2.0 * ratio, ratio, 200, 7, 10.48, 0.5, 4)
+    return latch_run, pair_run
+
+
+# LIMITS
+
+@pytest.mark.parametrize("predicted, passed", [
+    (5.004, False), (4.996, True),    # predicted above simulated
+    (2.996, False), (3.004, True),    # predicted below simulated
+])
+def test_offset_sigma_limit_is_25_percent(predicted, passed):
+    comparisons = prediction.judge({"sigma_mv": predicted, "area_law_ratio": 2.0}, *_runs(4.0, 2.0))
+    assert comparisons["offset sigma"].passed is passed
+    assert comparisons["offset sigma"].error == pytest.approx(abs(predicted - 4.0) / 4.0)
+
+
+@pytest.mark.parametrize("predicted, passed", [
+    (2.402, False), (2.398, True),
+    (1.598, False), (1.602, True),
+])
+def test_area_law_ratio_limit_is_20_percent(predicted, passed):
+    comparisons = prediction.judge({"sigma_mv": 4.0, "area_law_ratio": predicted}, *_runs(4.0, 2.0))
+    assert comparisons["area-law ratio"].passed is passed
+
+
+def test_relative_error_is_taken_against_the_simulated_value():
+    assert prediction.compare(3.0, 2.0, 0.25).error == pytest.approx(0.5)
+    assert prediction.compare(2.0, 3.0, 0.25).error == pytest.approx(1.0 / 3.0)
+
+
+def test_worst_and_verdict_do_not_depend_on_order():
+    small = prediction.compare(1.1, 1.0, 0.25)
+    large = prediction.compare(1.3, 1.0, 0.25)
+    assert prediction.worst([small, large]) is large
+    assert prediction.worst([large, small]) is large
+    for sigma, ratio in ((5.1, 2.0), (4.0, 2.5)):
+        comparisons = prediction.judge({"sigma_mv": sigma, "area_law_ratio": ratio}, *_runs(4.0, 2.0))
+        passed, text = prediction.report(kits.SKY130, comparisons, *_runs(4.0, 2.0))
+        assert not passed
+        assert text.rstrip().endswith("PREDICTION FAIL")
+        assert text.count("FAIL") == 2
+
+
+def test_report_names_the_runs():
+    comparisons = prediction.judge({"sigma_mv": 4.1, "area_law_ratio": 2.1}, *_runs(4.0, 2.0))
+    passed, text = prediction.report(kits.SKY130, comparisons, *_runs(4.0, 2.0))
+    assert passed
+    for words in ("seeds 101 to 102", "40 samples", "seed 7", "200 pairs", "tt", "PREDICTION PASS"):
+        assert words in text
+
+
+# MISSING OR GARBLED INPUTS
+
+@pytest.mark.parametrize("value", [None, "3.6", float("nan"), float("inf"), 0.0, -1.0, True, [3.6]])
+def test_bad_figures_never_compare(value):
+    with pytest.raises(prediction.PredictionError):
+        prediction.compare(value, 3.0, 0.25)
+    with pytest.raises(prediction.PredictionError):
+        prediction.compare(3.0, value, 0.25)
+
+
+def _read_inputs(sizes):
+    return (prediction.predicted_figures(sizes), prediction.pair_device(sizes),
+            prediction.latch_source(sizes, 20e-15, 200e-15))
+
+
+def test_complete_sizes_are_read():
+    predicted, device, source = _read_inputs(SIZES)
+    assert predicted == {"sigma_mv": 3.6, "area_law_ratio": 2.2}
+    assert device["nf"] == 4 and source["r_load"] == 22400.0
+
+
+@pytest.mark.parametrize("path, value", [
+    (("sa_latch", "prediction", "sigma_mv"), None),
+    (("sa_latch", "prediction", "area_law_ratio"), "2.8"),
+    (("sa_latch", "prediction"), None),
+    (("sa_latch", "devices", "MIP", "nf"), 4.0),
+    (("sa_latch", "devices", "MIP", "w"), None),
+    (("read", "r_load"), None),
+])
+def test_missing_or_garbled_sizes_fail(path, value):
+    sizes = copy.deepcopy(SIZES)
+    node = sizes
+    for key in path[:-1]:
+        node = node[key]
+    if value is None:
+        del node[path[-1]]
+    else:
+        node[path[-1]] = value
+    with pytest.raises(prediction.PredictionError):
+        _read_inputs(sizes)
+
+
+def _latch_output(copies, offsets):
+    lines = []
+    for _ in range(benches.bisection_steps()):
+        for i in range(copies):
+            lines += [f"up{i}                 =  1.799995e+00", f"down{i}               =  2.6e-05"]
+    lines += offsets
+    return "\n".join(lines) + "\n"
+
+
+def test_latch_output_is_read_in_full():
+    output = _latch_output(2, ["offset[0] = -1.2207", "offset[1] = 0.244141"])
+    assert prediction.latch_offsets(output, 2) == [-1.2207, 0.244141]
+
+
+@pytest.mark.parametrize("offsets", [
+    ["offset[0] = -1.2207"],
+    ["offset[0] = -1.2207", "offset[1] not bracketed"],
+    ["offset[0] = -1.2207", "offset[1] = 1.2.3"],
+])
+def test_latch_output_without_every_offset_fails(offsets):
+    with pytest.raises(spice.SpiceError):
+        prediction.latch_offsets(_latch_output(2, offsets), 2)
+
+
+def test_latch_output_with_a_missing_strobe_fails():
+    output = _latch_output(2, ["offset[0] = -1.2", "offset[1] = 0.2"]).replace("up1 ", "xx1 ", 1)
+    with pytest.raises(spice.SpiceError, match="up1"):
+        prediction.latch_offsets(output, 2)
+
+
+def test_pair_output_without_every_pair_fails():
+    output = "wide[0] = 0.001\nwide[1] = -0.002\nnarrow[0] = 0.003\n"
+    with pytest.raises(spice.SpiceError, match="narrow"):
+        prediction.pair_differences(output, 2)
+
+
+def test_latch_decks_split_by_count():
+    assert prediction.deck_sizes(40, 5) == [8] * 5
+    assert prediction.deck_sizes(41, 5) == [9, 8, 8, 8, 8]
+    with pytest.raises(prediction.PredictionError):
+        prediction.deck_sizes(9, 5)
+
+
+def test_decks_carry_seed_and_mismatch_corner():
+    latch = prediction.latch_deck(kits.SKY130, SIZES["sa_latch"], prediction.latch_source(SIZES, 2e-14, 2e-13),
+                                  3, 55)
+    pairs = prediction.pair_deck(kits.SKY130, PAIR, 3, 56)
+    assert " tt_mm" in latch and ".option seed=55" in latch and "X2 " in latch
+    assert " tt_mm" in pairs and ".option seed=56" in pairs and pairs.count("sky130_fd_pr__nfet_01v8") == 12
+
+
+def test_check_without_prediction_exits_non_zero(tmp_path, capsys):
+    sizes = copy.deepcopy(SIZES)
+    del sizes["sa_latch"]["prediction"]["sigma_mv"]
+    (tmp_path / "sky130").mkdir()
+    (tmp_path / "sky130" / "sizes.json").write_text(json.dumps(sizes))
+    (tmp_path / "sky130" / "prediction.txt").write_text("PREDICTION PASS\n")
+    assert cli.main(["check-prediction", "--build", str(tmp_path)]) == 2
+    assert "PREDICTION ERROR" in (tmp_path / "sky130" / "prediction.txt").read_text()
+    assert cli.main(["check-prediction", "--build", str(tmp_path / "none")]) == 2
+
+
+# NGSPICE
+
+def test_pair_sigma_matches_pelgrom_hand_calculation(tmp_path):
+    # one threshold draw per instance over the whole gate area: sqrt(2) * 3.356 mV um * geometry / sqrt(W L)
+    run = prediction.pair_monte_carlo(kits.SKY130, PAIR, tmp_path, count=100, seed=7)
+    for width, simulated in ((10.48, run.sigma_wide_mv), (2.62, run.sigma_narrow_mv)):
+        geometry = (0.008 * 8 / 0.5 + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * 0.5) + 0.999)
+        hand = math.sqrt(2) * 3.356 * geometry / math.sqrt(width * 0.5)
+        pelgrom = math.sqrt(2) * kits.sigma_vth(kits.SKY130, "nfet_01v8", width, 0.5) * 1e3
+        assert pelgrom == pytest.approx(hand, rel=1e-6)
+        assert simulated == pytest.approx(hand, rel=0.3)
+
+
+def test_same_seed_repeats_and_another_differs(tmp_path):
+    first, again, other = (prediction.pair_monte_carlo(kits.SKY130, PAIR, tmp_path / name, count=10, seed=seed)
+                           for name, seed in (("first", 7), ("again", 7), ("other", 8)))
+    assert again.sigma_wide_mv == first.sigma_wide_mv
+    assert other.sigma_wide_mv != first.sigma_wide_mv
