@@ -39,6 +39,8 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width):
     tail_fingers = max(1, math.ceil(tail_width / MAX_FINGER_UM - 1e-9))
     tail_width = tail_fingers * _snap_up(tail_width / tail_fingers)
     switch = spec["switch_width"]
+    cap_fingers = max(1, math.ceil(cap_width / MAX_FINGER_UM - 1e-9))
+    cap_width = cap_fingers * _snap_up(cap_width / cap_fingers)
     return {
         "MTN": _device(n, 0.5, 0.15, 1, "TRACKB", "TRACK", "VSS", "VSS"),
         "MTP": _device(p, 1.0, 0.15, 1, "TRACKB", "TRACK", "VDD", "VDD"),
@@ -46,8 +48,8 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width):
         "MSPP": _device(p, switch, 0.15, 1, "VIN", "TRACKB", "INP", "VDD"),
         "MSNN": _device(n, switch, 0.15, 1, "VREF", "TRACK", "INN", "VSS"),
         "MSPN": _device(p, switch, 0.15, 1, "VREF", "TRACKB", "INN", "VDD"),
-        "MCP": _device(n, cap_width, 2.0, 1, "VSS", "INP", "VSS", "VSS"),
-        "MCN": _device(n, cap_width, 2.0, 1, "VSS", "INN", "VSS", "VSS"),
+        "MCP": _device(n, cap_width, 2.0, cap_fingers, "VSS", "INP", "VSS", "VSS"),
+        "MCN": _device(n, cap_width, 2.0, cap_fingers, "VSS", "INN", "VSS", "VSS"),
         "MTAIL": _device(n, tail_width, 0.15, tail_fingers, "TAIL", "SAE", "VSS", "VSS"),
         "MIP": pair,
         "MIN": dict(pair, d="DN", g="INN"),
@@ -108,8 +110,9 @@ def _optimise(kit, spec, gains, target, min_finger, cap_width):
                                                            spec["cross_p_length"], 1)
     for step in range(1, 65):
         cross_width = 0.5 * step
+        cross_fingers = max(1, math.ceil(cross_width / MAX_FINGER_UM - 1e-9))
         n_term = gains["cross_n"] * offset_model.pair_sigma_mv(kit, kit.nmos, cross_width,
-                                                               spec["cross_n_length"], 1)
+                                                               spec["cross_n_length"], cross_fingers)
         budget_sq = target ** 2 - n_term ** 2 - p_term ** 2
         if budget_sq <= 0:
             continue

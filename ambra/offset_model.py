@@ -100,7 +100,11 @@ def gains(kit, cells, source, folder, workers=None):
 
 
 def pair_sigma_mv(kit, model, width, length, fingers):
-    """Sigma of the threshold difference of two devices of `fingers` fingers each (Pelgrom)."""
+    """Sigma of the threshold difference of two devices of `fingers` fingers each (Pelgrom).
+
+    The layout draws every finger as its own device and the kit scales each instance's
+    threshold spread with that instance's width, so the geometry factor is taken per finger.
+    """
     finger = width / fingers
     return math.sqrt(2.0) * kits.sigma_vth(kit, model, finger, length) / math.sqrt(fingers) * 1e3
 

@@ -17,7 +17,8 @@ LATCH_SAMPLES = 40
 LATCH_DECKS = 5
 LATCH_SEED = 101          # deck k runs with seed LATCH_SEED + k
 PAIR_COUNT = 200
-PAIR_SEED = 7
+PAIR_DECKS = 4            # ngspice slows more than linearly with mismatch instances per deck
+PAIR_SEED = 7             # deck k runs with seed PAIR_SEED + k
 CURRENT_DENSITY = 2e-6    # A per um of gate width
 NARROW_DIVISOR = 4
 WORKERS = 6
@@ -151,7 +152,7 @@ def latch_deck(kit, cell, source, copies, seed):
     lines = ["* sa_latch offset monte carlo",
              spice.header(kit, corner=CORNER, temperature=TEMPERATURE, vdd=kit.vdd, mismatch=True),
              f".option seed={seed}",
-             spice.subcircuit("sa_latch", ports, cell["devices"]),
+             spice.subcircuit("sa_latch", ports, spice.as_drawn(cell["devices"])),
              "VDD VDD 0 {vdd}",
              f"VTRACK TRACK 0 PWL(0 {{vdd}} {timing['t_open']}n {{vdd}} {timing['t_open_end']}n 0)",
              f"VSAE SAE 0 PWL(0 0 {timing['t_strobe']}n 0 {timing['t_strobe_end']}n {{vdd}})"]
@@ -214,7 +215,8 @@ def pair_deck(kit, device, count, seed):
             for side in ("a", "b"):
                 node = f"{tag}{side}{k}"
                 lines.append(f"I{node} 0 {node} {CURRENT_DENSITY * w:.6g}")
-                lines.append(spice.device_line(node, dict(device, w=round(w, 4), d=node, g=node, s="0", b="0")))
+                fingers = spice.as_drawn({node: dict(device, w=w, d=node, g=node, s="0", b="0")})
+                lines += [spice.device_line(name, finger) for name, finger in fingers.items()]
     lines += [".control", "op"]
     for tag in ("wide", "narrow"):
         for k in range(count):
@@ -270,8 +272,23 @@ def _pair_result(differences, device, count, seed):
                    device["nf"])
 
 
-def pair_monte_carlo(kit, device, folder, count=PAIR_COUNT, seed=PAIR_SEED):
-    return _pair_result(_run_pair_deck(kit, device, count, seed, Path(folder) / "pairs"), device, count, seed)
+def _pair_decks(kit, device, count, seed, decks, folder, pool):
+    shares = [count // decks + (1 if index < count % decks else 0) for index in range(decks)]
+    if min(shares) < 2:
+        raise PredictionError(f"{count} pairs cannot fill {decks} decks of two pairs")
+    jobs = [pool.submit(_run_pair_deck, kit, device, share, seed + index, Path(folder) / f"pairs_{seed + index}")
+            for index, share in enumerate(shares)]
+
+    def collect():
+        parts = [job.result() for job in jobs]
+        return {tag: [value for part in parts for value in part[tag]] for tag in ("wide", "narrow")}
+    return collect
+
+
+def pair_monte_carlo(kit, device, folder, count=PAIR_COUNT, seed=PAIR_SEED, decks=PAIR_DECKS):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        differences = _pair_decks(kit, device, count, seed, decks, folder, pool)()
+    return _pair_result(differences, device, count, seed)
 
 
 def simulate(kit, sizes, source, folder, samples=LATCH_SAMPLES, decks=LATCH_DECKS, pairs=PAIR_COUNT):
@@ -282,11 +299,11 @@ def simulate(kit, sizes, source, folder, samples=LATCH_SAMPLES, decks=LATCH_DECK
     folder = Path(folder)
     seeds = [LATCH_SEED + index for index in range(decks)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        pair_job = _pair_decks(kit, device, pairs, PAIR_SEED, PAIR_DECKS, folder, pool)
         latch_jobs = [pool.submit(_run_latch_deck, kit, cell, source, copies, seed, folder / f"offset_{seed}")
                       for copies, seed in zip(deck_sizes(samples, decks), seeds)]
-        pair_job = pool.submit(_run_pair_deck, kit, device, pairs, PAIR_SEED, folder / "pairs")
         offsets = [value for job in latch_jobs for value in job.result()]
-        differences = pair_job.result()
+        differences = pair_job()
     return _latch_result(offsets, seeds), _pair_result(differences, device, pairs, PAIR_SEED)
 
 
@@ -313,7 +330,8 @@ def report(kit, comparisons, latch_run, pair_run):
               f"offset run: {latch_run.samples} samples in {len(seeds)} decks (seeds {seeds[0]} to {seeds[-1]}), "
               f"sigma {latch_run.sigma_mv:.3f} mV, mean {latch_run.mean_mv:.3f} mV",
               f"pair run: {pair_run.count} pairs at W = {pair_run.width:g} um and {pair_run.count} at "
-              f"W/{NARROW_DIVISOR}, L = {pair_run.length:g} um, nf = {pair_run.fingers}, seed {pair_run.seed}, "
+              f"W/{NARROW_DIVISOR}, L = {pair_run.length:g} um, nf = {pair_run.fingers}, "
+              f"{PAIR_DECKS} decks from seed {pair_run.seed}, "
               f"{CURRENT_DENSITY * 1e6:g} uA/um, sigma {pair_run.sigma_wide_mv:.3f} mV at W and "
               f"{pair_run.sigma_narrow_mv:.3f} mV at W/{NARROW_DIVISOR}",
               f"worst error: {worst(list(comparisons.values())).error:.1%}",

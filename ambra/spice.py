@@ -26,6 +26,19 @@ def device_line(name, device, gate=None, prefix="X"):
             f"sky130_fd_pr__{device['model']} L={device['l']} W={device['w']} nf={device['nf']}")
 
 
+def as_drawn(devices):
+    """Every finger as its own device, as the layout draws it and extraction returns it."""
+    drawn = {}
+    for name, device in devices.items():
+        fingers = device["nf"]
+        if fingers == 1:
+            drawn[name] = device
+            continue
+        for index in range(fingers):
+            drawn[f"{name}_{index}"] = dict(device, w=round(device["w"] / fingers, 4), nf=1)
+    return drawn
+
+
 def subcircuit(name, ports, devices, shifts=None):
     """A subcircuit of kit devices; `shifts` puts a series source in chosen gates."""
     shifts = shifts or {}

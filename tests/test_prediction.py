@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from ambra import benches, cli, kits, prediction, spice
+from ambra import benches, cli, kits, offset_model, prediction, spice
 
 PAIR = {"model": "nfet_01v8", "w": 10.48, "l": 0.5, "nf": 4, "d": "DP", "g": "INP", "s": "TAIL", "b": "VSS"}
 SIZES = {
@@ -159,7 +159,7 @@ def test_decks_carry_seed_and_mismatch_corner():
                                   3, 55)
     pairs = prediction.pair_deck(kits.SKY130, PAIR, 3, 56)
     assert " tt_mm" in latch and ".option seed=55" in latch and "X2 " in latch
-    assert " tt_mm" in pairs and ".option seed=56" in pairs and pairs.count("sky130_fd_pr__nfet_01v8") == 12
+    assert " tt_mm" in pairs and ".option seed=56" in pairs and pairs.count("sky130_fd_pr__nfet_01v8") == 12 * PAIR["nf"]
 
 
 def test_check_without_prediction_exits_non_zero(tmp_path, capsys):
@@ -176,12 +176,14 @@ def test_check_without_prediction_exits_non_zero(tmp_path, capsys):
 # NGSPICE
 
 def test_pair_sigma_matches_pelgrom_hand_calculation(tmp_path):
-    # one threshold draw per instance over the whole gate area: sqrt(2) * 3.356 mV um * geometry / sqrt(W L)
+    # one threshold draw per finger: sqrt(2) * 3.356 mV um * geometry(finger) / sqrt(W L)
     run = prediction.pair_monte_carlo(kits.SKY130, PAIR, tmp_path, count=100, seed=7)
-    for width, simulated in ((10.48, run.sigma_wide_mv), (2.62, run.sigma_narrow_mv)):
-        geometry = (0.008 * 8 / 0.5 + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * 0.5) + 0.999)
+    fingers = PAIR["nf"]
+    for width, simulated in ((PAIR["w"], run.sigma_wide_mv), (PAIR["w"] / 4, run.sigma_narrow_mv)):
+        finger = width / fingers
+        geometry = (0.008 * 8 / 0.5 + 0.992) * (0.035 * 7 / finger + 0.965) * (0.001 * 56 / (finger * 0.5) + 0.999)
         hand = math.sqrt(2) * 3.356 * geometry / math.sqrt(width * 0.5)
-        pelgrom = math.sqrt(2) * kits.sigma_vth(kits.SKY130, "nfet_01v8", width, 0.5) * 1e3
+        pelgrom = offset_model.pair_sigma_mv(kits.SKY130, "nfet_01v8", width, 0.5, fingers)
         assert pelgrom == pytest.approx(hand, rel=1e-6)
         assert simulated == pytest.approx(hand, rel=0.3)
 

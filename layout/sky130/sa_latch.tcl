@@ -11,15 +11,22 @@ cellname rename (UNNAMED) sa_latch
 set SD 0.29          ;# contacted source or drain region
 set ENDCAP 0.13
 set BAR 0.33         ;# poly bar that ties the gates of one device
-set STRIPE 0.26      ;# metal1 on a source or drain, wide enough for via1
 set TRACK 0.26
 set TRACK_PITCH 0.48
 set DEVICE_GAP 0.75
-set GATE_COLUMN 0.275 ;# gate column centre, left of the diffusion
+set GATE_COLUMN 0.275 ;# gate column centre, outside the diffusion
+
+# The cell is mirror-symmetric about x = 0. With mirror set, every shape and
+# terminal is drawn at -x, so the P-side devices are mirror images of the N side.
+set mirror 0
 
 proc snap {value} { return [expr {round($value / 0.005) * 0.005}] }
 proc um {value} { return [format %.3fum [snap $value]] }
 proc rect {layer x1 y1 x2 y2} {
+    global mirror
+    if {$mirror} {
+        lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -27,7 +34,10 @@ proc rect {layer x1 y1 x2 y2} {
 # every terminal that must reach the routing channel: net, column centre, end of its stripe
 set terminals {}
 proc terminal {net x y side} {
-    global terminals
+    global terminals mirror
+    if {$mirror} {
+        set x [expr {-$x}]
+    }
     lappend terminals [list $net $x $y $side]
 }
 
@@ -127,8 +137,9 @@ proc mos {name x kind y_ref rail_y} {
 
 # INPUT PAIR IN COMMON CENTROID
 # Fingers from the left: dummy, A A, B B, B B, A A, dummy, with A = MIP and B = MIN.
-# The A gates are contacted above the row and the B gates below it, each joined by a local
-# interconnect bar; the dummy gates drop below the B bar to the guard ring.
+# The A gates are contacted above the row and the B gates below it. Each bar runs the
+# row's whole length, and every source and drain stripe reaches past both bars, so
+# INP and INN see the same crossings. The dummy gates drop below the B bar to the ring.
 proc input_pair {x ring_bottom} {
     global SD ENDCAP GATE_COLUMN
     set a [device MIP]
@@ -147,10 +158,6 @@ proc input_pair {x ring_bottom} {
     set length [expr {($nf + 1) * $SD + $nf * $l}]
     rect ndiff $x 0 [expr {$x + $length}] $wf
 
-    set a_left 1e9
-    set a_right -1e9
-    set b_left 1e9
-    set b_right -1e9
     for {set i 0} {$i < $nf} {incr i} {
         set gx [expr {$x + $SD + $i * ($SD + $l)}]
         set gc [expr {$gx + $l / 2.0}]
@@ -158,14 +165,10 @@ proc input_pair {x ring_bottom} {
             A {
                 rect poly $gx -$ENDCAP [expr {$gx + $l}] [expr {$wf + 0.52}]
                 rect pc [expr {$gc - 0.085}] [expr {$wf + 0.27}] [expr {$gc + 0.085}] [expr {$wf + 0.44}]
-                set a_left [expr {min($a_left, $gc)}]
-                set a_right [expr {max($a_right, $gc)}]
             }
             B {
                 rect poly $gx -0.53 [expr {$gx + $l}] [expr {$wf + $ENDCAP}]
                 rect pc [expr {$gc - 0.085}] -0.45 [expr {$gc + 0.085}] -0.28
-                set b_left [expr {min($b_left, $gc)}]
-                set b_right [expr {max($b_right, $gc)}]
             }
             D {
                 rect poly $gx -1.05 [expr {$gx + $l}] [expr {$wf + $ENDCAP}]
@@ -178,13 +181,15 @@ proc input_pair {x ring_bottom} {
     # A bar leaves to the left, B bar to the right
     set left_x [expr {$x - $GATE_COLUMN}]
     set right_x [expr {$x + $length + $GATE_COLUMN}]
-    rect li [expr {$left_x - 0.085}] [expr {$wf + 0.19}] [expr {$a_right + 0.085}] [expr {$wf + 0.52}]
-    rect li [expr {$b_left - 0.085}] -0.53 [expr {$right_x + 0.085}] -0.20
+    rect li [expr {$left_x - 0.085}] [expr {$wf + 0.19}] [expr {$x + $length}] [expr {$wf + 0.52}]
+    rect li $x -0.53 [expr {$right_x + 0.085}] -0.20
     set a_y [expr {$wf + 0.355}]
     rect mcon [expr {$left_x - 0.085}] [expr {$a_y - 0.085}] [expr {$left_x + 0.085}] [expr {$a_y + 0.085}]
-    rect m1 [expr {$left_x - 0.13}] [expr {$a_y - 0.145}] [expr {$left_x + 0.13}] [expr {$a_y + 0.145}]
-    terminal [dict get $a g] $left_x $a_y n
     set b_y -0.365
+
+    # the A column starts as low as the B column, so both run beside the row alike
+    rect m1 [expr {$left_x - 0.13}] [expr {$b_y - 0.145}] [expr {$left_x + 0.13}] [expr {$a_y + 0.145}]
+    terminal [dict get $a g] $left_x $a_y n
     rect mcon [expr {$right_x - 0.085}] [expr {$b_y - 0.085}] [expr {$right_x + 0.085}] [expr {$b_y + 0.085}]
     rect m1 [expr {$right_x - 0.13}] [expr {$b_y - 0.145}] [expr {$right_x + 0.13}] [expr {$b_y + 0.145}]
     terminal [dict get $b g] $right_x $b_y n
@@ -192,6 +197,7 @@ proc input_pair {x ring_bottom} {
     for {set j 0} {$j <= $nf} {incr j} {
         set sx [expr {$x + $j * ($SD + $l)}]
         source_drain $sx 0 $wf ndc
+        rect m1 [expr {$sx + 0.015}] -0.60 [expr {$sx + 0.275}] $wf
         terminal [lindex $nets $j] [expr {$sx + 0.145}] $wf n
     }
     return [list [expr {$x + $length}] [expr {$wf + 0.52}]]
@@ -221,21 +227,46 @@ proc tap {kind x0 y0 x1 y1 {metal 1}} {
 }
 
 # PLACEMENT
-# NMOS stand on y = 0 left of the PMOS, which hang below their rail, so no two
-# channel columns share an x and the channel needs one metal2 track per net.
-set nmos_order {MTAIL MNP MNN MCP MCN MSNP MSNN MTN MONN MOPN}
-set pmos_order {MPP MPN MRDP MROP MRON MRDN MONP MOPP MSPP MSPN MTP}
-set channel_nets {TAIL INN INP VIN VREF DN DP SAE TRACK ON OP OUTN OUTP TRACKB}
+# The pair sits in its guard ring at the centre. NMOS stand on y = 0 on both sides of it,
+# each N-side device at x and its P-side partner mirrored at -x. The PMOS hang from
+# their rail in two wells further out, so no two channel columns share an x and the
+# channel needs one metal2 track per net.
+set tail [device MTAIL]
+if {[dict get $tail nf] % 2} {
+    error "the tail device needs an even finger count to be split about the axis"
+}
+set half [dict replace $tail nf [expr {[dict get $tail nf] / 2}] w [expr {[dict get $tail w] / 2.0}]]
+dict set devices MTAIL_N $half
+dict set devices MTAIL_P $half
+set nmos_pairs {{MTAIL_N MTAIL_P} {MNN MNP} {MCN MCP} {MSNN MSNP} {MONN MOPN}}
+set nmos_single MTN
+set pmos_pairs {{MPN MPP} {MRDN MRDP} {MROP MRON} {MONP MOPP} {MSPN MSPP}}
+set pmos_single MTP
+set partners {{INP INN} {DP DN} {ON OP} {OUTP OUTN} {VIN VREF}}
+
+# channel from the bottom: signal pairs between VSS shields
+# TRACK and TRACKB lie below INP and INN, so the unpaired MTN stripes never cross them
+set channel_nets {VSS TAIL SAE VSS TRACK TRACKB VSS INP INN VSS DP DN VSS ON OP VSS OUTP OUTN VSS VIN VREF VSS}
+
+proc check_partners {right left} {
+    foreach key {w l nf} {
+        if {[dict get [device $right] $key] != [dict get [device $left] $key]} {
+            error "$right and $left differ in $key, so they cannot mirror each other"
+        }
+    }
+}
 
 set ring 0.42
 set ring_bottom -1.7
 set vss_rail_top [expr {$ring_bottom + $ring}]
+set vss_rail_mid [expr {$ring_bottom + $ring / 2}]
 
 # pair inside its guard ring, which sits on the bottom tap strip
-set pair_x [expr {0.8 + $ring + 0.8}]
+set pair_length [expr {11 * $SD + 10 * [dict get [device MIP] l]}]
+set pair_x [expr {-$pair_length / 2.0}]
 lassign [input_pair $pair_x [expr {$vss_rail_top - 0.2}]] pair_right pair_top
-set ring_x0 0.8
 set ring_x1 [expr {$pair_right + 0.8 + $ring}]
+set ring_x0 [expr {-$ring_x1}]
 set ring_top [expr {$pair_top + 0.45}]
 tap p $ring_x0 $ring_bottom [expr {$ring_x0 + $ring}] [expr {$ring_top + $ring}] 0
 tap p [expr {$ring_x1 - $ring}] $ring_bottom $ring_x1 [expr {$ring_top + $ring}] 0
@@ -243,52 +274,94 @@ tap p $ring_x0 $ring_top $ring_x1 [expr {$ring_top + $ring}] 0
 
 set x [expr {$ring_x1 + 0.3 + 0.41}]
 set nmos_top [expr {$ring_top + $ring}]
-foreach name $nmos_order {
-    set right [mos $name $x n 0 [expr {$ring_bottom + $ring / 2}]]
-    set nmos_top [expr {max($nmos_top, [finger_width $name] + $ENDCAP)}]
-    set x [expr {$right + $DEVICE_GAP + 0.41}]
+foreach pair $nmos_pairs {
+    lassign $pair right left
+    check_partners $right $left
+    set mirror 0
+    set end [mos $right $x n 0 $vss_rail_mid]
+    set mirror 1
+    mos $left $x n 0 $vss_rail_mid
+    set mirror 0
+    set nmos_top [expr {max($nmos_top, [finger_width $right] + $ENDCAP)}]
+    set x [expr {$end + $DEVICE_GAP + 0.41}]
 }
 set nmos_right [expr {$x - 0.41}]
-tap p 0 $ring_bottom $nmos_right $vss_rail_top
+set mirror 1
+set end [mos $nmos_single $x n 0 $vss_rail_mid]
+set mirror 0
+set nmos_outer [expr {$end + $DEVICE_GAP}]
 
 # channel above every NMOS stripe end
 set channel_bottom [expr {$nmos_top + 0.4}]
 set track_y {}
 set k 0
 foreach net $channel_nets {
-    dict set track_y $net [expr {$channel_bottom + $k * $TRACK_PITCH}]
+    dict lappend track_y $net [expr {$channel_bottom + $k * $TRACK_PITCH}]
     incr k
 }
 set channel_top [expr {$channel_bottom + ($k - 1) * $TRACK_PITCH + $TRACK + 0.4}]
 
-# PMOS hang from y_p, with the nwell around them and the VDD tap strip above
+# PMOS hang from y_p in two wells, with the VDD tap strips above
 set pmos_height 0
-foreach name $pmos_order {
+foreach name [concat {*}$pmos_pairs $pmos_single] {
     set pmos_height [expr {max($pmos_height, [finger_width $name])}]
 }
 set y_p [expr {$channel_top + $pmos_height + $ENDCAP}]
 set vdd_rail_bottom [expr {$y_p + $ENDCAP + $BAR + 0.4}]
-set x [expr {$nmos_right + 0.41}]
-set pmos_left [expr {$x - 0.41 - 0.3}]
-foreach name $pmos_order {
-    set right [mos $name $x p $y_p [expr {$vdd_rail_bottom + $ring / 2}]]
-    set x [expr {$right + $DEVICE_GAP + 0.41}]
+set vdd_rail_mid [expr {$vdd_rail_bottom + $ring / 2}]
+set x [expr {$nmos_outer + 0.41}]
+set well_left [expr {$x - 0.41 - 0.3}]
+foreach pair $pmos_pairs {
+    lassign $pair right left
+    check_partners $right $left
+    set mirror 0
+    set end [mos $right $x p $y_p $vdd_rail_mid]
+    set mirror 1
+    mos $left $x p $y_p $vdd_rail_mid
+    set mirror 0
+    set x [expr {$end + $DEVICE_GAP + 0.41}]
 }
-set cell_right [expr {$x - 0.41 + 0.3}]
-tap n $pmos_left $vdd_rail_bottom $cell_right [expr {$vdd_rail_bottom + $ring}]
-rect nwell [expr {$pmos_left - 0.2}] [expr {$channel_top - $ENDCAP - 0.3}] [expr {$cell_right + 0.2}] \
-    [expr {$vdd_rail_bottom + $ring + 0.2}]
+set well_right_n [expr {$x - 0.41 + 0.3}]
+set mirror 1
+set end [mos $pmos_single $x p $y_p $vdd_rail_mid]
+set mirror 0
+set well_right_p [expr {$end + 0.3}]
+set well_bottom [expr {$channel_top - $ENDCAP - 0.3}]
+set well_top [expr {$vdd_rail_bottom + $ring + 0.2}]
+tap n $well_left $vdd_rail_bottom $well_right_n [expr {$vdd_rail_bottom + $ring}]
+rect nwell [expr {$well_left - 0.2}] $well_bottom [expr {$well_right_n + 0.2}] $well_top
+set mirror 1
+tap n $well_left $vdd_rail_bottom $well_right_p [expr {$vdd_rail_bottom + $ring}]
+rect nwell [expr {$well_left - 0.2}] $well_bottom [expr {$well_right_p + 0.2}] $well_top
+set mirror 0
+
+# cell outline, rails and the VSS columns that tie the shields at both edges
+set cell_right [expr {max($well_right_n, $well_right_p) + 0.6}]
+set cell_left [expr {-$cell_right}]
+tap p $cell_left $ring_bottom $cell_right $vss_rail_top
+rect m1 $cell_left [expr {$vdd_rail_bottom + 0.065}] $cell_right [expr {$vdd_rail_bottom + $ring - 0.065}]
+set shield_top [lindex [dict get $track_y VSS] end]
+foreach column [list [expr {$cell_left + 0.1}] [expr {$cell_right - 0.36}]] {
+    rect m1 $column $vss_rail_mid [expr {$column + 0.26}] [expr {$shield_top + $TRACK + 0.05}]
+    foreach ty [dict get $track_y VSS] {
+        rect via1 $column $ty [expr {$column + 0.26}] [expr {$ty + $TRACK}]
+    }
+}
+foreach ty [dict get $track_y VSS] {
+    rect m2 $cell_left $ty $cell_right [expr {$ty + $TRACK}]
+}
 
 # CHANNEL
-# Each terminal's stripe runs to its net's track and drops a via1; tracks run between
-# their outermost vias, and port tracks run on to the cell's left edge.
+# Each terminal's stripe runs to its net's track and drops a via1. A track runs between
+# its outermost vias, widened to the mirror of its partner's, and port tracks run on
+# to the cell's left edge.
 set span {}
 foreach item $terminals {
     lassign $item net xc y side
-    if {![dict exists $track_y $net]} {
+    if {![dict exists $track_y $net] || $net eq "VSS"} {
         error "net $net has no channel track"
     }
-    set ty [dict get $track_y $net]
+    set ty [lindex [dict get $track_y $net] 0]
     set x0 [expr {$xc - 0.13}]
     set x1 [expr {$xc + 0.13}]
     if {$side eq "n"} {
@@ -304,33 +377,57 @@ foreach item $terminals {
         dict set span $net [list $x0 $x1]
     }
 }
+foreach pair $partners {
+    lassign $pair first second
+    lassign [dict get $span $first] lo1 hi1
+    lassign [dict get $span $second] lo2 hi2
+    set lo [expr {min($lo1, -$hi2)}]
+    set hi [expr {max($hi1, -$lo2)}]
+    dict set span $first [list $lo $hi]
+    dict set span $second [list [expr {-$hi}] [expr {-$lo}]]
+}
 set ports {VIN VREF TRACK SAE OUTP OUTN}
-foreach net $channel_nets {
+set right_ports {VREF OUTN}  ;# N-side ports leave at the right edge, so partners stay mirrored
+foreach net [lsort -unique $channel_nets] {
+    if {$net eq "VSS"} {
+        continue
+    }
     if {![dict exists $span $net]} {
         error "net $net has no terminal"
     }
     lassign [dict get $span $net] lo hi
-    if {$net in $ports} {
-        set lo 0
+    # a port without a partner spans the cell, so it crosses both halves alike
+    if {$net in $right_ports} {
+        set hi [expr {$cell_right - 0.1}]
+    } elseif {[lsearch [concat {*}$partners] $net] >= 0 && $net in $ports} {
+        set lo [expr {$cell_left + 0.1}]
+    } elseif {$net in $ports} {
+        set lo [expr {$cell_left + 0.1}]
+        set hi [expr {$cell_right - 0.1}]
     }
-    set ty [dict get $track_y $net]
+    set ty [lindex [dict get $track_y $net] 0]
     rect m2 [expr {$lo - 0.1}] $ty [expr {$hi + 0.1}] [expr {$ty + $TRACK}]
 }
 
 # PORT LABELS ON METAL
 set index 1
 foreach net $ports {
-    set ty [dict get $track_y $net]
-    box [um 0] [um $ty] [um 0.3] [um [expr {$ty + $TRACK}]]
+    set ty [lindex [dict get $track_y $net] 0]
+    if {$net in $right_ports} {
+        box [um [expr {$cell_right - 0.3}]] [um $ty] [um $cell_right] [um [expr {$ty + $TRACK}]]
+    } else {
+        box [um $cell_left] [um $ty] [um [expr {$cell_left + 0.3}]] [um [expr {$ty + $TRACK}]]
+    }
     label $net center m2
     port make $index
     incr index
 }
-box [um 0.1] [um [expr {$ring_bottom + 0.065}]] [um 0.5] [um [expr {$vss_rail_top - 0.065}]]
+box [um [expr {$cell_left + 0.5}]] [um [expr {$ring_bottom + 0.065}]] [um [expr {$cell_left + 0.9}]] \
+    [um [expr {$vss_rail_top - 0.065}]]
 label VSS center m1
 port make $index
 incr index
-box [um [expr {$cell_right - 0.5}]] [um [expr {$vdd_rail_bottom + 0.065}]] [um [expr {$cell_right - 0.1}]] \
+box [um [expr {$cell_right - 0.9}]] [um [expr {$vdd_rail_bottom + 0.065}]] [um [expr {$cell_right - 0.5}]] \
     [um [expr {$vdd_rail_bottom + $ring - 0.065}]]
 label VDD center m1
 port make $index
