@@ -42,8 +42,9 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width):
     cap_fingers = max(1, math.ceil(cap_width / MAX_FINGER_UM - 1e-9))
     cap_width = cap_fingers * _snap_up(cap_width / cap_fingers)
     return {
-        "MTN": _device(n, 0.5, 0.15, 1, "TRACKB", "TRACK", "VSS", "VSS"),
-        "MTP": _device(p, 1.0, 0.15, 1, "TRACKB", "TRACK", "VDD", "VDD"),
+        # two fingers each, so the layout can place one on either side of the axis
+        "MTN": _device(n, 1.0, 0.15, 2, "TRACKB", "TRACK", "VSS", "VSS"),
+        "MTP": _device(p, 2.0, 0.15, 2, "TRACKB", "TRACK", "VDD", "VDD"),
         "MSNP": _device(n, switch, 0.15, 1, "VIN", "TRACK", "INP", "VSS"),
         "MSPP": _device(p, switch, 0.15, 1, "VIN", "TRACKB", "INP", "VDD"),
         "MSNN": _device(n, switch, 0.15, 1, "VREF", "TRACK", "INN", "VSS"),

@@ -231,21 +231,22 @@ proc tap {kind x0 y0 x1 y1 {metal 1}} {
 # each N-side device at x and its P-side partner mirrored at -x. The PMOS hang from
 # their rail in two wells further out, so no two channel columns share an x and the
 # channel needs one metal2 track per net.
-set tail [device MTAIL]
-if {[dict get $tail nf] % 2} {
-    error "the tail device needs an even finger count to be split about the axis"
+# devices without a partner are split in two halves, one on each side
+foreach name {MTAIL MTN MTP} {
+    set whole [device $name]
+    if {[dict get $whole nf] % 2} {
+        error "$name needs an even finger count to be split about the axis"
+    }
+    set half [dict replace $whole nf [expr {[dict get $whole nf] / 2}] w [expr {[dict get $whole w] / 2.0}]]
+    dict set devices ${name}_N $half
+    dict set devices ${name}_P $half
 }
-set half [dict replace $tail nf [expr {[dict get $tail nf] / 2}] w [expr {[dict get $tail w] / 2.0}]]
-dict set devices MTAIL_N $half
-dict set devices MTAIL_P $half
-set nmos_pairs {{MTAIL_N MTAIL_P} {MNN MNP} {MCN MCP} {MSNN MSNP} {MONN MOPN}}
-set nmos_single MTN
-set pmos_pairs {{MPN MPP} {MRDN MRDP} {MROP MRON} {MONP MOPP} {MSPN MSPP}}
-set pmos_single MTP
+set nmos_pairs {{MTAIL_N MTAIL_P} {MNN MNP} {MCN MCP} {MSNN MSNP} {MONN MOPN} {MTN_N MTN_P}}
+set pmos_pairs {{MPN MPP} {MRDN MRDP} {MROP MRON} {MONP MOPP} {MSPN MSPP} {MTP_N MTP_P}}
 set partners {{INP INN} {DP DN} {ON OP} {OUTP OUTN} {VIN VREF}}
 
 # channel from the bottom: signal pairs between VSS shields
-# TRACK and TRACKB lie below INP and INN, so the unpaired MTN stripes never cross them
+# TRACK and TRACKB lie below INP and INN, so the inverter stripes stay clear of them
 set channel_nets {VSS TAIL SAE VSS TRACK TRACKB VSS INP INN VSS DP DN VSS ON OP VSS OUTP OUTN VSS VIN VREF VSS}
 
 proc check_partners {right left} {
@@ -285,11 +286,7 @@ foreach pair $nmos_pairs {
     set nmos_top [expr {max($nmos_top, [finger_width $right] + $ENDCAP)}]
     set x [expr {$end + $DEVICE_GAP + 0.41}]
 }
-set nmos_right [expr {$x - 0.41}]
-set mirror 1
-set end [mos $nmos_single $x n 0 $vss_rail_mid]
-set mirror 0
-set nmos_outer [expr {$end + $DEVICE_GAP}]
+set nmos_outer [expr {$x - 0.41}]
 
 # channel above every NMOS stripe end
 set channel_bottom [expr {$nmos_top + 0.4}]
@@ -303,7 +300,7 @@ set channel_top [expr {$channel_bottom + ($k - 1) * $TRACK_PITCH + $TRACK + 0.4}
 
 # PMOS hang from y_p in two wells, with the VDD tap strips above
 set pmos_height 0
-foreach name [concat {*}$pmos_pairs $pmos_single] {
+foreach name [concat {*}$pmos_pairs] {
     set pmos_height [expr {max($pmos_height, [finger_width $name])}]
 }
 set y_p [expr {$channel_top + $pmos_height + $ENDCAP}]
@@ -321,22 +318,17 @@ foreach pair $pmos_pairs {
     set mirror 0
     set x [expr {$end + $DEVICE_GAP + 0.41}]
 }
-set well_right_n [expr {$x - 0.41 + 0.3}]
-set mirror 1
-set end [mos $pmos_single $x p $y_p $vdd_rail_mid]
-set mirror 0
-set well_right_p [expr {$end + 0.3}]
+set well_right [expr {$x - 0.41 + 0.3}]
 set well_bottom [expr {$channel_top - $ENDCAP - 0.3}]
 set well_top [expr {$vdd_rail_bottom + $ring + 0.2}]
-tap n $well_left $vdd_rail_bottom $well_right_n [expr {$vdd_rail_bottom + $ring}]
-rect nwell [expr {$well_left - 0.2}] $well_bottom [expr {$well_right_n + 0.2}] $well_top
-set mirror 1
-tap n $well_left $vdd_rail_bottom $well_right_p [expr {$vdd_rail_bottom + $ring}]
-rect nwell [expr {$well_left - 0.2}] $well_bottom [expr {$well_right_p + 0.2}] $well_top
+foreach mirror {0 1} {
+    tap n $well_left $vdd_rail_bottom $well_right [expr {$vdd_rail_bottom + $ring}]
+    rect nwell [expr {$well_left - 0.2}] $well_bottom [expr {$well_right + 0.2}] $well_top
+}
 set mirror 0
 
 # cell outline, rails and the VSS columns that tie the shields at both edges
-set cell_right [expr {max($well_right_n, $well_right_p) + 0.6}]
+set cell_right [expr {$well_right + 0.6}]
 set cell_left [expr {-$cell_right}]
 tap p $cell_left $ring_bottom $cell_right $vss_rail_top
 rect m1 $cell_left [expr {$vdd_rail_bottom + 0.065}] $cell_right [expr {$vdd_rail_bottom + $ring - 0.065}]

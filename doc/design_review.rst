@@ -1,0 +1,237 @@
+Design review
+=============
+
+This table keeps the findings R1 to R15 of the design review of the architecture
+plan (revision 1), the cases C1 to C4 of a second review of the plan, and the
+findings F1 and F2 that came up while sa_latch was built. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run
+that covers it now. Where the part is not built yet, the row says so, and the
+item stands in ``signoff/pending``.
+
+Figures quoted below come from ``signoff run signoff/sense_sky130.toml`` on the
+extracted sa_latch (40 samples at each of tt, ss_hot, ff_cold, ss_cold and
+ff_hot), from ``make check-prediction`` and from ``make size``, as named in each
+row.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With EN low, V_IN held at VDD and BL at VSS while the clamp stayed on
+       drew 184 to 450 uA and 3 to 8 pJ per cycle.
+     - high
+     - MEN in series between the clamp and BL, on only while EN is high and
+       DONE is low, and no bitline pull-down.
+     - Not built yet. The read bench (idle_ua, energy_pj) stands in the pending
+       rows ``sense_sky130:spec:energy*`` and ``ambra:cell:sense_amp``.
+   * - R2
+     - The shut-off pulled the shared VCLAMP tap to 0 V, so every R_ON read
+       after a read returned 1.
+     - high
+     - DONE opens MEN and MPEN only, and VCLAMP is never switched.
+     - Not built yet. The checkerboard read bench is pending
+       (``sense_sky130:spec:pattern*``).
+   * - R3
+     - Kickback onto V_IN and V_REF, which sit behind unequal source
+       resistances, gave +11 to +189 mV of systematic offset that an offset
+       bench with ideal sources hid.
+     - high
+     - Built. The isolation switches open at 2.0 ns and SAE rises at 2.2 ns.
+       The offset bench drives sa_latch through RL (22.4 kOhm, 20 fF) on the
+       V_IN side and the trim tap's Thevenin resistance plus one tap switch
+       (64 kOhm, 200 fF) on the V_REF side, and prints the signed offset.
+     - Spec row ``offset_sigma`` and the stretch row ``offset_mean`` beside
+       it, on the extracted netlist at all five corners. The mean is 6.9 mV
+       at tt and 5.4 to 7.9 mV over the corners, see F2.
+   * - R4
+     - A binary-tree multiplexer left 0.8 to 1.2 steps of settling error at
+       the strobe.
+     - high
+     - One-hot tap switches with a 5-to-32 decoder.
+     - Not built yet (``ambra:cell:ref_ladder``, ``sense_sky130:spec:bist_error*``).
+   * - R5
+     - A shorted segment 16 can pass the self-test row.
+     - medium
+     - The claim is corrected. Segment 4 and segment 16 shorts are faults, and
+       LVS is the catch for segment 16.
+     - Not built yet (``ambra:fault:shorted_ladder_4``,
+       ``ambra:fault:shorted_ladder_16``).
+   * - R6
+     - The window equation left out the clamp's 1/gm, a 32% miss.
+     - high
+     - Built in the sizing. The cell current is solved from the gm/ID tables at
+       the rounded VCLAMP tap, with V_SB, at every corner.
+     - The sizing runs in every ``make build``. The window prediction check
+       against ngspice is not built yet, because the read bench is missing
+       (``ambra:usecase:prediction``).
+   * - R7
+     - At ss_cold with low resistors the window fell to 152 to 164 mV.
+     - medium
+     - ss_cold is a locked corner, and RL is sized for 1.5 x 150 mV at the
+       worst corner. The first-cut sizing gives 233 mV at ss_cold, the worst
+       corner (``make size``, build/sky130/sizes.json).
+     - Window row at ss_cold, not built yet (``sense_sky130:spec:window*``).
+   * - R8
+     - On SG13G2 at ff_hot the trim tap left 10 mV of margin to V_IN(R_ON).
+     - medium
+     - The trim code must have the largest worst-case margin over all
+       corners. The present sizing still picks the tap at the tt common mode,
+       so the fix is not in yet.
+     - Not built yet (``sense_sky130:spec:pattern*``,
+       ``sense_sg13g2:spec:pattern*``).
+   * - R9
+     - Only the input pair was sized, and an unsized cross-coupled pair added
+       about 9 mV.
+     - high
+     - Built. The pair, the cross-coupled NMOS and the cross-coupled PMOS are
+       sized together with gains from a threshold-perturbation run, A_VT is
+       taken per model (nfet_01v8 3.356 mV um with the kit's geometry factor,
+       pfet_01v8 5.856 mV um), the PMOS length is 1.0 um, and a design target
+       above 4.2 mV is refused. The prediction is 3.57 mV.
+     - ``tests/test_latch.py`` (test_latch_inputs_past_a_limit_stop,
+       test_pelgrom_area_law_against_hand_calculation), spec row
+       ``offset_sigma`` (2.37 to 2.94 mV over the five corners, 40 samples,
+       extracted), and the prediction check (3.57 mV predicted against
+       3.10 mV simulated, 15% apart).
+   * - R10
+     - With the square root dropped in sizing and prediction, the prediction
+       still landed within 25%.
+     - medium
+     - Built. The prediction check also holds the area-law ratio
+       sigma(W/4) / sigma(W) of the pair within 20% of a pair Monte Carlo
+       (2.72 predicted against 2.60 simulated).
+     - Fault ``dropped_sqrt`` on ``make check-prediction``, which fails with
+       the ratio at 5.74 against 2.74. ``tests/test_prediction.py`` holds the
+       limits.
+   * - R11
+     - The rank correlation of V_IN with the cell current is negative, so a
+       threshold of 0.95 never passes, and an absolute value hides a swapped
+       sense.
+     - high
+     - The figure is the correlation with the negated cell current.
+     - Not built yet (``ambra:usecase:selftest_study``,
+       ``ambra:fault:swapped_sense``).
+   * - R12
+     - At the narrow spread, quantisation alone keeps the correlation near 0.95.
+     - high
+     - The 5-bit study is reported as it comes out, with a 6-bit variant.
+     - Not built yet (``ambra:usecase:selftest_study``,
+       ``ambra:stretch:bist_6bit_variant``).
+   * - R13
+     - The read came to 1.9 to 2.0 pJ with no energy equation in the sizing.
+     - high
+     - The self-timed shut-off and an energy equation with 25% margin.
+     - Not built yet (``sense_sky130:spec:energy*``).
+   * - R14
+     - Benches at three corners with 40 samples came to 2.7 h on 2 cores.
+     - high
+     - Every CI step is timed and projected to 2 cores in doc/ci_budget.md.
+       Only the offset row samples mismatch at all five corners.
+     - doc/ci_budget.md, measured on this machine with its core count.
+   * - R15
+     - VCLAMP and the ladder start from 0 V at power-up, which benches from the
+       DC operating point never see.
+     - medium
+     - A VDD ramp from zero in the read bench (wake_ns).
+     - Not built yet (``sense_sky130:spec:t_valid*``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The read bench samples mismatch at tt only, and the trim code carries
+       no minimum margin, so a 5 mV margin at ss_cold misreads about 12% of
+       amplifiers while every row passes.
+     - high
+     - The read bench must sample mismatch at every corner, and the trim code
+       must keep six sigma of the whole read path's offset at the worst
+       corner. This is the rule for the read bench and the trim choice.
+     - Not built yet. The rule stands with ``sense_sky130:spec:pattern*``.
+   * - C2
+     - RL is sized for R_ON = 7 kOhm, so a low cell drives V_IN below the
+       latch's input range and the self-test reports a code several steps too
+       high.
+     - high
+     - The case holds. With the present sizes a 2.8 kOhm cell (R_ON at -3
+       sigma of the wide spread) puts V_IN at 0.61 V (ff_cold), 0.76 V
+       (ff_hot), 0.77 V (tt) and 0.88 V (ss_hot), below the latch's 0.91 V
+       floor, and 1.00 V at ss_cold. Sizing RL for that cell alone would
+       shrink the window below 150 mV, so the fix needs a latch input range
+       that reaches lower, which is part of the sense_amp work.
+     - Still open. The bist bench must read a 2.8 kOhm cell; the case stands
+       with ``sense_sky130:spec:bist_error*``.
+   * - C3
+     - A large CODE change draws its charge from the VCLAMP capacitor through
+       the shared ladder, which moves VCLAMP by about 75 mV for several reads.
+     - high
+     - VCLAMP gets its own divider, counted in the energy budget, and the read
+       bench reads R_ON and R_OFF right after CODE steps from 0 and from 31 to
+       the trim code.
+     - Not built yet (``ambra:cell:ref_ladder``).
+   * - C4
+     - The port table lets CODE change just before EN rises, which leaves
+       V_REF some 50 mV from its final value at the strobe.
+     - medium
+     - The datasheet states a minimum time from a CODE change to the rise of
+       EN, the V_REF settling is budgeted from that edge, and the bench makes
+       the worst code change at that limit.
+     - Not built yet (``ambra:cell:ref_ladder``, ``sense_sky130:spec:t_valid*``).
+
+Findings while building sa_latch
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The kit draws one threshold per device instance and scales it with that
+       instance's width. The schematic holds a four-finger pair as one
+       instance, while the extracted netlist holds one device per finger, so
+       the narrow-width factor acts per finger only after extraction. A
+       prediction fitted to the schematic read 10% low against sign-off.
+     - medium
+     - The prediction takes the geometry factor per finger, and the prediction
+       check's Monte Carlo splits every device into its fingers as the layout
+       draws them.
+     - ``tests/test_prediction.py`` (test_pair_sigma_matches_pelgrom_hand_calculation)
+       and ``make check-prediction``.
+   * - F2
+     - The first layout routed every net in one unshielded channel. Unequal
+       coupling onto the floating latch inputs, about 0.1 fF against 130 fF
+       of hold capacitance per side, gave -10.5 mV of mean offset at tt where
+       the schematic gives 0.4 mV.
+     - medium
+     - The layout is now mirror-symmetric about the pair, every signal pair
+       runs between VSS shields, and partner tracks span mirrored lengths. The
+       mean is 6.9 mV at tt. With every partner capacitance made equal by hand
+       in the extracted netlist the nominal offset is 3.1 mV, which is the
+       kickback through the unequal source resistances of R3, so about 4.8 mV
+       still comes from the layout.
+     - Stretch row ``offset_mean``, printed in every sign-off run. No row of
+       the specification bounds the mean, so the residue is listed as an open
+       weakness for the sense_amp work, where the trim choice of C1 must
+       absorb it.
