@@ -1,6 +1,6 @@
 # AMBRA
 
-AMBRA sizes, draws and checks a single-ended current-mode read sense amplifier with built-in self-test for one-transistor-one-resistor memory cells. A chip team gives the cell resistances, the read voltage, the row count and the supply in a design file (designs/sky130.toml). AMBRA builds gm/ID tables from ngspice sweeps of the kit devices, sizes the circuit from them, writes xschem schematics and testbenches, and hands the result to `signoff`.
+AMBRA sizes, draws and checks a single-ended current-mode read sense amplifier with built-in self-test for one-transistor-one-resistor memory cells. A chip team gives the cell resistances, the read voltage, the row count and the supply in a design file (designs/sky130.toml). AMBRA builds gm/ID tables from ngspice sweeps of the kit devices, sizes the circuit from them, writes xschem schematics and testbenches, draws the layout with Magic, and hands the result to `signoff`.
 
 The design follows "A Built-In Self-Test Structure (BIST) for Resistive RAMs Characterization" (sections 3.1 and 3.2). SKY130 at 1.8 V is the first kit; SG13G2 at 1.2 V follows.
 
@@ -10,10 +10,10 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make build` | makes the venv, sizes the default SKY130 design and writes its schematics, symbol, bench and netlists under build/sky130/ |
+| `make build` | makes the venv, sizes the default SKY130 design, and writes its schematics, symbol, bench, netlists and layout under build/sky130/ |
 | `make test` | makes the venv and runs the tests with pytest |
 
-`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `bash .ci/run` does all of it as CI does.
+`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and the pair's area-law ratio with a fixed-seed ngspice Monte Carlo (about a minute on 8 cores). `bash .ci/run` does all of it as CI does, and doc/ci_budget.md gives the time of each step.
 
 ## Tools
 
@@ -21,6 +21,10 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3.11 with v
 
 xschem exits without a netlist when $HOME/.xschem is missing, so the build creates that folder.
 
+## Layout
+
+layout/sky130/sa_latch.tcl draws sa_latch in Magic from the device table that `ambra layout` writes from sizes.json. The input pair is a common centroid with dummies at both ends inside a contacted p-tap ring. Every other device is placed as the mirror image of its partner about the pair's axis, and the nets run in one metal2 channel where each signal pair lies between VSS shields. A re-sized design gets a new layout from the same script.
+
 ## Status
 
-The sa_latch schematic, its offset bench and the latch sizing with its offset prediction are built. Everything not yet built or not yet met is listed in signoff/pending with its reason.
+sa_latch is signed off on SKY130: drc, lvs and pex pass, and the offset bench meets the offset_sigma row on the extracted netlist at all five corners. doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
