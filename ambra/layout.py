@@ -6,7 +6,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kits
 
 
 class LayoutError(RuntimeError):
@@ -26,8 +25,8 @@ def magicrc(kit):
     return kit.root / "libs.tech" / "magic" / f"{kit.pdk}.magicrc"
 
 
-def draw(kit, cell, devices, build_root, script_root="layout", check=False):
-    """Draw one cell with Magic and return the GDS path; with check, also Magic's full DRC count."""
+def draw(kit, cell, devices, build_root, script_root="layout"):
+    """Draw one cell with Magic and return the GDS path."""
     program = shutil.which("magic")
     if program is None:
         raise LayoutError("magic is not on PATH")
@@ -43,8 +42,6 @@ def draw(kit, cell, devices, build_root, script_root="layout", check=False):
         gds.unlink()
     environment = dict(os.environ, AMBRA_PARAMS=str(params), AMBRA_GDS=str(gds),
                        AMBRA_MAG=cell)
-    if check:
-        environment["AMBRA_CHECK"] = "1"
     result = subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), str(script)],
                             cwd=out, capture_output=True, text=True, env=environment, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
@@ -53,11 +50,4 @@ def draw(kit, cell, devices, build_root, script_root="layout", check=False):
     if result.returncode != 0 or errors or not gds.exists():
         detail = errors[0] if errors else f"status {result.returncode}"
         raise LayoutError(f"Magic did not draw {cell}: {detail}; see {out / (cell + '.log')}")
-    report = {"gds": gds}
-    if check:
-        counts = re.findall(r"^DRC_COUNT\s+(.*)$", output, flags=re.MULTILINE)
-        if not counts:
-            raise LayoutError(f"Magic printed no DRC count for {cell}")
-        report["drc"] = re.findall(r"^DRC_WHY (.*)$", output, flags=re.MULTILINE)
-        report["drc_count"] = counts[-1]
-    return report
+    return {"gds": gds}

@@ -50,8 +50,8 @@ Review of the plan
        V_IN side and the trim tap's Thevenin resistance plus one tap switch
        (64 kOhm, 200 fF) on the V_REF side, and prints the signed offset.
      - Spec row ``offset_sigma`` and the stretch row ``offset_mean`` beside
-       it, on the extracted netlist at all five corners. The mean is 6.9 mV
-       at tt and 5.4 to 7.9 mV over the corners, see F2.
+       it, on the extracted netlist at all five corners. The mean is 3.0 mV
+       at tt and 2.0 to 3.7 mV over the corners, see F2.
    * - R4
      - A binary-tree multiplexer left 0.8 to 1.2 steps of settling error at
        the strobe.
@@ -99,7 +99,7 @@ Review of the plan
        above 4.2 mV is refused. The prediction is 3.57 mV.
      - ``tests/test_latch.py`` (test_latch_inputs_past_a_limit_stop,
        test_pelgrom_area_law_against_hand_calculation), spec row
-       ``offset_sigma`` (2.37 to 2.94 mV over the five corners, 40 samples,
+       ``offset_sigma`` (2.35 to 2.90 mV over the five corners, 40 samples,
        extracted), and the prediction check (3.57 mV predicted against
        3.10 mV simulated, 15% apart).
    * - R10
@@ -225,12 +225,17 @@ Findings while building sa_latch
        of hold capacitance per side, gave -10.5 mV of mean offset at tt where
        the schematic gives 0.4 mV.
      - medium
-     - The layout is now mirror-symmetric about the pair, every signal pair
-       runs between VSS shields, and partner tracks span mirrored lengths. The
-       mean is 6.9 mV at tt. With every partner capacitance made equal by hand
-       in the extracted netlist the nominal offset is 3.1 mV, which is the
-       kickback through the unequal source resistances of R3, so about 4.8 mV
-       still comes from the layout.
+     - The layout is now mirror-symmetric about the pair. Devices without a
+       partner (the tail and the TRACK inverter) are split in two halves, one
+       on each side, every signal pair runs between VSS shields, and partner
+       tracks span mirrored lengths. The mean is now 3.0 mV at tt. In a copy
+       of the extracted netlist with every partner capacitance made equal by
+       hand, the nominal offset at tt falls from 3.8 mV to 1.9 mV, and to
+       0.2 mV with no wiring capacitance at all. So about 1.9 mV still comes
+       from layout asymmetry (the pair's A gates are contacted above the row
+       and its B gates below, and INP and INN sit at different distances
+       from their neighbours in the channel), and 1.7 mV is the kickback of
+       R3 through unequal source resistances acting on symmetric wiring.
      - Stretch row ``offset_mean``, printed in every sign-off run. No row of
        the specification bounds the mean, so the residue is listed as an open
        weakness for the sense_amp work, where the trim choice of C1 must

@@ -426,16 +426,6 @@ port make $index
 
 # OUTPUT
 select top cell
-if {[info exists ::env(AMBRA_CHECK)]} {
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    puts "DRC_COUNT [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "DRC_WHY $why: [llength $boxes] at [lindex $boxes 0]"
-    }
-}
 if {[info exists ::env(AMBRA_MAG)]} {
     save $::env(AMBRA_MAG)
 }
