@@ -85,3 +85,44 @@ def bisection_steps(span=SPAN_V, resolution=RESOLUTION_V):
 def offset_control(source):
     return OFFSET_CONTROL.format(span=SPAN_V, span_mv=SPAN_V * 1e3, steps=bisection_steps(), **STROBE,
                                  **source)
+
+
+def copies_control(count, apply, after_apply=()):
+    """Bisect the input difference of `count` latch copies in one deck, one strobe per step.
+
+    `apply(i)` gives the lines that set copy i to the difference vdiff[i]. Every copy prints
+    offset[i] in mV, or says that it was not bracketed.
+    """
+    # two slots at least, because ngspice will not index a vector of one
+    slots = max(count, 2)
+    lines = [".control", f"let lo = vector({slots}) * 0 - {SPAN_V}", f"let hi = vector({slots}) * 0 + {SPAN_V}",
+             f"let bracket = vector({slots}) * 0", "let vdiff = lo", "let step = 0",
+             f"while step < {bisection_steps()}",
+             "  if step = 0", "    let vdiff = lo", "  else", "    if step = 1", "      let vdiff = hi",
+             "    else", "      let vdiff = (lo + hi) / 2", "    end", "  end"]
+    for i in range(count):
+        lines += apply(i)
+    lines += list(after_apply) + [f"  tran 10p {STROBE['t_stop']}n"]
+    for i in range(count):
+        lines += [f"  meas tran up{i} find v(OUTP{i}) at={STROBE['t_sample']}n",
+                  f"  meas tran down{i} find v(OUTN{i}) at={STROBE['t_sample']}n",
+                  f"  let margin = up{i} - down{i}", f"  set margin{i} = $&margin"]
+    lines += ["  destroy all"]
+
+    # bracket checks, then halving
+    for i in range(count):
+        lines += [f"  let margin = $margin{i}",
+                  "  if step = 0", "    if margin < 0", f"      let bracket[{i}] = bracket[{i}] + 1",
+                  "    end", "  end",
+                  "  if step = 1", "    if margin > 0", f"      let bracket[{i}] = bracket[{i}] + 1",
+                  "    end", "  end",
+                  "  if step > 1", "    if margin > 0", f"      let hi[{i}] = vdiff[{i}]", "    else",
+                  f"      let lo[{i}] = vdiff[{i}]", "    end", "  end"]
+    lines += ["  let step = step + 1", "end"]
+
+    for i in range(count):
+        lines += [f"let offset = (lo[{i}] + hi[{i}]) / 2 * 1000", f"let found = bracket[{i}]",
+                  "if found = 2", f"  echo \"offset[{i}] = $&offset\"", "else",
+                  f"  echo \"offset[{i}] not bracketed\"", "end"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)

@@ -25,38 +25,8 @@ def _copy_block(index, source):
 
 
 def _control(count):
-    timing = benches.STROBE
-    span = benches.SPAN_V
-    # two slots at least, because ngspice will not index a vector of one
-    slots = max(count, 2)
-    lines = [".control", f"let lo = vector({slots}) * 0 - {span}", f"let hi = vector({slots}) * 0 + {span}",
-             f"let bracket = vector({slots}) * 0", "let vdiff = lo", "let step = 0",
-             f"while step < {benches.bisection_steps()}",
-             "  if step = 0", "    let vdiff = lo", "  else", "    if step = 1", "      let vdiff = hi",
-             "    else", "      let vdiff = (lo + hi) / 2", "    end", "  end"]
-    for i in range(count):
-        lines += [f"  let value = vdiff[{i}]", f"  alterparam vd{i} = $&value"]
-    lines += ["  reset", f"  tran 10p {timing['t_stop']}n"]
-    for i in range(count):
-        lines += [f"  meas tran up{i} find v(OUTP{i}) at={timing['t_sample']}n",
-                  f"  meas tran down{i} find v(OUTN{i}) at={timing['t_sample']}n",
-                  f"  let margin{i} = up{i} - down{i}", f"  set margin{i} = $&margin{i}"]
-    lines += ["  destroy all"]
-    for i in range(count):
-        lines += [f"  let margin = $margin{i}",
-                  "  if step = 0", "    if margin < 0", f"      let bracket[{i}] = bracket[{i}] + 1",
-                  "    end", "  end",
-                  "  if step = 1", "    if margin > 0", f"      let bracket[{i}] = bracket[{i}] + 1",
-                  "    end", "  end",
-                  "  if step > 1", "    if margin > 0", f"      let hi[{i}] = vdiff[{i}]", "    else",
-                  f"      let lo[{i}] = vdiff[{i}]", "    end", "  end"]
-    lines += ["  let step = step + 1", "end"]
-    for i in range(count):
-        lines += [f"let offset = (lo[{i}] + hi[{i}]) / 2 * 1000", f"let ok = bracket[{i}]",
-                  "if ok = 2", f"  echo \"offset{i} = $&offset\"", "else",
-                  f"  echo \"offset{i} not bracketed\"", "end"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+    return benches.copies_control(
+        count, lambda i: [f"  let value = vdiff[{i}]", f"  alterparam vd{i} = $&value"], ["  reset"])
 
 
 def _copy_deck(kit, source, devices, shifts):
@@ -84,7 +54,7 @@ def gains(kit, cells, source, folder, workers=None):
         cell_index, term, devices, shifts = job
         output = spice.run(_copy_deck(kit, source, devices, shifts), Path(folder) / f"cell{cell_index}_{term}",
                            "gain")
-        return spice.single(output, "offset0")
+        return spice.single(output, "offset")
 
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
         offsets = list(pool.map(one, jobs))

@@ -104,42 +104,11 @@ def latch_source(sizes, c_vin, c_vref):
 # LATCH OFFSET MONTE CARLO
 
 def _latch_control(copies, v_cm):
-    timing = benches.STROBE
-    span = benches.SPAN_V
-    steps = benches.bisection_steps()
-    lines = [".control", f"let lo = vector({copies}) * 0 - {span}", f"let hi = vector({copies}) * 0 + {span}",
-             f"let bracket = vector({copies}) * 0", "let step = 0", f"while step < {steps}",
-             "  if step = 0", "    let vdiff = lo", "  else", "    if step = 1", "      let vdiff = hi",
-             "    else", "      let vdiff = (lo + hi) / 2", "    end", "  end"]
-
     # the sources are altered in place because a reset would read the whole model library again
-    for i in range(copies):
-        lines += [f"  let plus = {v_cm:.6f} + vdiff[{i}] / 2", f"  let minus = {v_cm:.6f} - vdiff[{i}] / 2",
-                  f"  alter vsp{i} dc = $&plus", f"  alter vsn{i} dc = $&minus"]
-    lines += [f"  tran 10p {timing['t_stop']}n"]
-    for i in range(copies):
-        lines += [f"  meas tran up{i} find v(outp{i}) at={timing['t_sample']}n",
-                  f"  meas tran down{i} find v(outn{i}) at={timing['t_sample']}n",
-                  f"  let margin = up{i} - down{i}", f"  set margin{i} = $&margin"]
-    lines += ["  destroy all"]
-
-    # bracket checks, then halving
-    for i in range(copies):
-        lines += [f"  let margin = $margin{i}",
-                  "  if step = 0", "    if margin < 0", f"      let bracket[{i}] = bracket[{i}] + 1",
-                  "    end", "  end",
-                  "  if step = 1", "    if margin > 0", f"      let bracket[{i}] = bracket[{i}] + 1",
-                  "    end", "  end",
-                  "  if step > 1", "    if margin > 0", f"      let hi[{i}] = vdiff[{i}]", "    else",
-                  f"      let lo[{i}] = vdiff[{i}]", "    end", "  end"]
-    lines += ["  let step = step + 1", "end"]
-
-    for i in range(copies):
-        lines += [f"let offset = (lo[{i}] + hi[{i}]) / 2 * 1000", f"let found = bracket[{i}]",
-                  "if found = 2", f"  echo \"offset[{i}] = $&offset\"", "else",
-                  f"  echo \"offset[{i}] not bracketed\"", "end"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+    def apply(i):
+        return [f"  let plus = {v_cm:.6f} + vdiff[{i}] / 2", f"  let minus = {v_cm:.6f} - vdiff[{i}] / 2",
+                f"  alter vsp{i} dc = $&plus", f"  alter vsn{i} dc = $&minus"]
+    return benches.copies_control(copies, apply)
 
 
 def latch_deck(kit, cell, source, copies, seed):

@@ -101,7 +101,7 @@ Review of the plan
        test_pelgrom_area_law_against_hand_calculation), spec row
        ``offset_sigma`` (2.35 to 2.90 mV over the five corners, 40 samples,
        extracted), and the prediction check (3.57 mV predicted against
-       3.10 mV simulated, 15% apart).
+       3.64 mV simulated at tt, 2% apart).
    * - R10
      - With the square root dropped in sizing and prediction, the prediction
        still landed within 25%.

@@ -1,7 +1,3 @@
-# Magic script: draws sa_latch from the device table that AMBRA writes from sizes.json.
-# Run as: magic -dnull -noconsole -rcfile <kit magicrc> layout/sky130/sa_latch.tcl
-# with AMBRA_PARAMS (the device table) and AMBRA_GDS (the output) set.
-
 source $::env(AMBRA_PARAMS)
 drc off
 snap internal
@@ -59,7 +55,6 @@ proc diffusion_length {name} {
 }
 
 # CONTACTED SOURCE OR DRAIN
-# side n: the diffusion lies at y 0..wf and stripes leave upwards; side p is mirrored about the top rail line
 proc source_drain {x y0 y1 contact} {
     rect $contact [expr {$x + 0.06}] [expr {$y0 + 0.06}] [expr {$x + 0.23}] [expr {$y1 - 0.06}]
     rect li [expr {$x + 0.06}] [expr {$y0 - 0.02}] [expr {$x + 0.23}] [expr {$y1 + 0.02}]
