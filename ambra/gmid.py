@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .spice import cores
+
 TABLE_VERSION = 1
 QUANTITIES = ("id_w", "gm_w", "gds_w", "cgg_w", "vth")
 
@@ -481,7 +483,7 @@ def load(kit, build_root="build", workers=None, ngspice="ngspice"):
             _write_cache(_cache_path(build_root, kit, *job), arrays, stamps[job])
             return arrays
 
-        with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        with ThreadPoolExecutor(max_workers=workers or cores()) as pool:
             for job, arrays in zip(missing, pool.map(build, missing)):
                 found[job] = arrays
 

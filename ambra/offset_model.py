@@ -1,7 +1,6 @@
 """Offset gains of the latch from a threshold-perturbation run, in the manner of a DC match analysis."""
 
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -56,7 +55,7 @@ def gains(kit, cells, source, folder, workers=None):
                            "gain")
         return spice.single(output, "offset")
 
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or spice.cores()) as pool:
         offsets = list(pool.map(one, jobs))
 
     results = [{} for _ in cells]

@@ -21,7 +21,7 @@ PAIR_DECKS = 4            # ngspice slows more than linearly with mismatch insta
 PAIR_SEED = 7             # deck k runs with seed PAIR_SEED + k
 CURRENT_DENSITY = 2e-6    # A per um of gate width
 NARROW_DIVISOR = 4
-WORKERS = 6
+WORKERS = 6               # at most, and never more than the processors
 
 
 class PredictionError(ValueError):
@@ -255,7 +255,7 @@ def _pair_decks(kit, device, count, seed, decks, folder, pool):
 
 
 def pair_monte_carlo(kit, device, folder, count=PAIR_COUNT, seed=PAIR_SEED, decks=PAIR_DECKS):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=min(WORKERS, spice.cores())) as pool:
         differences = _pair_decks(kit, device, count, seed, decks, folder, pool)()
     return _pair_result(differences, device, count, seed)
 
@@ -267,7 +267,7 @@ def simulate(kit, sizes, source, folder, samples=LATCH_SAMPLES, decks=LATCH_DECK
     device = pair_device(sizes)
     folder = Path(folder)
     seeds = [LATCH_SEED + index for index in range(decks)]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=min(WORKERS, spice.cores())) as pool:
         pair_job = _pair_decks(kit, device, pairs, PAIR_SEED, PAIR_DECKS, folder, pool)
         latch_jobs = [pool.submit(_run_latch_deck, kit, cell, source, copies, seed, folder / f"offset_{seed}")
                       for copies, seed in zip(deck_sizes(samples, decks), seeds)]

@@ -53,6 +53,15 @@ def subcircuit(name, ports, devices, shifts=None):
     return "\n".join(lines)
 
 
+def cores():
+    """Processors this process may run on: never more ngspice runs than that, because
+    ngspice slows by an order of magnitude when runs share a processor."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
 def run(deck, folder, name="deck"):
     """Run one ngspice batch job in its own folder with one thread, and return its output."""
     program = shutil.which("ngspice")
