@@ -54,8 +54,7 @@ def subcircuit(name, ports, devices, shifts=None):
 
 
 def cores():
-    """Processors this process may run on: never more ngspice runs than that, because
-    ngspice slows by an order of magnitude when runs share a processor."""
+    """Processors this process may run on, which bounds the ngspice runs at a time."""
     try:
         return max(1, len(os.sched_getaffinity(0)))
     except AttributeError:
@@ -71,6 +70,10 @@ def run(deck, folder, name="deck"):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+
+    # ngspice ignores OMP_NUM_THREADS, and its idle OpenMP thread spins away the processor
+    # that another run needs
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([program, "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env=environment, stdin=subprocess.DEVNULL)
