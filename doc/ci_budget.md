@@ -4,19 +4,19 @@ CI runs `bash .ci/run` on a clean clone with an empty HOME. It makes the venv, b
 
 ## Measured runs
 
-Both runs below were made on the same 8-core machine (x86-64, 2.45 GHz, 24 GB) from a clean clone of commit facd890 or its parent, with HOME pointing at an empty folder. The 2-core run was held to two processors with `taskset -c 0,1`, so every tool saw two processors, as it would on a 2-core machine. Times are wall-clock seconds, as printed by the `time` lines of `.ci/run` and by `signoff`.
+Both runs below were made on the same 8-core machine (x86-64, 2.45 GHz, 24 GB) with HOME pointing at an empty folder, the 8-core run from a clean clone of commit 7bdb2e0 and the 2-core run from commit facd890, which differs from it only in this file. The 2-core run was held to two processors with `taskset -c 0,1`, so every tool saw two processors, as it would on a 2-core machine. Times are wall-clock seconds, as printed by the `time` lines of `.ci/run` and by `signoff`.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| `make build` (venv, gm/ID tables, sizing, schematics, layout) | 43 | 77 |
-| signoff lock, drc, lvs, pex | 5 | 6 |
-| signoff spec (offset bench, 5 corners x 40 samples, extracted) | 59 | 228 |
-| signoff faults, both in parallel | 152 | 544 |
-| fault quarter_width_pair (rebuild, then the offset row alone) | 152 | 543 |
-| fault dropped_sqrt (`make check-prediction` on the patched copy) | 59 | 118 |
-| signoff run, whole | 212 | 773 |
-| `make test` (79 tests) | 39 | 74 |
-| `bash .ci/run`, whole | 294 | 925 |
+| `make build` (venv, gm/ID tables, sizing, schematics, layout) | 38 | 77 |
+| signoff lock, drc, lvs, pex | 6 | 6 |
+| signoff spec (offset bench, 5 corners x 40 samples, extracted) | 62 | 228 |
+| signoff faults, both in parallel | 131 | 544 |
+| fault quarter_width_pair (rebuild, then the offset row alone) | 130 | 543 |
+| fault dropped_sqrt (`make check-prediction` on the patched copy) | 48 | 118 |
+| signoff run, whole | 193 | 773 |
+| `make test` (79 tests) | 37 | 74 |
+| `bash .ci/run`, whole | 268 | 925 |
 
 One sample of the offset bench on the extracted netlist takes 3.0 s on one processor (median of three runs of `signoff sim signoff/sense_sky130.toml offset --corner tt --samples 0`, timed with farm-bench and pinned to one core). The offset row therefore costs 200 samples, about 600 processor-seconds, and the quarter-width fault costs the same again.
 
