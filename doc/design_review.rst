@@ -109,8 +109,8 @@ Review of the plan
      - Built. The prediction check also holds the area-law ratio
        sigma(W/4) / sigma(W) of the pair within 20% of a pair Monte Carlo
        (2.72 predicted against 2.60 simulated).
-     - Fault ``dropped_sqrt`` on ``make check-prediction``, which fails with
-       the ratio at 5.74 against 2.74. ``tests/test_prediction.py`` holds the
+     - Fault ``dropped_sqrt`` on ``make check-prediction``. On a copy with
+       the patch applied the check fails with the ratio at 5.74 against 2.74. ``tests/test_prediction.py`` holds the
        limits.
    * - R11
      - The rank correlation of V_IN with the cell current is negative, so a
@@ -211,8 +211,9 @@ Findings while building sa_latch
      - The kit draws one threshold per device instance and scales it with that
        instance's width. The schematic holds a four-finger pair as one
        instance, while the extracted netlist holds one device per finger, so
-       the narrow-width factor acts per finger only after extraction. A
-       prediction fitted to the schematic read 10% low against sign-off.
+       the narrow-width factor acts per finger only after extraction. Taken at
+       the total width, the factor gives a prediction about 10% lower than
+       the one that sign-off simulates.
      - medium
      - The prediction takes the geometry factor per finger, and the prediction
        check's Monte Carlo splits every device into its fingers as the layout
