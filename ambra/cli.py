@@ -82,14 +82,18 @@ def draw_views(sizes, build_root):
     return netlist_dir
 
 
+def read_sizes(build_root, kit_name):
+    path = Path(build_root) / kit_name / "sizes.json"
+    if not path.exists():
+        raise design.DesignError(f"{path} is missing: run ambra size first")
+    return json.loads(path.read_text())
+
+
 def check_prediction(kit_name, build_root):
     report_path = Path(build_root) / kit_name / "prediction.txt"
     try:
         kit = kits.get(kit_name)
-        sizes_path = Path(build_root) / kit.name / "sizes.json"
-        if not sizes_path.exists():
-            raise design.DesignError(f"{sizes_path} is missing: run ambra size first")
-        sizes = json.loads(sizes_path.read_text())
+        sizes = read_sizes(build_root, kit.name)
         source = prediction.latch_source(sizes, C_VIN, C_VREF)
         passed, text = prediction.check(kit, sizes, source, Path(build_root) / kit.name / "prediction")
     except (design.DesignError, kits.KitError, spice.SpiceError, ValueError) as error:
@@ -128,16 +132,10 @@ def main(argv=None):
             print(f"wrote {target}: predicted latch offset sigma {prediction['sigma_mv']:.2f} mV, "
                   f"RL {sizes['read']['r_load']:g} ohm")
         elif args.command == "views":
-            sizes_path = Path(args.build) / args.kit / "sizes.json"
-            if not sizes_path.exists():
-                raise design.DesignError(f"{sizes_path} is missing: run ambra size first")
-            out = draw_views(json.loads(sizes_path.read_text()), args.build)
+            out = draw_views(read_sizes(args.build, args.kit), args.build)
             print(f"wrote schematics and netlists under {out.parent}")
         elif args.command == "layout":
-            sizes_path = Path(args.build) / args.kit / "sizes.json"
-            if not sizes_path.exists():
-                raise design.DesignError(f"{sizes_path} is missing: run ambra size first")
-            sizes = json.loads(sizes_path.read_text())
+            sizes = read_sizes(args.build, args.kit)
             drawn = layout.draw(kits.get(args.kit), "sa_latch", sizes["sa_latch"]["devices"], args.build)
             print(f"wrote {drawn['gds']}")
     except (design.DesignError, kits.KitError, layout.LayoutError, ValueError) as error:

@@ -21,6 +21,13 @@ def _snap_up(value):
     return math.ceil(value / SNAP - 1e-9) * SNAP
 
 
+def _folded(width):
+    """Finger count and total width of a device folded into fingers of at most MAX_FINGER_UM,
+    each on the snap grid."""
+    fingers = max(1, math.ceil(width / MAX_FINGER_UM - 1e-9))
+    return fingers, fingers * _snap_up(width / fingers)
+
+
 def _device(model, w, l, nf, d, g, s, b):
     return {"model": model, "w": round(w, 3), "l": l, "nf": nf, "d": d, "g": g, "s": s, "b": b}
 
@@ -30,17 +37,13 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width):
     fingers = spec["pair_fingers"]
     pair_length = spec["pair_length"]
     pair_width = fingers * pair_finger
-    cross_n_fingers = max(1, math.ceil(cross_n_width / MAX_FINGER_UM - 1e-9))
-    cross_n_width = cross_n_fingers * _snap_up(cross_n_width / cross_n_fingers)
+    cross_n_fingers, cross_n_width = _folded(cross_n_width)
     cross_n = _device(n, cross_n_width, spec["cross_n_length"], cross_n_fingers, "ON", "OP", "DP", "VSS")
     cross_p = _device(p, spec["cross_p_width"], spec["cross_p_length"], 1, "ON", "OP", "VDD", "VDD")
     pair = _device(n, pair_width, pair_length, fingers, "DP", "INP", "TAIL", "VSS")
-    tail_width = _snap_up(pair_width / 2)
-    tail_fingers = max(1, math.ceil(tail_width / MAX_FINGER_UM - 1e-9))
-    tail_width = tail_fingers * _snap_up(tail_width / tail_fingers)
+    tail_fingers, tail_width = _folded(_snap_up(pair_width / 2))
     switch = spec["switch_width"]
-    cap_fingers = max(1, math.ceil(cap_width / MAX_FINGER_UM - 1e-9))
-    cap_width = cap_fingers * _snap_up(cap_width / cap_fingers)
+    cap_fingers, cap_width = _folded(cap_width)
     return {
         # two fingers each, so the layout can place one on either side of the axis
         "MTN": _device(n, 1.0, 0.15, 2, "TRACKB", "TRACK", "VSS", "VSS"),
@@ -111,7 +114,7 @@ def _optimise(kit, spec, gains, target, min_finger, cap_width):
                                                            spec["cross_p_length"], 1)
     for step in range(1, 65):
         cross_width = 0.5 * step
-        cross_fingers = max(1, math.ceil(cross_width / MAX_FINGER_UM - 1e-9))
+        cross_fingers = _folded(cross_width)[0]
         n_term = gains["cross_n"] * offset_model.pair_sigma_mv(kit, kit.nmos, cross_width,
                                                                spec["cross_n_length"], cross_fingers)
         budget_sq = target ** 2 - n_term ** 2 - p_term ** 2

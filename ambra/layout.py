@@ -39,8 +39,7 @@ def draw(kit, cell, devices, build_root, script_root="layout"):
     gds = out / f"{cell}.gds"
     if gds.exists():
         gds.unlink()
-    environment = dict(os.environ, AMBRA_PARAMS=str(params), AMBRA_GDS=str(gds),
-                       AMBRA_MAG=cell)
+    environment = dict(os.environ, AMBRA_PARAMS=str(params), AMBRA_GDS=str(gds))
     result = subprocess.run([program, "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), str(script)],
                             cwd=out, capture_output=True, text=True, env=environment, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr

@@ -167,7 +167,7 @@ def latch_offsets(output, copies):
 
 def deck_sizes(samples, decks):
     if samples < 2 * decks:
-        raise PredictionError(f"{samples} samples cannot fill {decks} decks of two copies")
+        raise PredictionError(f"{samples} samples cannot fill {decks} decks of two each")
     share, extra = divmod(samples, decks)
     return [share + (1 if index < extra else 0) for index in range(decks)]
 
@@ -242,9 +242,7 @@ def _pair_result(differences, device, count, seed):
 
 
 def _pair_decks(kit, device, count, seed, decks, folder, pool):
-    shares = [count // decks + (1 if index < count % decks else 0) for index in range(decks)]
-    if min(shares) < 2:
-        raise PredictionError(f"{count} pairs cannot fill {decks} decks of two pairs")
+    shares = deck_sizes(count, decks)
     jobs = [pool.submit(_run_pair_deck, kit, device, share, seed + index, Path(folder) / f"pairs_{seed + index}")
             for index, share in enumerate(shares)]
 

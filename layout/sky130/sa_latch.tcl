@@ -421,8 +421,5 @@ port make $index
 
 # OUTPUT
 select top cell
-if {[info exists ::env(AMBRA_MAG)]} {
-    save $::env(AMBRA_MAG)
-}
 gds write $::env(AMBRA_GDS)
 quit -noprompt
