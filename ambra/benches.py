@@ -1,74 +1,11 @@
-"""Testbench sources, written as xschem schematics around the cell symbols."""
+"""sa_latch benches, rendered from the templates in ambra/templates."""
 
-# xschem cuts a code block at its first double quote, so the control script uses none
-OFFSET_CONTROL = """\
-.param vd=0
-.param vcm={{vdd*{cm_fraction:.5f}}}
-VDD VDD 0 {{vdd}}
-VSS VSS 0 0
-VSP SP 0 {{vcm+vd/2}}
-VSN SN 0 {{vcm-vd/2}}
-RL SP VIN {r_load:.6g}
-RREF SN VREF {r_reference:.6g}
-CVIN VIN 0 {c_vin:.4g}
-CVREF VREF 0 {c_vref:.4g}
-VTRACK TRACK 0 PWL(0 {{vdd}} {t_open}n {{vdd}} {t_open_end}n 0)
-VSAE SAE 0 PWL(0 0 {t_strobe}n 0 {t_strobe_end}n {{vdd}})
-.control
-let lo = -{span}
-let hi = {span}
-let bracket = 0
-let step = 0
-while step < {steps}
-  if step = 0
-    let vdiff = lo
-  else
-    if step = 1
-      let vdiff = hi
-    else
-      let vdiff = (lo + hi) / 2
-    end
-  end
-  alterparam vd = $&vdiff
-  reset
-  tran 10p {t_stop}n
-  meas tran decp find v(OUTP) at={t_sample}n
-  meas tran decn find v(OUTN) at={t_sample}n
-  let margin = decp - decn
-  set margin = $&margin
-  destroy all
-  let margin = $margin
-  if step = 0
-    if margin < 0
-      let bracket = bracket + 1
-    end
-  end
-  if step = 1
-    if margin > 0
-      let bracket = bracket + 1
-    end
-  end
-  if step > 1
-    if margin > 0
-      let hi = vdiff
-    else
-      let lo = vdiff
-    end
-  end
-  let step = step + 1
-end
-if bracket = 2
-  let offset_mv = (lo + hi) / 2 * 1000
-  print offset_mv
-else
-  echo offset search not bracketed within {span_mv:g} mV
-end
-.endc
-"""
+from .views import TEMPLATES
 
-# timing of one strobe: the switches open, then SAE rises a gate delay later
+# timing of one strobe: the switches open, then SAE rises a gate delay later. The PMOS pair decides
+# in up to 5 ns at the PMOS-only bench's common mode (ss_hot), so the decision is read 5.8 ns after SAE.
 STROBE = {"t_open": 2.0, "t_open_end": 2.05, "t_strobe": 2.2, "t_strobe_end": 2.25,
-          "t_sample": 5.5, "t_stop": 6.0}
+          "t_sample": 8.0, "t_stop": 8.5}
 SPAN_V = 0.1
 RESOLUTION_V = 1e-4
 
@@ -82,47 +19,42 @@ def bisection_steps(span=SPAN_V, resolution=RESOLUTION_V):
     return halvings + 2
 
 
+def _search():
+    return {"span": SPAN_V, "span_mv": f"{SPAN_V * 1e3:g}", "steps": bisection_steps()}
+
+
+def render(name, **values):
+    return TEMPLATES.get_template(name).render(timing=STROBE, search=_search(), **values)
+
+
 def offset_control(source):
-    return OFFSET_CONTROL.format(span=SPAN_V, span_mv=SPAN_V * 1e3, steps=bisection_steps(), **STROBE,
-                                 **source)
+    """Sources and control script of the xschem offset bench around one sa_latch."""
+    # xschem cuts a code block at its first double quote, so this script uses none
+    return render("offset.spice.j2", source=source, outputs=lambda i: ("OUTP", "OUTN"))
 
 
-def copies_control(count, apply, after_apply=()):
-    """Bisect the input difference of `count` latch copies in one deck, one strobe per step.
+def gain_deck(header, subcircuit, source):
+    return render("offset_gain.spice.j2", header=header, subcircuit=subcircuit, source=source,
+                  outputs=lambda i: (f"OUTP{i}", f"OUTN{i}"))
 
-    `apply(i)` gives the lines that set copy i to the difference vdiff[i]. Every copy prints
-    offset[i] in mV, or says that it was not bracketed.
-    """
-    # two slots at least, because ngspice will not index a vector of one
-    slots = max(count, 2)
-    lines = [".control", f"let lo = vector({slots}) * 0 - {SPAN_V}", f"let hi = vector({slots}) * 0 + {SPAN_V}",
-             f"let bracket = vector({slots}) * 0", "let vdiff = lo", "let step = 0",
-             f"while step < {bisection_steps()}",
-             "  if step = 0", "    let vdiff = lo", "  else", "    if step = 1", "      let vdiff = hi",
-             "    else", "      let vdiff = (lo + hi) / 2", "    end", "  end"]
-    for i in range(count):
-        lines += apply(i)
-    lines += list(after_apply) + [f"  tran 10p {STROBE['t_stop']}n"]
-    for i in range(count):
-        lines += [f"  meas tran up{i} find v(OUTP{i}) at={STROBE['t_sample']}n",
-                  f"  meas tran down{i} find v(OUTN{i}) at={STROBE['t_sample']}n",
-                  f"  let margin = up{i} - down{i}", f"  set margin{i} = $&margin"]
-    lines += ["  destroy all"]
 
-    # bracket checks, then halving
-    for i in range(count):
-        lines += [f"  let margin = $margin{i}",
-                  "  if step = 0", "    if margin < 0", f"      let bracket[{i}] = bracket[{i}] + 1",
-                  "    end", "  end",
-                  "  if step = 1", "    if margin > 0", f"      let bracket[{i}] = bracket[{i}] + 1",
-                  "    end", "  end",
-                  "  if step > 1", "    if margin > 0", f"      let hi[{i}] = vdiff[{i}]", "    else",
-                  f"      let lo[{i}] = vdiff[{i}]", "    end", "  end"]
-    lines += ["  let step = step + 1", "end"]
+def monte_carlo_deck(header, subcircuit, source, count, seed, v_cm, nets):
+    return render("offset_mc.spice.j2", header=header, subcircuit=subcircuit, source=source, count=count,
+                  seed=seed, v_cm=v_cm, nets=nets, outputs=lambda i: (f"OUTP{i}", f"OUTN{i}"))
 
-    for i in range(count):
-        lines += [f"let offset = (lo[{i}] + hi[{i}]) / 2 * 1000", f"let found = bracket[{i}]",
-                  "if found = 2", f"  echo \"offset[{i}] = $&offset\"", "else",
-                  f"  echo \"offset[{i}] not bracketed\"", "end"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+
+def pair_deck(header, lines, count, seed, supply=None):
+    return TEMPLATES.get_template("pair_mc.spice.j2").render(header=header, lines=lines, count=count, seed=seed,
+                                                            supply=supply)
+
+
+def decision_deck(header, subcircuit, source, points):
+    """One strobe of a latch copy at each point, a dict of v_cm and v_diff in volts."""
+    return render("decision.spice.j2", header=header, subcircuit=subcircuit, source=source, points=points)
+
+
+def cell_read_deck(header, clamp, v_clamp, r_load, resistances):
+    """Operating point of the load, the clamp and one cell resistance after another (the cell's
+    resistance includes the access and switch resistances)."""
+    return TEMPLATES.get_template("cell_read.spice.j2").render(header=header, clamp=clamp, v_clamp=v_clamp,
+                                                              r_load=r_load, resistances=resistances)

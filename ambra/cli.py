@@ -4,11 +4,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import benches, design, gmid, kits, latch, layout, prediction, readpath, spice, views
+from . import benches, design, gmid, inputrange, kits, latch, layout, prediction, readpath, spice, views
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
 C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
-TAIL_V = 0.1       # tail node while the pair integrates
+OFFSET_BENCHES = ("offset", "offset_low")
 LATCH_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "OUTP": "opin", "OUTN": "opin"}
 
 
@@ -30,16 +30,32 @@ def size(kit_name, design_path, build_root, root="."):
     corners = locked_corners(root, kit.name)
 
     read_path = readpath.size_read_path(spec, tables, kit, corners)
-    cm_floor = tables[kit.nmos]["tt"].at_gm_id(spec["latch"]["pair_length"], 0.0, 10.0)["vgs"] + TAIL_V
-    r_load, windows = readpath.size_load(read_path, spec, cm_floor)
+    pairs = inputrange.pair_ranges(tables, kit, spec["latch"], corners)
+    r_load, windows = readpath.size_load(read_path, spec, {name: pair["nmos_from"] for name, pair in pairs.items()})
+    cells = inputrange.cell_range(read_path, spec, r_load, tables, kit)
+    margin = spec["latch"]["range_margin"]
+    worst = inputrange.check(cells, pairs, margin)
+
+    # offset benches: the trim tap at the read window's common mode, and a tap where the PMOS pair decides alone
     source = readpath.trim_source(read_path, spec, r_load)
-    gain_source = {"cm_fraction": source["cm_fraction"], "v_cm": source["v_cm"], "r_load": r_load,
-                   "r_reference": source["r_reference"], "c_vin": C_VIN, "c_vref": C_VREF}
-    cell = latch.size(kit, spec, tables, gain_source, Path(build_root) / kit.name)
+    segments = spec["ladder"]["segments"]
+    low_tap = inputrange.low_tap(pairs, segments, margin)
+    low = readpath.tap_source(spec, low_tap)
+    common = {"r_load": r_load, "c_vin": C_VIN, "c_vref": C_VREF}
+    sources = {
+        "offset": dict(common, cm_fraction=source["cm_fraction"], v_cm=source["v_cm"],
+                       r_reference=source["r_reference"], tap=source["trim_tap"]),
+        "offset_low": dict(common, cm_fraction=low_tap / segments, v_cm=low_tap / segments * spec["vdd"],
+                           r_reference=low["r_reference"], tap=low_tap),
+    }
+    cell = latch.size(kit, spec, tables, sources, Path(build_root) / kit.name)
     return {
         "kit": kit.name,
         "vdd": spec["vdd"],
-        "read": dict(read_path, r_load=r_load, windows_mv=windows, latch_cm_floor=cm_floor, **source),
+        "read": dict(read_path, r_load=r_load, windows_mv=windows, **source),
+        "input_range": {"margin": margin, "worst": worst,
+                        "corners": {name: dict(pairs[name], cells=list(cells[name])) for name in pairs}},
+        "offset_sources": sources,
         "sa_latch": cell,
     }
 
@@ -68,17 +84,16 @@ def draw_views(sizes, build_root):
     directions = {port: {"opin": "out", "iopin": "inout"}.get(LATCH_PORT_KINDS.get(port), "in") for port in ports}
     (xschem_dir / "sa_latch.sym").write_text(views.render_symbol(ports, directions))
 
-    # offset bench
-    read = sizes["read"]
-    source = {"cm_fraction": read["cm_fraction"], "r_load": read["r_load"],
-              "r_reference": read["r_reference"], "c_vin": C_VIN, "c_vref": C_VREF}
+    # offset benches
     dut = views.subcircuit_instance("x1", "sa_latch", ports, {port: port for port in ports}, 0, 0)
-    (xschem_dir / "offset.sch").write_text(
-        views.render_schematic([], [dut], code=benches.offset_control(source)))
+    for bench in OFFSET_BENCHES:
+        (xschem_dir / f"{bench}.sch").write_text(
+            views.render_schematic([], [dut], code=benches.offset_control(sizes["offset_sources"][bench])))
 
     netlist_dir = out / "netlist"
     views.netlist(xschem_dir / "sa_latch.sch", netlist_dir, kit, subckt=True)
-    views.netlist(xschem_dir / "offset.sch", netlist_dir, kit, subckt=False)
+    for bench in OFFSET_BENCHES:
+        views.netlist(xschem_dir / f"{bench}.sch", netlist_dir, kit, subckt=False)
     return netlist_dir
 
 
@@ -94,8 +109,7 @@ def check_prediction(kit_name, build_root):
     try:
         kit = kits.get(kit_name)
         sizes = read_sizes(build_root, kit.name)
-        source = prediction.latch_source(sizes, C_VIN, C_VREF)
-        passed, text = prediction.check(kit, sizes, source, Path(build_root) / kit.name / "prediction")
+        passed, text = prediction.check(kit, sizes, Path(build_root) / kit.name / "prediction")
     except (design.DesignError, kits.KitError, spice.SpiceError, ValueError) as error:
         # a stale PASS report must not outlive a check that could not run
         if report_path.parent.is_dir():
@@ -128,9 +142,12 @@ def main(argv=None):
         if args.command == "size":
             sizes = size(args.kit, design_path, args.build)
             target = write_sizes(sizes, args.build)
-            prediction = sizes["sa_latch"]["prediction"]
-            print(f"wrote {target}: predicted latch offset sigma {prediction['sigma_mv']:.2f} mV, "
-                  f"RL {sizes['read']['r_load']:g} ohm")
+            ranges = sizes["input_range"]["corners"]
+            print(inputrange.table({name: ranges[name]["cells"] for name in ranges}, ranges))
+            predictions = sizes["sa_latch"]["predictions"]
+            sigmas = ", ".join(f"{bench} {predictions[bench]['sigma_mv']:.2f} mV" for bench in OFFSET_BENCHES)
+            print(f"wrote {target}: predicted latch offset sigma {sigmas}, RL {sizes['read']['r_load']:g} ohm, "
+                  f"PMOS-only bench at tap {sizes['offset_sources']['offset_low']['tap']}")
         elif args.command == "views":
             out = draw_views(read_sizes(args.build, args.kit), args.build)
             print(f"wrote schematics and netlists under {out.parent}")

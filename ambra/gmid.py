@@ -28,6 +28,7 @@ class BuildError(RuntimeError):
 class Device:
     model: str
     polarity: int  # +1 for n-channel, -1 for p-channel
+    lengths: tuple = ()  # um, where the device's bins start above the kit grid's shortest length
 
 
 @dataclass(frozen=True)
@@ -71,6 +72,8 @@ KITS = {
         devices={
             "nfet_01v8": Device("sky130_fd_pr__nfet_01v8", +1),
             "pfet_01v8": Device("sky130_fd_pr__pfet_01v8", -1),
+            # no bin of the low-threshold PMOS is shorter than 0.35 um
+            "pfet_01v8_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", -1, (0.35, 0.5, 1.0, 2.0)),
         },
         corners={
             "tt": Corner("tt", 27.0),
@@ -99,6 +102,10 @@ def kit_description(kit):
     if kit not in KITS:
         raise ValueError(f"unknown kit {kit!r}, known kits are {', '.join(sorted(KITS))}")
     return KITS[kit]
+
+
+def lengths_of(description, device):
+    return description.devices[device].lengths or description.grid.lengths
 
 
 def pdk_root():
@@ -173,7 +180,7 @@ def fingerprint(kit, device, corner, memo=None):
         "models": memo[key],
         "device": [chip.model, chip.polarity],
         "corner": [setting.section, setting.temperature],
-        "grid": [list(grid.lengths), list(grid.vsbs), grid.vgs_stop, grid.vgs_step, grid.vds, grid.width],
+        "grid": [list(lengths_of(description, device)), list(grid.vsbs), grid.vgs_stop, grid.vgs_step, grid.vds, grid.width],
         "probe": description.probe,
         "parameters": description.parameters,
         "init": list(description.init),
@@ -204,13 +211,14 @@ def _deck(kit, device, corner):
     lines.append(f"vd d 0 {sign * grid.vds:g}")
     lines.append("vg g 0 0")
     lines.append("vb b 0 0")
-    for index, length in enumerate(grid.lengths):
+    lengths = lengths_of(description, device)
+    for index, length in enumerate(lengths):
         lines.append(f"xm{index} d g 0 b {chip.model} w={grid.width:g} l={length:g}")
 
     # The device vectors must be listed in save before the sweep, otherwise
     # wrdata prints the last point of the sweep on every row.
     columns = ["v(b)"]
-    for index in range(len(grid.lengths)):
+    for index in range(len(lengths)):
         for quantity in QUANTITIES:
             if quantity in description.parameters:
                 columns.append(_probe(description, device, index, description.parameters[quantity]))
@@ -274,7 +282,7 @@ def _run(kit, device, corner, folder, ngspice):
 
     # ARRANGE AS LENGTH, VSB, VGS
     stored = [quantity for quantity in QUANTITIES if quantity in description.parameters]
-    values = data[:, 2:].reshape(shape[0], shape[1], len(grid.lengths), len(stored))
+    values = data[:, 2:].reshape(shape[0], shape[1], len(lengths_of(description, device)), len(stored))
     values = np.abs(np.moveaxis(values, 2, 0))
     arrays = {}
     for position, quantity in enumerate(stored):
@@ -296,7 +304,7 @@ def _cache_path(build_root, kit, device, corner):
     return Path(build_root) / kit / "gmid" / f"{device}__{corner}.npz"
 
 
-def _read_cache(path, expected, description):
+def _read_cache(path, expected, description, device):
     try:
         with np.load(path, allow_pickle=False) as archive:
             if str(archive["fingerprint"]) != expected:
@@ -306,7 +314,7 @@ def _read_cache(path, expected, description):
         return None
 
     grid = description.grid
-    shape = (len(grid.lengths), len(grid.vsbs), len(grid.vgs))
+    shape = (len(lengths_of(description, device)), len(grid.vsbs), len(grid.vgs))
     expected = [quantity for quantity in QUANTITIES if quantity in description.parameters]
     for quantity in (*expected, "gm_id"):
         array = arrays.get(quantity)
@@ -437,6 +445,17 @@ class Table:
         return point
 
 
+    def peak_gm_id(self, l, vsb):
+        """Greatest gm/ID along the VGS sweep at this length and VSB, its weak-inversion peak."""
+        return max(self.at_vgs(l, vsb, vgs)["gm_id"] for vgs in self.vgs[1:])
+
+    def at_peak_fraction(self, l, vsb, fraction):
+        """The strong-inversion point where gm/ID has fallen to `fraction` of its peak."""
+        if not 0 < fraction < 1:
+            raise ValueError(f"fraction of the gm/ID peak must lie between 0 and 1, got {fraction:g}")
+        return self.at_gm_id(l, vsb, fraction * self.peak_gm_id(l, vsb))
+
+
 class Catalog(dict):
     def __init__(self, what, entries):
         super().__init__(entries)
@@ -455,7 +474,7 @@ def _survey(kit, build_root):
         for corner in description.corners:
             job = (device, corner)
             stamps[job] = fingerprint(kit, device, corner, memo)
-            arrays = _read_cache(_cache_path(build_root, kit, *job), stamps[job], description)
+            arrays = _read_cache(_cache_path(build_root, kit, *job), stamps[job], description, device)
             if arrays is None:
                 missing.append(job)
             else:
@@ -497,7 +516,7 @@ def load(kit, build_root="build", workers=None, ngspice="ngspice"):
                 device=device,
                 corner=corner,
                 temperature=setting.temperature,
-                lengths=np.array(grid.lengths),
+                lengths=np.array(lengths_of(description, device)),
                 vsbs=np.array(grid.vsbs),
                 vgs=grid.vgs,
                 id_w=arrays["id_w"],

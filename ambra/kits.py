@@ -14,6 +14,7 @@ class Kit:
     vdd: float
     nmos: str
     pmos: str
+    pmos_input: str  # the complementary input pair's device
     load_resistor: str
     lmin: float
     wmin: float
@@ -50,12 +51,15 @@ SKY130 = Kit(
     vdd=1.8,
     nmos="nfet_01v8",
     pmos="pfet_01v8",
+    pmos_input="pfet_01v8_lvt",
     load_resistor="res_high_po",
     lmin=0.15,
     wmin=0.42,
     avt={
         "nfet_01v8": (3.356e-3, _sky130_nfet_geometry),
         "pfet_01v8": (5.856e-3, _flat_geometry),
+        # the low-threshold PMOS applies its mismatch term outside the geometry factors
+        "pfet_01v8_lvt": (10.89e-3, _flat_geometry),
     },
     sheet_ohm={"res_high_po": 325.0},
     cox_f_um2=8.3e-15,

@@ -13,12 +13,13 @@ RATIO_TOLERANCE = 0.20
 CORNER = "tt"
 TEMPERATURE = 27
 
-LATCH_SAMPLES = 40
-LATCH_DECKS = 5
-LATCH_SEED = 101          # deck k runs with seed LATCH_SEED + k
+# 80 samples scatter by about 8%, so the 25% tolerance sits near three times the scatter
+LATCH_SAMPLES = 80
+LATCH_DECKS = 10
 PAIR_COUNT = 200
 PAIR_DECKS = 4            # ngspice slows more than linearly with mismatch instances per deck
-PAIR_SEED = 7             # deck k runs with seed PAIR_SEED + k
+# first latch and pair seed of each bench; deck k runs with the first seed + k
+SEEDS = {"offset": (101, 7), "offset_low": (121, 17)}
 CURRENT_DENSITY = 2e-6    # A per um of gate width
 NARROW_DIVISOR = 4
 WORKERS = 6               # at most, and never more than the processors
@@ -76,70 +77,52 @@ def _lookup(tree, path):
     return node
 
 
-def predicted_figures(sizes):
-    return {key: figure(_lookup(sizes, ("sa_latch", "prediction", key)), f"sa_latch.prediction.{key}")
+def predicted_figures(sizes, bench):
+    path = ("sa_latch", "predictions", bench)
+    return {key: figure(_lookup(sizes, (*path, key)), f"sa_latch.predictions.{bench}.{key}")
             for key in ("sigma_mv", "area_law_ratio")}
 
 
-def pair_device(sizes):
-    device = _lookup(sizes, ("sa_latch", "devices", "MIP"))
+def pair_device(sizes, bench):
+    name = _lookup(sizes, ("sa_latch", "predictions", bench, "pair"))
+    if not isinstance(name, str):
+        raise PredictionError(f"sa_latch.predictions.{bench}.pair is not a device name: {name!r}")
+    device = _lookup(sizes, ("sa_latch", "devices", name))
     for key in ("w", "l"):
-        figure(_lookup(device, (key,)), f"MIP.{key}")
+        figure(_lookup(device, (key,)), f"{name}.{key}")
     fingers = _lookup(device, ("nf",))
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise PredictionError(f"MIP.nf must be a whole number of fingers, got {fingers!r}")
+        raise PredictionError(f"{name}.nf must be a whole number of fingers, got {fingers!r}")
     if not isinstance(_lookup(device, ("model",)), str):
-        raise PredictionError("MIP.model is not a model name")
+        raise PredictionError(f"{name}.model is not a model name")
     return device
 
 
-def latch_source(sizes, c_vin, c_vref):
-    read = _lookup(sizes, ("read",))
-    source = {key: figure(_lookup(read, (key,)), f"read.{key}")
-              for key in ("cm_fraction", "r_load", "r_reference")}
-    source.update(c_vin=figure(c_vin, "c_vin"), c_vref=figure(c_vref, "c_vref"))
-    return source
+def latch_source(sizes, bench):
+    source = _lookup(sizes, ("offset_sources", bench))
+    return {key: figure(_lookup(source, (key,)), f"offset_sources.{bench}.{key}")
+            for key in ("cm_fraction", "r_load", "r_reference", "c_vin", "c_vref")}
 
 
 # LATCH OFFSET MONTE CARLO
-
-def _latch_control(copies, v_cm):
-    # the sources are altered in place because a reset would read the whole model library again
-    def apply(i):
-        return [f"  let plus = {v_cm:.6f} + vdiff[{i}] / 2", f"  let minus = {v_cm:.6f} - vdiff[{i}] / 2",
-                f"  alter vsp{i} dc = $&plus", f"  alter vsn{i} dc = $&minus"]
-    return benches.copies_control(copies, apply)
-
 
 def latch_deck(kit, cell, source, copies, seed):
     # ngspice will not index a vector of one
     if copies < 2:
         raise PredictionError(f"a latch deck needs two copies at least, got {copies}")
-    timing = benches.STROBE
-    v_cm = kit.vdd * source["cm_fraction"]
     ports = cell["ports"]
-    lines = ["* sa_latch offset monte carlo",
-             spice.header(kit, corner=CORNER, temperature=TEMPERATURE, vdd=kit.vdd, mismatch=True),
-             f".option seed={seed}",
-             spice.subcircuit("sa_latch", ports, spice.as_drawn(cell["devices"])),
-             "VDD VDD 0 {vdd}",
-             f"VTRACK TRACK 0 PWL(0 {{vdd}} {timing['t_open']}n {{vdd}} {timing['t_open_end']}n 0)",
-             f"VSAE SAE 0 PWL(0 0 {timing['t_strobe']}n 0 {timing['t_strobe_end']}n {{vdd}})"]
-    for i in range(copies):
-        nets = {"VDD": "VDD", "VSS": "0", "VIN": f"VIN{i}", "VREF": f"VREF{i}", "TRACK": "TRACK", "SAE": "SAE",
-                "OUTP": f"OUTP{i}", "OUTN": f"OUTN{i}"}
-        unknown = [port for port in ports if port not in nets]
+
+    def nets(i):
+        named = {"VDD": "VDD", "VSS": "0", "VIN": f"VIN{i}", "VREF": f"VREF{i}", "TRACK": "TRACK", "SAE": "SAE",
+                 "OUTP": f"OUTP{i}", "OUTN": f"OUTN{i}"}
+        unknown = [port for port in ports if port not in named]
         if unknown:
             raise PredictionError(f"sa_latch port {unknown[0]} has no net in the offset deck")
-        lines += [f"VSP{i} SP{i} 0 DC {v_cm:.6f}",
-                  f"VSN{i} SN{i} 0 DC {v_cm:.6f}",
-                  f"RL{i} SP{i} VIN{i} {source['r_load']:.6g}",
-                  f"RREF{i} SN{i} VREF{i} {source['r_reference']:.6g}",
-                  f"CVIN{i} VIN{i} 0 {source['c_vin']:.4g}",
-                  f"CVREF{i} VREF{i} 0 {source['c_vref']:.4g}",
-                  f"X{i} {' '.join(nets[port] for port in ports)} sa_latch"]
-    lines.append(_latch_control(copies, v_cm))
-    return "\n".join(lines)
+        return [named[port] for port in ports]
+
+    header = spice.header(kit, corner=CORNER, temperature=TEMPERATURE, vdd=kit.vdd, mismatch=True)
+    subcircuit = spice.subcircuit("sa_latch", ports, spice.as_drawn(cell["devices"]))
+    return benches.monte_carlo_deck(header, subcircuit, source, copies, seed, kit.vdd * source["cm_fraction"], nets)
 
 
 def _values(output, name, count):
@@ -175,23 +158,26 @@ def deck_sizes(samples, decks):
 # PAIR AREA LAW
 
 def pair_deck(kit, device, count, seed):
+    """Diode-connected pairs at W and W/NARROW_DIVISOR, each side fed the same current density. A
+    p-channel pair hangs from VDD, so its differences come out with the sign of V_SG."""
     width, narrow = device["w"], device["w"] / NARROW_DIVISOR
-    lines = ["* nfet pair threshold mismatch",
-             spice.header(kit, corner=CORNER, temperature=TEMPERATURE, mismatch=True),
-             f".option seed={seed}"]
+    p_channel = device["model"].startswith("pfet")
+    lines = []
     for tag, w in (("wide", width), ("narrow", narrow)):
         for k in range(count):
             for side in ("a", "b"):
                 node = f"{tag}{side}{k}"
-                lines.append(f"I{node} 0 {node} {CURRENT_DENSITY * w:.6g}")
-                fingers = spice.as_drawn({node: dict(device, w=w, d=node, g=node, s="0", b="0")})
+                current = f"{CURRENT_DENSITY * w:.6g}"
+                if p_channel:
+                    lines.append(f"I{node} {node} 0 {current}")
+                    terminals = {"d": node, "g": node, "s": "VDD", "b": "VDD"}
+                else:
+                    lines.append(f"I{node} 0 {node} {current}")
+                    terminals = {"d": node, "g": node, "s": "0", "b": "0"}
+                fingers = spice.as_drawn({node: dict(device, w=w, **terminals)})
                 lines += [spice.device_line(name, finger) for name, finger in fingers.items()]
-    lines += [".control", "op"]
-    for tag in ("wide", "narrow"):
-        for k in range(count):
-            lines += [f"let difference = v({tag}a{k}) - v({tag}b{k})", f"echo \"{tag}[{k}] = $&difference\""]
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
+    header = spice.header(kit, corner=CORNER, temperature=TEMPERATURE, mismatch=True)
+    return benches.pair_deck(header, lines, count, seed, supply=kit.vdd if p_channel else None)
 
 
 def pair_differences(output, count):
@@ -252,62 +238,72 @@ def _pair_decks(kit, device, count, seed, decks, folder, pool):
     return collect
 
 
-def pair_monte_carlo(kit, device, folder, count=PAIR_COUNT, seed=PAIR_SEED, decks=PAIR_DECKS):
+def pair_monte_carlo(kit, device, folder, count=PAIR_COUNT, seed=SEEDS["offset"][1], decks=PAIR_DECKS):
     with ThreadPoolExecutor(max_workers=min(WORKERS, spice.cores())) as pool:
         differences = _pair_decks(kit, device, count, seed, decks, folder, pool)()
     return _pair_result(differences, device, count, seed)
 
 
-def simulate(kit, sizes, source, folder, samples=LATCH_SAMPLES, decks=LATCH_DECKS, pairs=PAIR_COUNT):
+def simulate(kit, sizes, folder, samples=LATCH_SAMPLES, decks=LATCH_DECKS, pairs=PAIR_COUNT):
+    """Latch offset and pair area-law runs for every bench, all on one pool of workers."""
     cell = _lookup(sizes, ("sa_latch",))
     _lookup(cell, ("devices",))
     _lookup(cell, ("ports",))
-    device = pair_device(sizes)
     folder = Path(folder)
-    seeds = [LATCH_SEED + index for index in range(decks)]
+    jobs = {}
     with ThreadPoolExecutor(max_workers=min(WORKERS, spice.cores())) as pool:
-        pair_job = _pair_decks(kit, device, pairs, PAIR_SEED, PAIR_DECKS, folder, pool)
-        latch_jobs = [pool.submit(_run_latch_deck, kit, cell, source, copies, seed, folder / f"offset_{seed}")
-                      for copies, seed in zip(deck_sizes(samples, decks), seeds)]
-        offsets = [value for job in latch_jobs for value in job.result()]
-        differences = pair_job()
-    return _latch_result(offsets, seeds), _pair_result(differences, device, pairs, PAIR_SEED)
+        for bench, (latch_seed, pair_seed) in SEEDS.items():
+            device = pair_device(sizes, bench)
+            source = latch_source(sizes, bench)
+            seeds = [latch_seed + index for index in range(decks)]
+            pair_job = _pair_decks(kit, device, pairs, pair_seed, PAIR_DECKS, folder / bench, pool)
+            latch_jobs = [pool.submit(_run_latch_deck, kit, cell, source, copies, seed,
+                                      folder / bench / f"offset_{seed}")
+                          for copies, seed in zip(deck_sizes(samples, decks), seeds)]
+            jobs[bench] = (device, seeds, pair_seed, pair_job, latch_jobs)
+        runs = {}
+        for bench, (device, seeds, pair_seed, pair_job, latch_jobs) in jobs.items():
+            offsets = [value for job in latch_jobs for value in job.result()]
+            runs[bench] = (_latch_result(offsets, seeds), _pair_result(pair_job(), device, pairs, pair_seed))
+    return runs
 
 
 # CHECK AND REPORT
 
 def judge(predicted, latch_run, pair_run):
-    return {"offset sigma": compare(predicted["sigma_mv"], latch_run.sigma_mv, SIGMA_TOLERANCE),
+    return {"sigma": compare(predicted["sigma_mv"], latch_run.sigma_mv, SIGMA_TOLERANCE),
             "area-law ratio": compare(predicted["area_law_ratio"], pair_run.ratio, RATIO_TOLERANCE)}
 
 
-def report(kit, comparisons, latch_run, pair_run):
-    passed = all(comparison.passed for comparison in comparisons.values())
-    units = {"offset sigma": " mV", "area-law ratio": ""}
+def report(kit, results):
+    """`results` maps each bench to its comparisons, latch run and pair run."""
+    comparisons = [comparison for bench in results for comparison in results[bench][0].values()]
+    passed = all(comparison.passed for comparison in comparisons)
     lines = [f"sa_latch offset prediction against ngspice Monte Carlo ({kit.name}, {CORNER}, {TEMPERATURE} C, "
              f"{CORNER}_mm mismatch)", "",
-             f"{'item':<16}{'predicted':>12}{'simulated':>12}{'error':>9}{'limit':>8}  result"]
-    for name, comparison in comparisons.items():
-        unit = units.get(name, "")
-        lines.append(f"{name:<16}{comparison.predicted:>9.3f}{unit:<3}{comparison.simulated:>9.3f}{unit:<3}"
-                     f"{comparison.error:>8.1%}{comparison.tolerance:>8.0%}  "
-                     f"{'PASS' if comparison.passed else 'FAIL'}")
-    seeds = latch_run.seeds
-    lines += ["",
-              f"offset run: {latch_run.samples} samples in {len(seeds)} decks (seeds {seeds[0]} to {seeds[-1]}), "
-              f"sigma {latch_run.sigma_mv:.3f} mV, mean {latch_run.mean_mv:.3f} mV",
-              f"pair run: {pair_run.count} pairs at W = {pair_run.width:g} um and {pair_run.count} at "
-              f"W/{NARROW_DIVISOR}, L = {pair_run.length:g} um, nf = {pair_run.fingers}, "
-              f"{PAIR_DECKS} decks from seed {pair_run.seed}, "
-              f"{CURRENT_DENSITY * 1e6:g} uA/um, sigma {pair_run.sigma_wide_mv:.3f} mV at W and "
-              f"{pair_run.sigma_narrow_mv:.3f} mV at W/{NARROW_DIVISOR}",
-              f"worst error: {worst(list(comparisons.values())).error:.1%}",
-              f"PREDICTION {'PASS' if passed else 'FAIL'}"]
+             f"{'bench':<12}{'item':<16}{'predicted':>12}{'simulated':>12}{'error':>9}{'limit':>8}  result"]
+    for bench, (judged, _, _) in results.items():
+        for name, comparison in judged.items():
+            unit = " mV" if name == "sigma" else ""
+            lines.append(f"{bench:<12}{name:<16}{comparison.predicted:>9.3f}{unit:<3}{comparison.simulated:>9.3f}"
+                         f"{unit:<3}{comparison.error:>8.1%}{comparison.tolerance:>8.0%}  "
+                         f"{'PASS' if comparison.passed else 'FAIL'}")
+    lines.append("")
+    for bench, (_, latch_run, pair_run) in results.items():
+        seeds = latch_run.seeds
+        lines += [f"{bench} offset run: {latch_run.samples} samples in {len(seeds)} decks (seeds {seeds[0]} to "
+                  f"{seeds[-1]}), sigma {latch_run.sigma_mv:.3f} mV, mean {latch_run.mean_mv:.3f} mV",
+                  f"{bench} pair run: {pair_run.count} pairs at W = {pair_run.width:g} um and {pair_run.count} at "
+                  f"W/{NARROW_DIVISOR}, L = {pair_run.length:g} um, nf = {pair_run.fingers}, "
+                  f"{PAIR_DECKS} decks from seed {pair_run.seed}, "
+                  f"{CURRENT_DENSITY * 1e6:g} uA/um, sigma {pair_run.sigma_wide_mv:.3f} mV at W and "
+                  f"{pair_run.sigma_narrow_mv:.3f} mV at W/{NARROW_DIVISOR}"]
+    lines += [f"worst error: {worst(comparisons).error:.1%}", f"PREDICTION {'PASS' if passed else 'FAIL'}"]
     return passed, "\n".join(lines) + "\n"
 
 
-def check(kit, sizes, source, folder):
-    predicted = predicted_figures(sizes)
-    latch_run, pair_run = simulate(kit, sizes, source, folder)
-    comparisons = judge(predicted, latch_run, pair_run)
-    return report(kit, comparisons, latch_run, pair_run)
+def check(kit, sizes, folder):
+    predicted = {bench: predicted_figures(sizes, bench) for bench in SEEDS}
+    runs = simulate(kit, sizes, folder)
+    results = {bench: (judge(predicted[bench], *runs[bench]), *runs[bench]) for bench in SEEDS}
+    return report(kit, results)

@@ -67,13 +67,14 @@ def size_read_path(design, tables, kit, corners):
             "r_fixed": r_fixed}
 
 
-def size_load(read_path, design, v_cm_min):
-    """Largest RL that keeps V_IN(R_ON) above the latch's lowest common mode at every corner."""
+def size_load(read_path, design, nmos_from):
+    """Largest RL that keeps V_IN(R_ON) inside the NMOS pair's range at every corner, so that normal
+    reads at the trim tap are decided where the offset row is judged."""
     margin = design["read"]["latch_cm_margin"]
-    limits = [(c["vdd"] - v_cm_min - margin) / c["i_on"] for c in read_path["corners"].values()]
-    r_load = math.floor(min(limits) / 100.0) * 100.0
-    require(r_load > 0, f"no load resistor keeps V_IN(R_ON) above the latch's lowest common mode "
-                        f"{v_cm_min:.3f} V")
+    limits = {name: (c["vdd"] - nmos_from[name] - margin) / c["i_on"] for name, c in read_path["corners"].items()}
+    r_load = math.floor(min(limits.values()) / 100.0) * 100.0
+    require(r_load > 0, f"no load resistor keeps V_IN(R_ON) above the NMOS pair's range "
+                        f"({max(nmos_from.values()):.3f} V at most)")
     windows = {name: r_load * (c["i_on"] - c["i_off"]) * 1e3 for name, c in read_path["corners"].items()}
     needed = design["read"]["window_margin"] * WINDOW_LIMIT_MV
     worst = min(windows, key=windows.get)
@@ -83,17 +84,20 @@ def size_load(read_path, design, v_cm_min):
     return r_load, windows
 
 
+def tap_source(design, tap):
+    """Thevenin resistance of a ladder tap with one tap switch, as the V_REF side sees it."""
+    ladder = design["ladder"]
+    share = tap / ladder["segments"]
+    r_thevenin = ladder["r_total"] * share * (1 - share)
+    return {"r_thevenin": r_thevenin, "r_reference": r_thevenin + ladder["tap_switch_ohm"]}
+
+
 def trim_source(read_path, design, r_load):
     """Common mode of the window at tt and the Thevenin resistance behind the trim tap."""
-    ladder = design["ladder"]
     tt = read_path["corners"]["tt"]
     v_on = tt["vdd"] - tt["i_on"] * r_load
     v_off = tt["vdd"] - tt["i_off"] * r_load
     v_cm = 0.5 * (v_on + v_off)
-    segments = ladder["segments"]
-    tap = round(v_cm / (tt["vdd"] / segments))
-    share = tap / segments
-    r_thevenin = ladder["r_total"] * share * (1 - share)
+    tap = round(v_cm / (tt["vdd"] / design["ladder"]["segments"]))
     return {"v_in_on": v_on, "v_in_off": v_off, "v_cm": v_cm, "cm_fraction": v_cm / tt["vdd"],
-            "trim_tap": tap, "r_thevenin": r_thevenin,
-            "r_reference": r_thevenin + ladder["tap_switch_ohm"]}
+            "trim_tap": tap, **tap_source(design, tap)}

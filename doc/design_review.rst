@@ -2,8 +2,9 @@ Design review
 =============
 
 This table keeps the findings R1 to R15 of the design review of the architecture
-plan (revision 1), the cases C1 to C4 of a second review of the plan, and the
-findings F1 and F2 that came up while sa_latch was built. Each row gives the
+plan (revision 1), the cases C1 to C4 of a second review of the plan, the
+findings R16 to R20 of the review of revision 3, and the findings F1 to F5 that
+came up while sa_latch was built. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it now. Where the part is not built yet, the row says so, and the
 item stands in ``signoff/pending``.
@@ -11,7 +12,8 @@ item stands in ``signoff/pending``.
 Figures quoted below come from ``signoff run signoff/sense_sky130.toml`` on the
 extracted sa_latch (40 samples at each of tt, ss_hot, ff_cold, ss_cold and
 ff_hot), from ``make check-prediction`` and from ``make size``, as named in each
-row.
+row. Rows R1 to R15 and F1, F2 quote the first, NMOS-only latch where they say
+so; the complementary latch of revision 3 replaced it.
 
 Review of the plan
 ------------------
@@ -194,6 +196,88 @@ Second review of the plan
        EN, the V_REF settling is budgeted from that edge, and the bench makes
        the worst code change at that limit.
      - Not built yet (``ambra:cell:ref_ladder``, ``sense_sky130:spec:t_valid*``).
+
+Review of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R16
+     - With a pfet_01v8 pair beside the NMOS pair no common mode has both
+       pairs on, so cells of 2.9 to 4.9 kOhm fall where neither pair works.
+     - high
+     - Built. The PMOS pair is pfet_01v8_lvt at L = 0.35 um, the shortest
+       bin, which lowers its V_SG by about 0.1 V against L = 0.5 um. Both
+       pairs follow one rule: a pair decides where its gm/ID is at most half
+       of its weak-inversion peak at that corner (moderate inversion or
+       stronger), with 50 mV across its tail. The sizing prints the cells'
+       V_IN range beside both pair ranges at every corner and refuses a
+       design whose cells reach the band where neither pair decides with
+       the 0.1 V range margin, or whose pairs overlap by less than twice the
+       margin. The worst corner is ss_cold, with an overlap of 209 mV
+       (``make size``). The PMOS pair cannot pull the latch nodes down
+       itself, because they are precharged high, so it charges two nodes
+       FP and FN from VSS, and the transfer devices MXP and MXN that they
+       drive pull DN and DP down. This keeps the plan's complementary stage
+       and its single latch. A current-limited PMOS tail (2 um, L = 1 um)
+       keeps the pair in moderate inversion at low common modes. With a
+       switch tail the pair ran in strong inversion, its gain fell to 0.42
+       and the transfer and cross-coupled devices decided the offset.
+     - ``tests/test_inputrange.py``: cells just past each end of a pair's
+       range, an overlap just past twice the margin, the worst corner with
+       unequal values in both orders, missing and garbled inputs, and a
+       second simulation in which the nominal latch decides 4 mV of either
+       sign at the lowest cell, the highest cell and the middle of the
+       crossover at all five corners. Rows ``offset_sigma`` and
+       ``offset_sigma_low`` on the extracted netlist.
+   * - R17
+     - V_IN settling with RL and both pairs' gates takes 21 ns at ss_hot, and
+       an RL no longer capped by the latch range grows to 36 kOhm.
+     - high
+     - Partly built. RL is still capped so that V_IN(R_ON) stays 0.15 V
+       inside the NMOS pair's range at every corner, which now gives
+       27.5 kOhm (22.4 kOhm with the old tt-only floor). The settling bound,
+       t_SAE and the sampling capacitors from the kickback charge belong to
+       the sense_amp sizing.
+     - Not built yet (``sense_sky130:spec:t_valid*``,
+       ``ambra:usecase:sizing_sky130``).
+   * - R18
+     - The area targets left nothing for wiring, and the stretch target was
+       applied on paper.
+     - high
+     - Each pair is sized for the 4.2 mV target on its own, and the stretch
+       target is not used. The latch's gate area is {GATE_AREA} um2. The drawn
+       sa_latch is {AREA} against its 280 um2 share, printed as the project's
+       stretch row ``sa_latch_area``.
+     - Stretch row ``sa_latch_area`` in every sign-off run; the binding area
+       row waits for sense_amp (``sense_sky130:spec:area*``).
+   * - R19
+     - A read sample costs at least 14 s, and the read rows at every corner
+       would take CI past 60 minutes on 2 cores.
+     - high
+     - The two-read bench and its timing come with the read bench. The
+       offset_low bench was timed and added to doc/ci_budget.md.
+     - Not built yet (``sense_sky130:spec:pattern_mc*``); doc/ci_budget.md.
+   * - R20
+     - The offset bench sits where only the NMOS pair decides, so a PMOS pair
+       at a quarter of its width passes every row.
+     - medium
+     - Built. The bench offset_low runs at ladder tap 9 (0.506 V at tt),
+       the highest tap that lies two range margins below the NMOS pair's
+       range at every corner, behind RL and that tap's Thevenin resistance
+       plus one tap switch (68.7 kOhm). The prediction, the area law and a
+       quarter-width fault cover each pair at its own bench. The self-test's
+       second V_os comes with the self-test bench.
+     - Rows ``offset_sigma_low`` and ``offset_low_mean``; fault
+       ``quarter_width_pmos_pair``; ``make check-prediction``. The second
+       V_os is not built yet (``sense_sky130:spec:bist_error*``).
 
 Findings while building sa_latch
 --------------------------------

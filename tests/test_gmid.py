@@ -42,7 +42,7 @@ def fake_ngspice(folder, body):
     return folder
 
 
-OPERATING_POINTS = {"nfet_01v8": (0.5, 0.75), "pfet_01v8": (1.0, 1.2)}
+OPERATING_POINTS = {"nfet_01v8": (0.5, 0.75), "pfet_01v8": (1.0, 1.2), "pfet_01v8_lvt": (0.5, 0.8)}
 
 
 @pytest.fixture(scope="session")
@@ -91,7 +91,7 @@ def test_table_matches_operating_point(tables, operating_points, device):
 
 # AGAINST A HAND CALCULATION
 
-@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"])
 def test_weak_inversion_slope(tables, device):
     table = tables[device]["tt"]
     thermal = BOLTZMANN * (table.temperature + 273.15) / CHARGE
@@ -151,6 +151,32 @@ def test_grid_and_units(tables):
     assert list(table.vsbs) == [0.0, 0.2, 0.4, 0.6]
     assert len(table.vgs) == 181 and table.vgs[-1] == pytest.approx(1.8)
     assert 1e-6 < table.at_vgs(l=0.15, vsb=0.0, vgs=1.8)["id_w"] < 1e-3
+    assert list(tables["pfet_01v8_lvt"]["tt"].lengths) == [0.35, 0.5, 1.0, 2.0]
+
+
+def test_low_threshold_pmos_needs_less_gate_drive(tables):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        standard = tables["pfet_01v8"][corner].at_gm_id(l=0.5, vsb=0.0, gm_id=10.0)["vgs"]
+        low = tables["pfet_01v8_lvt"][corner].at_gm_id(l=0.5, vsb=0.0, gm_id=10.0)["vgs"]
+        assert standard - low > 0.2
+
+
+@pytest.mark.parametrize("fraction", [0.3, 0.5, 0.8])
+def test_peak_fraction_lands_on_its_gm_id(tables, fraction):
+    table = tables["nfet_01v8"]["ss_hot"]
+    peak = table.peak_gm_id(l=0.5, vsb=0.05)
+    point = table.at_peak_fraction(l=0.5, vsb=0.05, fraction=fraction)
+    assert point["gm_id"] == pytest.approx(fraction * peak)
+    # the lookup blends the crossings of the neighbouring grid curves, which moves gm/ID a little
+    assert table.at_vgs(l=0.5, vsb=0.05, vgs=point["vgs"])["gm_id"] == pytest.approx(fraction * peak, rel=1e-2)
+    # the strong-inversion side: gm/ID falls further as VGS rises
+    assert table.at_vgs(l=0.5, vsb=0.05, vgs=point["vgs"] + 0.05)["gm_id"] < fraction * peak
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, -0.5, 1.5])
+def test_peak_fraction_outside_zero_to_one_is_refused(tables, fraction):
+    with pytest.raises(ValueError, match="fraction"):
+        tables["nfet_01v8"]["tt"].at_peak_fraction(l=0.5, vsb=0.0, fraction=fraction)
 
 
 # REFUSALS

@@ -44,10 +44,22 @@ def _spec(**latch_changes):
     ({"offset_target_mv": 4.21}, "4.2 mV ceiling"),
     ({"cross_p_length": 0.49}, "below 0.5 um"),
     ({"pair_fingers": 6}, "multiple of 4"),
+    ({"pmos_pair_fingers": 10}, "multiple of 4"),
 ])
 def test_latch_inputs_past_a_limit_stop(changes, words):
     with pytest.raises(design.DesignError, match=words):
-        latch.size(kits.SKY130, _spec(**changes), tables=None, source={"v_cm": 1.3}, build_dir="unused")
+        latch.size(kits.SKY130, _spec(**changes), tables=None, sources={"offset": {"v_cm": 1.3}},
+                   build_dir="unused")
+
+
+def test_partners_mirror_and_unsplit_devices_split_evenly():
+    devices = latch.devices_for(kits.SKY130, _spec()["latch"], 1.83, 3.5, 5.26, 5.83)
+    for plus, minus in (("MIP", "MIN"), ("MQP", "MQN"), ("MXP", "MXN"), ("MNP", "MNN"), ("MCP", "MCN")):
+        assert {key: devices[plus][key] for key in ("w", "l", "nf", "model")} == \
+               {key: devices[minus][key] for key in ("w", "l", "nf", "model")}
+    for name in ("MTAIL", "MPTAIL", "MTN", "MTP", "MBN", "MBP"):
+        assert devices[name]["nf"] % 2 == 0
+    assert devices["MQP"]["model"] == "pfet_01v8_lvt" and devices["MEL"]["w"] == 5.83
 
 
 def test_read_inputs_past_a_limit_stop_and_write_nothing(tmp_path):
@@ -74,5 +86,17 @@ def test_missing_or_garbled_design_fails(tmp_path):
 
 def test_xschem_escape_keeps_spice_braces():
     assert views.xschem_escape("V1 a 0 {vdd}") == "V1 a 0 \\{vdd\\}"
-    assert "\"" not in benches.offset_control({"cm_fraction": 0.7, "r_load": 1e4, "r_reference": 6e4,
-                                             "c_vin": 2e-14, "c_vref": 2e-13})
+    control = benches.offset_control({"cm_fraction": 0.7, "r_load": 1e4, "r_reference": 6e4,
+                                      "c_vin": 2e-14, "c_vref": 2e-13})
+    assert "\"" not in control
+    assert "print offset_mv" in control and "RREF SN VREF 60000" in control and "{vdd*0.70000}" in control
+
+
+def test_decks_share_one_bisection():
+    source = {"cm_fraction": 0.7, "r_load": 1e4, "r_reference": 6e4, "c_vin": 2e-14, "c_vref": 2e-13}
+    single = benches.offset_control(source)
+    many = benches.monte_carlo_deck("* header", "* subcircuit", source, 3, 5, 1.26, lambda i: ["VDD"] * 8)
+    steps = f"while step < {benches.bisection_steps()}"
+    assert steps in single and steps in many
+    assert many.count("meas tran up") == 3 and single.count("meas tran up") == 1
+    assert f"at={benches.STROBE['t_sample']}n" in single

@@ -7,12 +7,17 @@ import pytest
 from ambra import benches, cli, kits, offset_model, prediction, spice
 
 PAIR = {"model": "nfet_01v8", "w": 10.48, "l": 0.5, "nf": 4, "d": "DP", "g": "INP", "s": "TAIL", "b": "VSS"}
+PMOS_PAIR = {"model": "pfet_01v8_lvt", "w": 46.64, "l": 0.35, "nf": 8, "d": "FP", "g": "INP", "s": "PTAIL",
+             "b": "VDD"}
+SOURCE = {"r_load": 27500.0, "c_vin": 2e-14, "c_vref": 2e-13}
 SIZES = {
     "kit": "sky130",
-    "read": {"cm_fraction": 0.74, "r_load": 22400.0, "r_reference": 64000.0},
+    "offset_sources": {"offset": dict(SOURCE, cm_fraction=0.685, r_reference=72750.0),
+                       "offset_low": dict(SOURCE, cm_fraction=0.28125, r_reference=68687.5)},
     "sa_latch": {"ports": ["VDD", "VSS", "VIN", "VREF", "TRACK", "SAE", "OUTP", "OUTN"],
-                 "devices": {"MIP": PAIR},
-                 "prediction": {"sigma_mv": 3.6, "area_law_ratio": 2.2}},
+                 "devices": {"MIP": PAIR, "MQP": PMOS_PAIR},
+                 "predictions": {"offset": {"sigma_mv": 3.6, "area_law_ratio": 2.2, "pair": "MIP"},
+                                 "offset_low": {"sigma_mv": 4.1, "area_law_ratio": 2.0, "pair": "MQP"}}},
 }
 
 
@@ -30,8 +35,8 @@ def _runs(sigma_mv, ratio):
 ])
 def test_offset_sigma_limit_is_25_percent(predicted, passed):
     comparisons = prediction.judge({"sigma_mv": predicted, "area_law_ratio": 2.0}, *_runs(4.0, 2.0))
-    assert comparisons["offset sigma"].passed is passed
-    assert comparisons["offset sigma"].error == pytest.approx(abs(predicted - 4.0) / 4.0)
+    assert comparisons["sigma"].passed is passed
+    assert comparisons["sigma"].error == pytest.approx(abs(predicted - 4.0) / 4.0)
 
 
 @pytest.mark.parametrize("predicted, passed", [
@@ -48,24 +53,37 @@ def test_relative_error_is_taken_against_the_simulated_value():
     assert prediction.compare(2.0, 3.0, 0.25).error == pytest.approx(1.0 / 3.0)
 
 
+def _results(low_sigma=4.0, low_ratio=2.0, sigma=4.0, ratio=2.0):
+    runs = _runs(4.0, 2.0)
+    return {"offset": (prediction.judge({"sigma_mv": sigma, "area_law_ratio": ratio}, *runs), *runs),
+            "offset_low": (prediction.judge({"sigma_mv": low_sigma, "area_law_ratio": low_ratio}, *runs), *runs)}
+
+
 def test_worst_and_verdict_do_not_depend_on_order():
     small = prediction.compare(1.1, 1.0, 0.25)
     large = prediction.compare(1.3, 1.0, 0.25)
     assert prediction.worst([small, large]) is large
     assert prediction.worst([large, small]) is large
     for sigma, ratio in ((5.1, 2.0), (4.0, 2.5)):
-        comparisons = prediction.judge({"sigma_mv": sigma, "area_law_ratio": ratio}, *_runs(4.0, 2.0))
-        passed, text = prediction.report(kits.SKY130, comparisons, *_runs(4.0, 2.0))
+        passed, text = prediction.report(kits.SKY130, _results(sigma=sigma, ratio=ratio))
         assert not passed
         assert text.rstrip().endswith("PREDICTION FAIL")
         assert text.count("FAIL") == 2
 
 
+@pytest.mark.parametrize("failing", ["offset", "offset_low"])
+def test_either_bench_fails_the_check(failing):
+    results = _results(low_sigma=5.1) if failing == "offset_low" else _results(sigma=5.1)
+    passed, text = prediction.report(kits.SKY130, results)
+    assert not passed
+    failed = [line for line in text.splitlines() if line.endswith("FAIL") and not line.startswith("PREDICTION")]
+    assert len(failed) == 1 and failed[0].split()[0] == failing
+
+
 def test_report_names_the_runs():
-    comparisons = prediction.judge({"sigma_mv": 4.1, "area_law_ratio": 2.1}, *_runs(4.0, 2.0))
-    passed, text = prediction.report(kits.SKY130, comparisons, *_runs(4.0, 2.0))
+    passed, text = prediction.report(kits.SKY130, _results(sigma=4.1, ratio=2.1))
     assert passed
-    for words in ("seeds 101 to 102", "40 samples", "seed 7", "200 pairs", "tt", "PREDICTION PASS"):
+    for words in ("seeds 101 to 102", "40 samples", "seed 7", "200 pairs", "tt", "offset_low", "PREDICTION PASS"):
         assert words in text
 
 
@@ -79,24 +97,28 @@ def test_bad_figures_never_compare(value):
         prediction.compare(3.0, value, 0.25)
 
 
-def _read_inputs(sizes):
-    return (prediction.predicted_figures(sizes), prediction.pair_device(sizes),
-            prediction.latch_source(sizes, 20e-15, 200e-15))
+def _read_inputs(sizes, bench="offset"):
+    return (prediction.predicted_figures(sizes, bench), prediction.pair_device(sizes, bench),
+            prediction.latch_source(sizes, bench))
 
 
 def test_complete_sizes_are_read():
     predicted, device, source = _read_inputs(SIZES)
     assert predicted == {"sigma_mv": 3.6, "area_law_ratio": 2.2}
-    assert device["nf"] == 4 and source["r_load"] == 22400.0
+    assert device["nf"] == 4 and source["r_load"] == 27500.0
+    predicted, device, source = _read_inputs(SIZES, "offset_low")
+    assert predicted["sigma_mv"] == 4.1 and device["model"] == "pfet_01v8_lvt" and source["cm_fraction"] == 0.28125
 
 
 @pytest.mark.parametrize("path, value", [
-    (("sa_latch", "prediction", "sigma_mv"), None),
-    (("sa_latch", "prediction", "area_law_ratio"), "2.8"),
-    (("sa_latch", "prediction"), None),
+    (("sa_latch", "predictions", "offset", "sigma_mv"), None),
+    (("sa_latch", "predictions", "offset", "area_law_ratio"), "2.8"),
+    (("sa_latch", "predictions", "offset", "pair"), 3),
+    (("sa_latch", "predictions", "offset"), None),
     (("sa_latch", "devices", "MIP", "nf"), 4.0),
     (("sa_latch", "devices", "MIP", "w"), None),
-    (("read", "r_load"), None),
+    (("offset_sources", "offset", "r_load"), None),
+    (("offset_sources", "offset", "cm_fraction"), "0.7"),
 ])
 def test_missing_or_garbled_sizes_fail(path, value):
     sizes = copy.deepcopy(SIZES)
@@ -155,16 +177,19 @@ def test_latch_decks_split_by_count():
 
 
 def test_decks_carry_seed_and_mismatch_corner():
-    latch = prediction.latch_deck(kits.SKY130, SIZES["sa_latch"], prediction.latch_source(SIZES, 2e-14, 2e-13),
+    latch = prediction.latch_deck(kits.SKY130, SIZES["sa_latch"], prediction.latch_source(SIZES, "offset_low"),
                                   3, 55)
     pairs = prediction.pair_deck(kits.SKY130, PAIR, 3, 56)
+    pmos_pairs = prediction.pair_deck(kits.SKY130, PMOS_PAIR, 3, 57)
     assert " tt_mm" in latch and ".option seed=55" in latch and "X2 " in latch
+    assert "DC 0.506250" in latch and "RREF2 SN2 VREF2 68687.5" in latch
     assert " tt_mm" in pairs and ".option seed=56" in pairs and pairs.count("sky130_fd_pr__nfet_01v8") == 12 * PAIR["nf"]
+    assert pmos_pairs.count("sky130_fd_pr__pfet_01v8_lvt") == 12 * PMOS_PAIR["nf"] and "VDD VDD 0 1.8" in pmos_pairs
 
 
 def test_check_without_prediction_exits_non_zero(tmp_path, capsys):
     sizes = copy.deepcopy(SIZES)
-    del sizes["sa_latch"]["prediction"]["sigma_mv"]
+    del sizes["sa_latch"]["predictions"]["offset_low"]["sigma_mv"]
     (tmp_path / "sky130").mkdir()
     (tmp_path / "sky130" / "sizes.json").write_text(json.dumps(sizes))
     (tmp_path / "sky130" / "prediction.txt").write_text("PREDICTION PASS\n")
@@ -175,15 +200,23 @@ def test_check_without_prediction_exits_non_zero(tmp_path, capsys):
 
 # NGSPICE
 
-def test_pair_sigma_matches_pelgrom_hand_calculation(tmp_path):
-    # one threshold draw per finger: sqrt(2) * 3.356 mV um * geometry(finger) / sqrt(W L)
-    run = prediction.pair_monte_carlo(kits.SKY130, PAIR, tmp_path, count=100, seed=7)
-    fingers = PAIR["nf"]
-    for width, simulated in ((PAIR["w"], run.sigma_wide_mv), (PAIR["w"] / 4, run.sigma_narrow_mv)):
-        finger = width / fingers
-        geometry = (0.008 * 8 / 0.5 + 0.992) * (0.035 * 7 / finger + 0.965) * (0.001 * 56 / (finger * 0.5) + 0.999)
-        hand = math.sqrt(2) * 3.356 * geometry / math.sqrt(width * 0.5)
-        pelgrom = offset_model.pair_sigma_mv(kits.SKY130, "nfet_01v8", width, 0.5, fingers)
+def _hand_sigma_mv(device, width):
+    # one threshold draw per finger: sqrt(2) * A_VT * geometry(finger) / sqrt(W L)
+    finger, length = width / device["nf"], device["l"]
+    if device["model"] == "nfet_01v8":
+        geometry = ((0.008 * 8 / length + 0.992) * (0.035 * 7 / finger + 0.965)
+                    * (0.001 * 56 / (finger * length) + 0.999))
+        return math.sqrt(2) * 3.356 * geometry / math.sqrt(width * length)
+    # the low-threshold PMOS has no geometry factor on its mismatch term
+    return math.sqrt(2) * 10.89 / math.sqrt(width * length)
+
+
+@pytest.mark.parametrize("device", [PAIR, PMOS_PAIR], ids=["nfet_01v8", "pfet_01v8_lvt"])
+def test_pair_sigma_matches_pelgrom_hand_calculation(tmp_path, device):
+    run = prediction.pair_monte_carlo(kits.SKY130, device, tmp_path, count=100, seed=7)
+    for width, simulated in ((device["w"], run.sigma_wide_mv), (device["w"] / 4, run.sigma_narrow_mv)):
+        hand = _hand_sigma_mv(device, width)
+        pelgrom = offset_model.pair_sigma_mv(kits.SKY130, device["model"], width, device["l"], device["nf"])
         assert pelgrom == pytest.approx(hand, rel=1e-6)
         assert simulated == pytest.approx(hand, rel=0.3)
 

@@ -3,421 +3,1065 @@ drc off
 snap internal
 cellname rename (UNNAMED) sa_latch
 
-# GEOMETRY (um)
-set SD 0.29          ;# contacted source or drain region
-set ENDCAP 0.13
-set BAR 0.33         ;# poly bar that ties the gates of one device
-set TRACK 0.26
-set TRACK_PITCH 0.48
-set DEVICE_GAP 0.75
-set GATE_COLUMN 0.275 ;# gate column centre, outside the diffusion
+namespace eval sa_latch {
 
-# The cell is mirror-symmetric about x = 0. With mirror set, every shape and
-# terminal is drawn at -x, so the P-side devices are mirror images of the N side.
-set mirror 0
+# KIT RULES
+variable kit $::sky130::ruleset
+foreach name {diff_spacing poly_spacing contact_size gate_extension diff_extension sub_surround
+              metal_surround mmetal_spacing metal_spacing diff_surround poly_surround
+              gate_to_diffcont gate_to_polycont diff_poly_space} {
+    variable $name [dict get $kit $name]
+}
 
-proc snap {value} { return [expr {round($value / 0.005) * 0.005}] }
-proc um {value} { return [format %.3fum [snap $value]] }
-proc rect {layer x1 y1 x2 y2} {
-    global mirror
+# RULES THE RULESET LACKS
+variable grid 0.005
+variable via1_size 0.15            ;# via.1a
+variable via1_m1_enclosure 0.055   ;# via.4a
+variable via1_end_enclosure 0.085  ;# via.5a, m2.5
+variable via2_size 0.20            ;# via2.1a
+variable via2_m2_enclosure 0.04    ;# via2.4
+variable via2_end_enclosure 0.085  ;# via2.5
+variable via2_m3_enclosure 0.065   ;# m3.4
+variable m3_width 0.30             ;# m3.1
+variable m3_spacing 0.30           ;# m3.2
+variable mcon_end_enclosure 0.06   ;# m1.5
+variable poly_contact_enclosure 0.05 ;# licon.8
+variable pdiff_to_polycont 0.235   ;# licon.9
+variable tap_contact_enclosure 0.12  ;# licon.7
+variable ndiff_to_nwell 0.34       ;# diff/tap.9
+variable ptap_to_nwell 0.13        ;# diff/tap.11
+
+# DERIVED SIZES
+variable half_contact [expr {$contact_size / 2.0}]
+variable sd [expr {2 * $gate_to_diffcont}]
+variable via1_half [expr {$via1_size / 2.0 + $via1_m1_enclosure}]
+variable via2_half [expr {$via2_size / 2.0 + $via2_m2_enclosure}]
+variable m3_half [expr {$via2_size / 2.0 + $via2_m3_enclosure}]
+variable pad_half_width $via1_half
+variable pad_half_height [expr {$via1_size / 2.0 + $via1_end_enclosure}]
+variable pad_poly_height [expr {$half_contact + $poly_surround}]
+variable pad_li_height [expr {$half_contact + $metal_surround}]
+variable track [expr {2 * $via1_half}]
+# a via2 landing on one track keeps metal spacing from the next
+variable pitch [expr {$via1_half + $mmetal_spacing + $via2_half}]
+variable riser_pitch [expr {2 * $m3_half + $m3_spacing}]
+variable tap_width [expr {$contact_size + 2 * $diff_surround}]
+variable step_width [expr {$diff_extension + $diff_poly_space}]
+# a stripe that passes a gate pad keeps metal spacing from it
+variable pass_offset [expr {2 * $via1_half + $mmetal_spacing}]
+variable pc_offset [dict create n $gate_to_polycont p [expr {$pdiff_to_polycont + $half_contact}]]
+
+variable mirror 0
+variable side P
+variable devices $::devices
+
+# DRAWING PRIMITIVES
+proc on_grid {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc um {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+proc shape {layer x0 y0 x1 y1} {
+    variable mirror
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
     if {$mirror} {
-        lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
+        lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
     }
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
 }
 
-# every terminal that must reach the routing channel: net, column centre, end of its stripe
-set terminals {}
-proc terminal {net x y side} {
-    global terminals mirror
-    if {$mirror} {
-        set x [expr {-$x}]
+proc real_x {u} {
+    variable mirror
+    return [expr {$mirror ? -$u : $u}]
+}
+
+# net and device names of the half being drawn
+variable partners {INP INN DP DN FP FN ON OP OUTP OUTN VIN VREF}
+proc net {name} {
+    variable side
+    variable partners
+    if {$side eq "N"} {
+        foreach {a b} $partners {
+            if {$name eq $a} {return $b}
+            if {$name eq $b} {return $a}
+        }
     }
-    lappend terminals [list $net $x $y $side]
+    return $name
+}
+
+variable pairs {MIP MIN MQP MQN MXP MXN MRFP MRFN MNP MNN MPP MPN MSNP MSNN MSPP MSPN MCP MCN
+               MROP MRON MRDP MRDN MOPN MONN MOPP MONP MDL MDR MEL MER}
+proc partner_device {name} {
+    variable pairs
+    foreach {a b} $pairs {
+        if {$name eq $a} {return $b}
+        if {$name eq $b} {return $a}
+    }
+    return $name
 }
 
 proc device {name} {
-    global devices
+    variable devices
+    variable side
+    if {$side eq "N" && [dict exists $devices [partner_device $name]]} {
+        set name [partner_device $name]
+    }
+    if {![dict exists $devices $name]} {
+        error "device $name is missing from the table"
+    }
     return [dict get $devices $name]
 }
 
 proc finger_width {name} {
     set d [device $name]
-    return [snap [expr {[dict get $d w] / [dict get $d nf]}]]
+    return [on_grid [expr {[dict get $d w] / [dict get $d nf]}]]
 }
 
-proc diffusion_length {name} {
-    global SD
-    set d [device $name]
-    set nf [dict get $d nf]
-    return [expr {($nf + 1) * $SD + $nf * [dict get $d l]}]
+proc length {name} {
+    return [dict get [device $name] l]
 }
 
-# CONTACTED SOURCE OR DRAIN
-proc source_drain {x y0 y1 contact} {
-    rect $contact [expr {$x + 0.06}] [expr {$y0 + 0.06}] [expr {$x + 0.23}] [expr {$y1 - 0.06}]
-    rect li [expr {$x + 0.06}] [expr {$y0 - 0.02}] [expr {$x + 0.23}] [expr {$y1 + 0.02}]
-    rect mcon [expr {$x + 0.06}] [expr {$y0 + 0.06}] [expr {$x + 0.23}] [expr {$y1 - 0.06}]
-    rect m1 [expr {$x + 0.015}] $y0 [expr {$x + 0.275}] $y1
+proc kind {name} {
+    return [expr {[string match *pfet* [dict get [device $name] model]] ? "p" : "n"}]
 }
 
-# POLY CONTACT WITH METAL1 ABOVE IT
-proc gate_contact {xc yc} {
-    rect pc [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-    rect li [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}]
-    rect mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-    rect m1 [expr {$xc - 0.13}] [expr {$yc - 0.145}] [expr {$xc + 0.13}] [expr {$yc + 0.145}]
+# CONTACT STACKS
+proc via1_at {x y} {
+    variable via1_half
+    variable via1_end_enclosure
+    variable via1_m1_enclosure
+    set extra [expr {$via1_end_enclosure - $via1_m1_enclosure}]
+    shape via1 [expr {$x - $via1_half}] [expr {$y - $via1_half}] [expr {$x + $via1_half}] [expr {$y + $via1_half}]
+    shape m1 [expr {$x - $via1_half}] [expr {$y - $via1_half - $extra}] [expr {$x + $via1_half}] [expr {$y + $via1_half + $extra}]
+    shape m2 [expr {$x - $via1_half - $extra}] [expr {$y - $via1_half}] [expr {$x + $via1_half + $extra}] [expr {$y + $via1_half}]
 }
 
-# ONE DEVICE OF nf FINGERS
-# NMOS stand on y = 0 with the gate bar below, PMOS hang from y_top with the bar above.
-# Source and drain stripes on the supply go to the rail, all others to the channel.
-proc mos {name x kind y_ref rail_y} {
-    global SD ENDCAP BAR GATE_COLUMN
-    set d [device $name]
-    set nf [dict get $d nf]
-    set l [dict get $d l]
-    set wf [finger_width $name]
-    set length [diffusion_length $name]
-    if {$kind eq "n"} {
-        set y0 $y_ref
-        set y1 [expr {$y_ref + $wf}]
-        set diff ndiff
-        set contact ndc
-        set supply VSS
-        set bar0 [expr {$y0 - $ENDCAP - $BAR}]
-        set bar1 [expr {$y0 - $ENDCAP}]
-        set gate_end $y1
+proc via2_at {x y} {
+    variable via2_half
+    variable m3_half
+    variable via2_end_enclosure
+    variable via2_m2_enclosure
+    set extra [expr {$via2_end_enclosure - $via2_m2_enclosure}]
+    shape via2 [expr {$x - $via2_half}] [expr {$y - $via2_half}] [expr {$x + $via2_half}] [expr {$y + $via2_half}]
+    shape m2 [expr {$x - $via2_half - $extra}] [expr {$y - $via2_half}] [expr {$x + $via2_half + $extra}] [expr {$y + $via2_half}]
+    shape m3 [expr {$x - $m3_half}] [expr {$y - $m3_half}] [expr {$x + $m3_half}] [expr {$y + $m3_half}]
+}
+
+proc stack_at {x y} {
+    via1_at $x $y
+    via2_at $x $y
+}
+
+proc wire2 {x0 x1 y} {
+    variable via1_half
+    variable via1_end_enclosure
+    variable via1_m1_enclosure
+    set extra [expr {$via1_half + $via1_end_enclosure - $via1_m1_enclosure}]
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    shape m2 [expr {$x0 - $extra}] [expr {$y - $via1_half}] [expr {$x1 + $extra}] [expr {$y + $via1_half}]
+}
+
+proc riser {x y0 y1} {
+    variable m3_half
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    shape m3 [expr {$x - $m3_half}] [expr {$y0 - $m3_half}] [expr {$x + $m3_half}] [expr {$y1 + $m3_half}]
+}
+
+proc stripe {x y0 y1} {
+    variable via1_half
+    shape m1 [expr {$x - $via1_half}] $y0 [expr {$x + $via1_half}] $y1
+}
+
+# poly contact with its pad, centred on x y; li_only leaves metal1 off
+proc gate_pad {x y half_length {li_only 0}} {
+    variable half_contact
+    variable poly_contact_enclosure
+    variable pad_poly_height
+    variable pad_li_height
+    variable pad_half_width
+    variable pad_half_height
+    set poly_half [expr {max($half_length, $half_contact + $poly_contact_enclosure)}]
+    shape poly [expr {$x - $poly_half}] [expr {$y - $pad_poly_height}] [expr {$x + $poly_half}] [expr {$y + $pad_poly_height}]
+    shape pc [expr {$x - $half_contact}] [expr {$y - $half_contact}] [expr {$x + $half_contact}] [expr {$y + $half_contact}]
+    shape li [expr {$x - $half_contact}] [expr {$y - $pad_li_height}] [expr {$x + $half_contact}] [expr {$y + $pad_li_height}]
+    if {!$li_only} {
+        shape mcon [expr {$x - $half_contact}] [expr {$y - $half_contact}] [expr {$x + $half_contact}] [expr {$y + $half_contact}]
+        shape m1 [expr {$x - $pad_half_width}] [expr {$y - $pad_half_height}] [expr {$x + $pad_half_width}] [expr {$y + $pad_half_height}]
+    }
+}
+
+# TAP STRIPS
+# contacts run along the strip; metal1 covers the whole strip when asked
+proc tap_strip {kind x0 y0 x1 y1 {metal 1} {contacts 1}} {
+    variable diff_surround
+    variable tap_contact_enclosure
+    variable metal_surround
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    shape $tap $x0 $y0 $x1 $y1
+    if {!$contacts} {return}
+    if {($x1 - $x0) >= ($y1 - $y0)} {
+        set cx0 [expr {$x0 + $tap_contact_enclosure}]
+        set cx1 [expr {$x1 - $tap_contact_enclosure}]
+        set cy0 [expr {$y0 + $diff_surround}]
+        set cy1 [expr {$y1 - $diff_surround}]
+        shape li [expr {$cx0 - $metal_surround}] $cy0 [expr {$cx1 + $metal_surround}] $cy1
     } else {
-        set y1 $y_ref
-        set y0 [expr {$y_ref - $wf}]
-        set diff pdiff
-        set contact pdc
-        set supply VDD
-        set bar0 [expr {$y1 + $ENDCAP}]
-        set bar1 [expr {$y1 + $ENDCAP + $BAR}]
-        set gate_end $y0
+        set cx0 [expr {$x0 + $diff_surround}]
+        set cx1 [expr {$x1 - $diff_surround}]
+        set cy0 [expr {$y0 + $tap_contact_enclosure}]
+        set cy1 [expr {$y1 - $tap_contact_enclosure}]
+        shape li $cx0 [expr {$cy0 - $metal_surround}] $cx1 [expr {$cy1 + $metal_surround}]
     }
-    rect $diff $x $y0 [expr {$x + $length}] $y1
-
-    # gates and their bar
-    for {set i 0} {$i < $nf} {incr i} {
-        set gx [expr {$x + $SD + $i * ($SD + $l)}]
-        rect poly $gx [expr {$y0 - $ENDCAP}] [expr {$gx + $l}] [expr {$y1 + $ENDCAP}]
+    shape $contact $cx0 $cy0 $cx1 $cy1
+    if {$metal} {
+        shape mcon $cx0 $cy0 $cx1 $cy1
+        shape m1 $x0 $y0 $x1 $y1
     }
-    set gate_x [expr {$x - $GATE_COLUMN}]
-    rect poly [expr {$gate_x - 0.135}] $bar0 [expr {$x + $SD + $nf * ($SD + $l) - $SD}] $bar1
-    set gate_y [expr {($bar0 + $bar1) / 2.0}]
-    gate_contact $gate_x $gate_y
-    terminal [dict get $d g] $gate_x $gate_y $kind
+}
 
-    # sources and drains alternate from the left
-    for {set j 0} {$j <= $nf} {incr j} {
-        set sx [expr {$x + $j * ($SD + $l)}]
-        set net [expr {$j % 2 == 0 ? [dict get $d s] : [dict get $d d]}]
-        source_drain $sx $y0 $y1 $contact
-        if {$net eq $supply} {
-            if {$kind eq "n"} {
-                rect m1 [expr {$sx + 0.015}] $rail_y [expr {$sx + 0.275}] $y1
+# closed tap ring; metal lists the sides (left right top bottom) that carry metal1
+proc tap_ring {kind x0 y0 x1 y1 metal} {
+    variable tap_width
+    variable diff_surround
+    set w $tap_width
+    tap_strip $kind $x0 $y0 [expr {$x0 + $w}] $y1 [expr {"left" in $metal}]
+    tap_strip $kind [expr {$x1 - $w}] $y0 $x1 $y1 [expr {"right" in $metal}]
+    tap_strip $kind [expr {$x0 + $w}] $y0 [expr {$x1 - $w}] [expr {$y0 + $w}] [expr {"bottom" in $metal}]
+    tap_strip $kind [expr {$x0 + $w}] [expr {$y1 - $w}] [expr {$x1 - $w}] $y1 [expr {"top" in $metal}]
+    foreach y [list $y0 [expr {$y1 - $w}]] {
+        shape li [expr {$x0 + $diff_surround}] [expr {$y + $diff_surround}] [expr {$x1 - $diff_surround}] [expr {$y + $w - $diff_surround}]
+    }
+}
+
+# ISLAND OF FINGERS
+# Items alternate between source or drain regions {r|e|w NET} and gates {g DEVICE}.
+# Every gate is contacted on the side that the fingers are aligned to (side bottom:
+# standing on edge with the pads below it; side top: hanging from edge with the pads above).
+# A region between fingers of unequal width steps down beside the narrower finger.
+# Region e is an end wide enough for its metal1 to pass the neighbouring pad, and region w
+# is the same between two gates. Returns the regions and gates as drawn.
+proc island {u0 edge side items {options {}}} {
+    variable sd
+    variable step_width
+    variable diff_poly_space
+    variable diff_surround
+    variable gate_to_diffcont
+    variable gate_extension
+    variable pc_offset
+    variable half_contact
+    variable poly_contact_enclosure
+    variable poly_spacing
+    variable pass_offset
+    variable metal_surround
+    variable metal_spacing
+    variable pad_li_height
+    variable mcon_end_enclosure
+    variable via1_half
+    set options [dict merge {pads 1 dummies {} draw 1} $options]
+    set dir [expr {$side eq "bottom" ? 1 : -1}]
+
+    set gates {}
+    foreach item $items {
+        if {[lindex $item 0] eq "g"} {lappend gates [lindex $item 1]}
+    }
+    set type [kind [lindex $gates 0]]
+    set pcy [expr {$edge - $dir * [dict get $pc_offset $type]}]
+    # source and drain contacts stop short of the pad row, so their li clears the pads
+    set pc_side_inset [expr {max($diff_surround, $pad_li_height + $metal_spacing + $metal_surround - [dict get $pc_offset $type])}]
+
+    # region widths and positions
+    set u $u0
+    set layout {}
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $items $i] what name fixed
+        if {$what eq "g"} {
+            set l [length $name]
+            lappend layout [list g $name $u [expr {$u + $l}] [finger_width $name]]
+            set u [expr {$u + $l}]
+            continue
+        }
+        set left [expr {$i > 0 ? [lindex $items $i-1 1] : ""}]
+        set right [expr {$i < $count - 1 ? [lindex $items $i+1 1] : ""}]
+        set half_l [expr {$left ne "" ? [length $left] / 2.0 : 0}]
+        set half_r [expr {$right ne "" ? [length $right] / 2.0 : 0}]
+        switch $what {
+            e {
+                set half [expr {$left ne "" ? $half_l : $half_r}]
+                set width [expr {$pass_offset - $half + $gate_to_diffcont}]
+            }
+            w {
+                set width [expr {2 * $pass_offset - $half_l - $half_r}]
+            }
+            default {
+                set width $sd
+                if {$left ne "" && $right ne ""} {
+                    if {[finger_width $left] != [finger_width $right]} {
+                        set width $step_width
+                    }
+                    set pad_l [expr {max($half_l, $half_contact + $poly_contact_enclosure)}]
+                    set pad_r [expr {max($half_r, $half_contact + $poly_contact_enclosure)}]
+                    set width [expr {max($width, $pad_l + $pad_r + $poly_spacing - $half_l - $half_r)}]
+                }
+            }
+        }
+        if {$fixed ne ""} {set width $fixed}
+        set width [on_grid $width]
+        lappend layout [list $what $name $u [expr {$u + $width}] $left $right]
+        set u [expr {$u + $width}]
+    }
+
+    if {![dict get $options draw]} {
+        return [dict create layout $layout end $u]
+    }
+
+    # diffusion and gates
+    set diff [expr {$type eq "p" ? "pdiff" : "ndiff"}]
+    set contact [expr {$type eq "p" ? "pdc" : "ndc"}]
+    foreach part $layout {
+        if {[lindex $part 0] eq "g"} {
+            lassign $part - name a b w
+            shape $diff $a $edge $b [expr {$edge + $dir * $w}]
+            continue
+        }
+        lassign $part what name a b left right
+        set wl [expr {$left ne "" ? [finger_width $left] : 0}]
+        set wr [expr {$right ne "" ? [finger_width $right] : 0}]
+        set common [expr {$left ne "" && $right ne "" ? min($wl, $wr) : max($wl, $wr)}]
+        shape $diff $a $edge $b [expr {$edge + $dir * $common}]
+        if {$left ne "" && $right ne "" && $wl != $wr} {
+            if {$wl > $wr} {
+                shape $diff $a $edge [expr {$b - $diff_poly_space}] [expr {$edge + $dir * $wl}]
             } else {
-                rect m1 [expr {$sx + 0.015}] $y0 [expr {$sx + 0.275}] $rail_y
+                shape $diff [expr {$a + $diff_poly_space}] $edge $b [expr {$edge + $dir * $wr}]
             }
+        }
+    }
+    set regions {}
+    set gate_list {}
+    foreach part $layout {
+        if {[lindex $part 0] eq "g"} {
+            lassign $part - name a b w
+            set far [expr {$edge + $dir * ($w + $gate_extension)}]
+            shape poly $a $far $b $pcy
+            if {[string match *lvt* [dict get [device $name] model]]} {
+                shape pfetlvt $a $edge $b [expr {$edge + $dir * $w}]
+            }
+            set centre [expr {($a + $b) / 2.0}]
+            set dummy [expr {[lsearch -exact [dict get $options dummies] $name] >= 0}]
+            if {[dict get $options pads]} {
+                gate_pad $centre $pcy [expr {($b - $a) / 2.0}] $dummy
+            }
+            lappend gate_list [list $name $centre]
+            continue
+        }
+        lassign $part what name a b left right
+        set wl [expr {$left ne "" ? [finger_width $left] : 0}]
+        set wr [expr {$right ne "" ? [finger_width $right] : 0}]
+        set common [expr {$left ne "" && $right ne "" ? min($wl, $wr) : max($wl, $wr)}]
+        if {$what eq "e"} {
+            set centre [expr {$left ne "" ? $b - $gate_to_diffcont : $a + $gate_to_diffcont}]
+        } elseif {$left ne "" && $right ne "" && $wl != $wr} {
+            set centre [expr {$wl > $wr ? $a + $gate_to_diffcont : $b - $gate_to_diffcont}]
         } else {
-            terminal $net [expr {$sx + 0.145}] [expr {$kind eq "n" ? $y1 : $y0}] $kind
+            set centre [expr {($a + $b) / 2.0}]
         }
+        set near [expr {$edge + $dir * $pc_side_inset}]
+        set far [expr {$edge + $dir * ($common - $diff_surround)}]
+        set x0 [expr {$centre - $half_contact}]
+        set x1 [expr {$centre + $half_contact}]
+        shape $contact $x0 $near $x1 $far
+        shape li $x0 [expr {$near - $dir * $metal_surround}] $x1 [expr {$far + $dir * $metal_surround}]
+        shape mcon $x0 $near $x1 $far
+        set m0 [expr {$near - $dir * $mcon_end_enclosure}]
+        set m1 [expr {$far + $dir * $mcon_end_enclosure}]
+        stripe $centre $m0 $m1
+        lappend regions [list $name $centre [expr {min($m0, $m1)}] [expr {max($m0, $m1)}]]
     }
-    return [expr {$x + $length}]
+    return [dict create regions $regions gates $gate_list end $u pcy $pcy layout $layout]
 }
 
-# INPUT PAIR IN COMMON CENTROID
-# Fingers from the left: dummy, A A, B B, B B, A A, dummy, with A = MIP and B = MIN.
-# The A gates are contacted above the row and the B gates below it. Each bar runs the
-# row's whole length, and every source and drain stripe reaches past both bars, so
-# INP and INN see the same crossings. The dummy gates drop below the B bar to the ring.
-proc input_pair {x ring_bottom} {
-    global SD ENDCAP GATE_COLUMN
-    set a [device MIP]
-    set b [device MIN]
-    set l [dict get $a l]
-    set wf [finger_width MIP]
-    if {[dict get $a nf] != 4 || [dict get $b nf] != 4} {
-        error "the common-centroid row needs four fingers in each pair device"
+# pins of one net among the regions of an island
+proc pins {drawn name} {
+    set found {}
+    foreach region [dict get $drawn regions] {
+        if {[lindex $region 0] eq $name} {lappend found $region}
     }
-    if {[finger_width MDL] != $wf || [finger_width MDR] != $wf} {
-        error "the dummies must have the pair's finger width"
-    }
-    set gates {D A A B B B B A A D}
-    set nets [list TAIL TAIL DP TAIL DN TAIL DN TAIL DP TAIL TAIL]
-    set nf [llength $gates]
-    set length [expr {($nf + 1) * $SD + $nf * $l}]
-    rect ndiff $x 0 [expr {$x + $length}] $wf
-
-    for {set i 0} {$i < $nf} {incr i} {
-        set gx [expr {$x + $SD + $i * ($SD + $l)}]
-        set gc [expr {$gx + $l / 2.0}]
-        switch [lindex $gates $i] {
-            A {
-                rect poly $gx -$ENDCAP [expr {$gx + $l}] [expr {$wf + 0.52}]
-                rect pc [expr {$gc - 0.085}] [expr {$wf + 0.27}] [expr {$gc + 0.085}] [expr {$wf + 0.44}]
-            }
-            B {
-                rect poly $gx -0.53 [expr {$gx + $l}] [expr {$wf + $ENDCAP}]
-                rect pc [expr {$gc - 0.085}] -0.45 [expr {$gc + 0.085}] -0.28
-            }
-            D {
-                rect poly $gx -1.05 [expr {$gx + $l}] [expr {$wf + $ENDCAP}]
-                rect pc [expr {$gc - 0.085}] -0.97 [expr {$gc + 0.085}] -0.80
-                rect li [expr {$gc - 0.085}] $ring_bottom [expr {$gc + 0.085}] -0.72
-            }
-        }
-    }
-
-    # A bar leaves to the left, B bar to the right
-    set left_x [expr {$x - $GATE_COLUMN}]
-    set right_x [expr {$x + $length + $GATE_COLUMN}]
-    rect li [expr {$left_x - 0.085}] [expr {$wf + 0.19}] [expr {$x + $length}] [expr {$wf + 0.52}]
-    rect li $x -0.53 [expr {$right_x + 0.085}] -0.20
-    set a_y [expr {$wf + 0.355}]
-    rect mcon [expr {$left_x - 0.085}] [expr {$a_y - 0.085}] [expr {$left_x + 0.085}] [expr {$a_y + 0.085}]
-    set b_y -0.365
-
-    # the A column starts as low as the B column, so both run beside the row alike
-    rect m1 [expr {$left_x - 0.13}] [expr {$b_y - 0.145}] [expr {$left_x + 0.13}] [expr {$a_y + 0.145}]
-    terminal [dict get $a g] $left_x $a_y n
-    rect mcon [expr {$right_x - 0.085}] [expr {$b_y - 0.085}] [expr {$right_x + 0.085}] [expr {$b_y + 0.085}]
-    rect m1 [expr {$right_x - 0.13}] [expr {$b_y - 0.145}] [expr {$right_x + 0.13}] [expr {$b_y + 0.145}]
-    terminal [dict get $b g] $right_x $b_y n
-
-    for {set j 0} {$j <= $nf} {incr j} {
-        set sx [expr {$x + $j * ($SD + $l)}]
-        source_drain $sx 0 $wf ndc
-        rect m1 [expr {$sx + 0.015}] -0.60 [expr {$sx + 0.275}] $wf
-        terminal [lindex $nets $j] [expr {$sx + 0.145}] $wf n
-    }
-    return [list [expr {$x + $length}] [expr {$wf + 0.52}]]
+    return $found
 }
 
-# TAP STRIP WITH CONTACTS, LOCAL INTERCONNECT AND METAL1
-proc tap {kind x0 y0 x1 y1 {metal 1}} {
-    if {$kind eq "p"} {
-        rect psd $x0 $y0 $x1 $y1
-        set contact psc
-    } else {
-        rect nsd $x0 $y0 $x1 $y1
-        set contact nsc
+proc gate_x {drawn name} {
+    foreach gate [dict get $drawn gates] {
+        if {[lindex $gate 0] eq $name} {return [lindex $gate 1]}
     }
-    set horizontal [expr {($x1 - $x0) >= ($y1 - $y0)}]
-    if {$horizontal} {
-        rect $contact [expr {$x0 + 0.1}] [expr {$y0 + 0.125}] [expr {$x1 - 0.1}] [expr {$y1 - 0.125}]
-        rect li [expr {$x0 + 0.02}] [expr {$y0 + 0.045}] [expr {$x1 - 0.02}] [expr {$y1 - 0.045}]
-        if {$metal} {
-            rect mcon [expr {$x0 + 0.1}] [expr {$y0 + 0.125}] [expr {$x1 - 0.1}] [expr {$y1 - 0.125}]
-            rect m1 [expr {$x0 + 0.04}] [expr {$y0 + 0.065}] [expr {$x1 - 0.04}] [expr {$y1 - 0.065}]
+    error "no gate $name in the island"
+}
+
+# metal1 stripe extended to y, then a via to the metal2 track there
+proc drop {region y} {
+    variable via1_half
+    variable via1_end_enclosure
+    variable via1_m1_enclosure
+    lassign $region - x lo hi
+    set reach [expr {$via1_half + $via1_end_enclosure - $via1_m1_enclosure}]
+    stripe $x [expr {min($lo, $y - $reach)}] [expr {max($hi, $y + $reach)}]
+    via1_at $x $y
+}
+
+}
+
+namespace eval sa_latch {
+
+# TABLE CHECKS
+proc swapped {name} {
+    variable partners
+    foreach {a b} $partners {
+        if {$name eq $a} {return $b}
+        if {$name eq $b} {return $a}
+    }
+    return $name
+}
+
+proc check_partner {name} {
+    variable devices
+    set other [partner_device $name]
+    foreach key {w l nf model} {
+        if {[dict get $devices $name $key] != [dict get $devices $other $key]} {
+            error "$name and $other differ in $key, so they cannot mirror each other"
         }
-    } else {
-        rect $contact [expr {$x0 + 0.125}] [expr {$y0 + 0.1}] [expr {$x1 - 0.125}] [expr {$y1 - 0.1}]
-        rect li [expr {$x0 + 0.045}] [expr {$y0 + 0.02}] [expr {$x1 - 0.045}] [expr {$y1 - 0.02}]
+    }
+    foreach key {d g s b} {
+        if {[swapped [dict get $devices $name $key]] ne [dict get $devices $other $key]} {
+            error "$name and $other are not joined to partner nets at $key"
+        }
     }
 }
 
-# PLACEMENT
-# The pair sits in its guard ring at the centre. NMOS stand on y = 0 on both sides of it,
-# each N-side device at x and its P-side partner mirrored at -x. The PMOS hang from
-# their rail in two wells further out, so no two channel columns share an x and the
-# channel needs one metal2 track per net.
+foreach {name other} $pairs {
+    check_partner $name
+}
+foreach name {MIP MIN} {
+    if {[dict get $devices $name nf] % 4} {
+        error "$name needs a multiple of four fingers for its common centroid"
+    }
+}
+foreach name {MQP MQN} {
+    if {[dict get $devices $name nf] % 4} {
+        error "$name needs a multiple of four fingers for its common centroid"
+    }
+}
+foreach {pair dummy} {MIP MDL MQP MEL} {
+    if {[finger_width $pair] != [finger_width $dummy]} {
+        error "$dummy must have the finger width of $pair"
+    }
+}
+foreach name {MDL MDR MEL MER MXP MXN MRFP MRFN MNP MNN MPP MPN MSNP MSNN MSPP MSPN MROP MRON
+              MRDP MRDN MOPN MONN MOPP MONP} {
+    if {[dict get $devices $name nf] != 1} {
+        error "$name is drawn as one finger"
+    }
+}
 # devices without a partner are split in two halves, one on each side
-foreach name {MTAIL MTN MTP} {
-    set whole [device $name]
-    if {[dict get $whole nf] % 2} {
-        error "$name needs an even finger count to be split about the axis"
+foreach name {MTAIL MPTAIL MTN MTP MBN MBP} {
+    if {[dict get $devices $name nf] != 2} {
+        error "$name is drawn as one finger on each side, so it needs two fingers"
     }
-    set half [dict replace $whole nf [expr {[dict get $whole nf] / 2}] w [expr {[dict get $whole w] / 2.0}]]
-    dict set devices ${name}_N $half
-    dict set devices ${name}_P $half
 }
-set nmos_pairs {{MTAIL_N MTAIL_P} {MNN MNP} {MCN MCP} {MSNN MSNP} {MONN MOPN} {MTN_N MTN_P}}
-set pmos_pairs {{MPN MPP} {MRDN MRDP} {MROP MRON} {MONP MOPP} {MSPN MSPP} {MTP_N MTP_P}}
-set partners {{INP INN} {DP DN} {ON OP} {OUTP OUTN} {VIN VREF}}
+if {[dict get $devices MCP nf] != 2} {
+    error "MCP and MCN are drawn with two fingers each"
+}
 
-# channel from the bottom: signal pairs between VSS shields
-# TRACK and TRACKB lie below INP and INN, so the inverter stripes stay clear of them
-set channel_nets {VSS TAIL SAE VSS TRACK TRACKB VSS INP INN VSS DP DN VSS ON OP VSS OUTP OUTN VSS VIN VREF VSS}
+# COMMON CENTROID ROW
+# Units of two fingers share a drain. With eight fingers or more, half the row is
+# A B B A and the other half its mirror with A and B exchanged, so the row is common
+# centroid and the INP half mirrors the INN half. With four fingers the row is A B B A,
+# symmetric about the axis. One dummy stands at each end.
+proc centroid_items {a b dummy left_dummy tail drain_a drain_b} {
+    set units [expr {[dict get [device $a] nf] / 2}]
+    set half {}
+    for {set i 0} {$i < $units} {incr i} {
+        lappend half [expr {$i % 4 in {0 3} ? "A" : "B"}]
+    }
+    if {$units % 4 == 0} {
+        set row [concat $half [lreverse [string map {A B B A} $half]]]
+    } else {
+        set row [concat $half [lreverse $half]]
+    }
+    set items [list [list r $tail] [list g $left_dummy] [list r $tail]]
+    foreach unit $row {
+        set dev [expr {$unit eq "A" ? $a : $b}]
+        set drain [expr {$unit eq "A" ? $drain_a : $drain_b}]
+        lappend items [list g $dev] [list r $drain] [list g $dev] [list r $tail]
+    }
+    lappend items [list g $dummy] [list r $tail]
+    return $items
+}
 
-proc check_partners {right left} {
-    foreach key {w l nf} {
-        if {[dict get [device $right] $key] != [dict get [device $left] $key]} {
-            error "$right and $left differ in $key, so they cannot mirror each other"
+# row length before drawing
+proc row_length {items} {
+    variable sd
+    set total 0
+    foreach item $items {
+        if {[lindex $item 0] eq "g"} {
+            set total [expr {$total + [length [lindex $item 1]]}]
+        } else {
+            set total [expr {$total + $sd}]
+        }
+    }
+    return $total
+}
+
+# GATE STRAPS OF A CENTROID ROW
+# The two pads of a unit are joined in metal1 and meet their strap at the finger farther
+# from the axis. On the INP half, A units take the far strap and B units the near one;
+# the INN half is the other way round.
+proc join_units {drawn a b near far} {
+    variable pad_half_height
+    set unit {}
+    foreach gate [dict get $drawn gates] {
+        lassign $gate name x
+        if {$name ni [list $a $b]} {continue}
+        lappend unit $x
+        if {[llength $unit] < 2} {continue}
+        lassign $unit x0 x1
+        set unit {}
+        stripe $x0 [expr {$near - $pad_half_height}] [expr {$near + $pad_half_height}]
+        shape m1 $x0 [expr {$near - $pad_half_height}] $x1 [expr {$near + $pad_half_height}]
+        set outer [expr {abs($x0) > abs($x1) ? $x0 : $x1}]
+        set y [expr {($name eq $a) == ($outer < 0) ? $far : $near}]
+        stripe $outer [expr {min($near, $y) - $pad_half_height}] [expr {max($near, $y) + $pad_half_height}]
+        via1_at $outer $y
+    }
+}
+
+# PARTNER TRACKS THAT CROSS AT THE AXIS
+# On the INP half the P net runs at y_own and the N net at y_other; on the INN half they
+# change places, so each net spends half its length on either track. The N net steps
+# across in metal2 at the axis and the P net jumps over it in metal3.
+proc crossover {y_own y_other half} {
+    variable via1_half
+    variable via2_half
+    variable via1_end_enclosure
+    variable via1_m1_enclosure
+    variable via2_end_enclosure
+    variable via2_m2_enclosure
+    variable mmetal_spacing
+    variable m3_half
+    set land [expr {$via1_half + $mmetal_spacing + $via2_half + $via2_end_enclosure - $via2_m2_enclosure}]
+    set end [expr {$half + $via1_half + $via1_end_enclosure - $via1_m1_enclosure}]
+    set reach [expr {$via2_half + $via2_end_enclosure - $via2_m2_enclosure}]
+    foreach {x0 x1 y} [list [expr {-$end}] [expr {$reach - $land}] $y_own \
+                            [expr {$land - $reach}] $end $y_other \
+                            [expr {-$end}] $via1_half $y_other \
+                            [expr {-$via1_half}] $end $y_own] {
+        shape m2 $x0 [expr {$y - $via1_half}] $x1 [expr {$y + $via1_half}]
+    }
+    shape m2 [expr {-$via1_half}] [expr {min($y_own, $y_other) - $via1_half}] $via1_half [expr {max($y_own, $y_other) + $via1_half}]
+    via2_at [expr {-$land}] $y_own
+    via2_at $land $y_other
+    shape m3 [expr {-$land - $m3_half}] [expr {min($y_own, $y_other) - $m3_half}] [expr {$land + $m3_half}] [expr {max($y_own, $y_other) + $m3_half}]
+}
+
+# track of a source or drain stripe: crossed partners swap tracks at the axis
+variable crossed {FP FN ON OP DP DN}
+if {[info exists ::env(SA_EXP)] && "nodp" in $::env(SA_EXP)} {set crossed {FP FN ON OP}}
+proc track_at {tracks name x} {
+    variable crossed
+    set index [lsearch -exact $crossed $name]
+    if {$index < 0} {
+        return [expr {[dict exists $tracks $name] ? [dict get $tracks $name] : {}}]
+    }
+    set partner [lindex $crossed [expr {$index % 2 ? $index - 1 : $index + 1}]]
+    if {$x < 0} {return [dict get $tracks $name]}
+    return [dict get $tracks $partner]
+}
+}
+
+namespace eval sa_latch {
+
+# region widths of a planned island, for the row that must line up beneath it
+proc widths {items u0} {
+    set planned [island $u0 0 bottom $items {draw 0}]
+    set found {}
+    foreach part [dict get $planned layout] {
+        lassign $part what name a b
+        lappend found [expr {$b - $a}]
+    }
+    return $found
+}
+
+# the same items with the widths of another plan, gate for gate
+proc aligned {items template u0} {
+    set widths [widths $template $u0]
+    set result {}
+    foreach item $items width $widths {
+        if {[lindex $item 0] eq "g"} {
+            lappend result $item
+        } else {
+            lappend result [list [lindex $item 0] [lindex $item 1] $width]
+        }
+    }
+    return $result
+}
+
+proc check_lengths {upper lower} {
+    foreach a $upper b $lower {
+        if {[length $a] != [length $b]} {
+            error "$a and $b share a gate, so they need the same length"
         }
     }
 }
 
-set ring 0.42
-set ring_bottom -1.7
-set vss_rail_top [expr {$ring_bottom + $ring}]
-set vss_rail_mid [expr {$ring_bottom + $ring / 2}]
+# PLACEMENT (y)
+# y = 0 is the top of the PMOS pair's diffusion. From the top down: the PMOS pair in its
+# n-tap ring with a latch PMOS column at each side, the small PMOS row below the ring's
+# supply strip, the shared gate row, the small NMOS row, the VSS strip, then the NMOS pair
+# in its p-tap ring with the latch NMOS beside it, and the sampling capacitors.
+set side P
+set mirror 0
+set p_pcy [dict get $pc_offset p]
+set n_pcy [dict get $pc_offset n]
 
-# pair inside its guard ring, which sits on the bottom tap strip
-set pair_length [expr {11 * $SD + 10 * [dict get [device MIP] l]}]
-set pair_x [expr {-$pair_length / 2.0}]
-lassign [input_pair $pair_x [expr {$vss_rail_top - 0.2}]] pair_right pair_top
-set ring_x1 [expr {$pair_right + 0.8 + $ring}]
-set ring_x0 [expr {-$ring_x1}]
-set ring_top [expr {$pair_top + 0.45}]
-tap p $ring_x0 $ring_bottom [expr {$ring_x0 + $ring}] [expr {$ring_top + $ring}] 0
-tap p [expr {$ring_x1 - $ring}] $ring_bottom $ring_x1 [expr {$ring_top + $ring}] 0
-tap p $ring_x0 $ring_top $ring_x1 [expr {$ring_top + $ring}] 0
-
-set x [expr {$ring_x1 + 0.3 + 0.41}]
-set nmos_top [expr {$ring_top + $ring}]
-foreach pair $nmos_pairs {
-    lassign $pair right left
-    check_partners $right $left
-    set mirror 0
-    set end [mos $right $x n 0 $vss_rail_mid]
-    set mirror 1
-    mos $left $x n 0 $vss_rail_mid
-    set mirror 0
-    set nmos_top [expr {max($nmos_top, [finger_width $right] + $ENDCAP)}]
-    set x [expr {$end + $DEVICE_GAP + 0.41}]
-}
-set nmos_outer [expr {$x - 0.41}]
-
-# channel above every NMOS stripe end
-set channel_bottom [expr {$nmos_top + 0.4}]
-set track_y {}
-set k 0
-foreach net $channel_nets {
-    dict lappend track_y $net [expr {$channel_bottom + $k * $TRACK_PITCH}]
+# PMOS pair and its tracks
+set q_items [centroid_items MQP MQN MER MEL PTAIL FP FN]
+set q_half [expr {[row_length $q_items] / 2.0}]
+set inp_y [expr {$p_pcy + $pitch}]
+set inn_y $p_pcy
+set q_ring_top [expr {max($p_pcy + $half_contact + $gate_to_polycont - $half_contact,
+                          $p_pcy + $pad_li_height + $metal_spacing - $diff_surround)}]
+set well_top [expr {$q_ring_top + $tap_width + $sub_surround}]
+set z1_tracks {VDD PTAIL ON OP VDD FP FN PTAIL VDD}
+set z1_y [dict create]
+set k 1
+foreach name $z1_tracks {
+    dict lappend z1_y $name [expr {$p_pcy - $k * $pitch}]
     incr k
 }
-set channel_top [expr {$channel_bottom + ($k - 1) * $TRACK_PITCH + $TRACK + 0.4}]
+set z1_lowest [expr {$p_pcy - [llength $z1_tracks] * $pitch}]
+set q_bottom [expr {-[finger_width MQP]}]
+set q_stripe_bottom [expr {min($q_bottom, $z1_lowest - $pad_half_height)}]
+set mpp_bottom [expr {-[finger_width MPP]}]
+set rail_top [expr {min(min($q_bottom, $mpp_bottom) - $diff_spacing, $q_stripe_bottom - $mmetal_spacing)}]
+set rail_bottom [expr {$rail_top - $tap_width}]
 
-# PMOS hang from y_p in two wells, with the VDD tap strips above
-set pmos_height 0
-foreach name [concat {*}$pmos_pairs] {
-    set pmos_height [expr {max($pmos_height, [finger_width $name])}]
+# small PMOS row, aligned at its bottom where the shared gate row lies
+set z2_devices {MTP MSPP MRON MRDP MBP MPTAIL MOPP}
+set z2_height 0
+foreach name $z2_devices {set z2_height [expr {max($z2_height, [finger_width $name])}]}
+set p_inset [expr {max($diff_surround, $pad_li_height + $metal_spacing + $metal_surround - $p_pcy)}]
+set z2a_offset [expr {$p_inset - $mcon_end_enclosure + $pad_half_height}]
+set z2_need [expr {max($z2_height + $diff_spacing, $z2a_offset + $pitch + $pad_half_height + $mmetal_spacing)}]
+set z2_bottom [expr {$rail_bottom - $z2_need}]
+set z2a [expr {$z2_bottom + $z2a_offset}]
+set z2b [expr {$z2a + $pitch}]
+set gate_row [expr {$z2_bottom - $p_pcy}]
+set well_bottom [expr {$z2_bottom - $sub_surround}]
+
+# small NMOS row, aligned at its top
+set z3_devices {MTN MSNP MBN MRFP MOPN}
+set z3_height 0
+foreach name $z3_devices {set z3_height [expr {max($z3_height, [finger_width $name])}]}
+set z3_top [expr {min($gate_row - $n_pcy, $well_bottom - $ndiff_to_nwell)}]
+if {$z3_top + $n_pcy != $gate_row} {
+    error "the shared gate row does not fit between the small PMOS and NMOS rows"
 }
-set y_p [expr {$channel_top + $pmos_height + $ENDCAP}]
-set vdd_rail_bottom [expr {$y_p + $ENDCAP + $BAR + 0.4}]
-set vdd_rail_mid [expr {$vdd_rail_bottom + $ring / 2}]
-set x [expr {$nmos_outer + 0.41}]
-set well_left [expr {$x - 0.41 - 0.3}]
-foreach pair $pmos_pairs {
-    lassign $pair right left
-    check_partners $right $left
-    set mirror 0
-    set end [mos $right $x p $y_p $vdd_rail_mid]
-    set mirror 1
-    mos $left $x p $y_p $vdd_rail_mid
-    set mirror 0
-    set x [expr {$end + $DEVICE_GAP + 0.41}]
+set n_inset [expr {max($diff_surround, $pad_li_height + $metal_spacing + $metal_surround - $n_pcy)}]
+set z3a [expr {$z3_top - ($n_inset - $mcon_end_enclosure + $pad_half_height)}]
+set z3b [expr {$z3a - $pitch}]
+set vss_top [expr {min($z3_top - $z3_height - $diff_spacing, $z3b - $pad_half_height - $mmetal_spacing)}]
+set vss_bottom [expr {$vss_top - $tap_width}]
+set vss_mid [expr {($vss_top + $vss_bottom) / 2.0}]
+
+# NMOS pair below the VSS strip, pads at its bottom; tracks from the pads up
+set i_items [centroid_items MIP MIN MDR MDL TAIL DP DN]
+set i_half [expr {[row_length $i_items] / 2.0}]
+set z4_tracks {VSS TAIL DP DN VSS}
+set i_width [finger_width MIP]
+set first_offset [expr {$via2_half + $mmetal_spacing + $via1_half - $n_pcy}]
+set top_offset [expr {$first_offset + ([llength $z4_tracks] - 2) * $pitch + $pad_half_height}]
+set shield_offset [expr {$first_offset + ([llength $z4_tracks] - 1) * $pitch + 2 * $via1_half + $mmetal_spacing}]
+set i_bottom [expr {$vss_bottom - max($i_width + $diff_spacing, $top_offset + $mmetal_spacing)}]
+set i_bottom [expr {min($i_bottom, $vss_mid - $shield_offset)}]
+set i_top [expr {$i_bottom + $i_width}]
+set i_stripe_top [expr {max($i_top, $i_bottom + $top_offset)}]
+set z4_y [dict create]
+set k 0
+foreach name $z4_tracks {
+    dict lappend z4_y $name [expr {$i_bottom + $first_offset + $k * $pitch}]
+    incr k
 }
-set well_right [expr {$x - 0.41 + 0.3}]
-set well_bottom [expr {$channel_top - $ENDCAP - 0.3}]
-set well_top [expr {$vdd_rail_bottom + $ring + 0.2}]
-foreach mirror {0 1} {
-    tap n $well_left $vdd_rail_bottom $well_right [expr {$vdd_rail_bottom + $ring}]
-    rect nwell [expr {$well_left - 0.2}] $well_bottom [expr {$well_right + 0.2}] $well_top
+set i_pcy [expr {$i_bottom - $n_pcy}]
+set i_inp_y [expr {$i_pcy - $pitch}]
+set i_inn_y $i_pcy
+set t3_top [expr {min($i_pcy - $half_contact - $gate_to_polycont + $half_contact,
+                      $i_pcy - $pad_li_height - $metal_spacing + $diff_surround)}]
+set t3_bottom [expr {$t3_top - $tap_width}]
+set i_ring_x [expr {$i_half + $diff_spacing + $tap_width}]
+
+# latch NMOS beside the ring, pads at the top under the VSS strip
+set chain_pcy [expr {min($vss_bottom - $gate_to_polycont,
+                         $vss_bottom + $diff_surround - $metal_spacing - $pad_li_height)}]
+set chain_top [expr {$chain_pcy - $n_pcy}]
+set chain_height [expr {max([finger_width MXN], [finger_width MNP], [finger_width MTAIL])}]
+set chain_tap_top [expr {$chain_top - $chain_height - $diff_spacing}]
+
+# sampling capacitors hang from the ring's lower strip, pads below them
+set cap_width [finger_width MCP]
+set cap_top [expr {$t3_bottom - $diff_spacing}]
+set cap_bottom [expr {$cap_top - $cap_width}]
+set cap_pcy [expr {$cap_bottom - $n_pcy}]
+
+}
+
+namespace eval sa_latch {
+
+# CENTRE: PMOS PAIR
+set q_ring_x [expr {$q_half + $diff_spacing + $tap_width}]
+set q [island [expr {-$q_half}] 0 top $q_items {dummies {MEL MER}}]
+foreach region [dict get $q regions] {
+    lassign $region name x lo hi
+    stripe $x $q_stripe_bottom $hi
+    foreach y [track_at $z1_y $name $x] {via1_at $x $y}
+}
+join_units $q MQP MQN $p_pcy $inp_y
+foreach gate [dict get $q gates] {
+    lassign $gate name x
+    if {$name in {MEL MER}} {
+        shape li [expr {$x - $half_contact}] $p_pcy [expr {$x + $half_contact}] [expr {$q_ring_top + $diff_surround + $contact_size}]
+    }
+}
+tap_ring n [expr {-$q_ring_x}] $rail_bottom $q_ring_x [expr {$q_ring_top + $tap_width}] {left right}
+set q_side_x [expr {$q_ring_x - $tap_width / 2.0}]
+foreach name $z1_tracks {
+    foreach y [dict get $z1_y $name] {
+        if {$name eq "VDD"} {
+            wire2 [expr {-$q_side_x}] $q_side_x $y
+            via1_at [expr {-$q_side_x}] $y
+            via1_at $q_side_x $y
+        } elseif {$name in {ON FP}} {
+            crossover $y [dict get $z1_y [swapped $name]] $q_half
+        } elseif {$name ni {OP FN}} {
+            wire2 [expr {-$q_half}] $q_half $y
+        }
+    }
+}
+crossover $inp_y $inn_y $q_half
+
+# CENTRE: TRACK INVERTER, ONE FINGER EACH SIDE
+check_lengths {MTP MBP MOPP} {MTN MBN MOPN}
+set t_items {{e TRACKB} {g MTP} {r VDD} {g MTP} {e TRACKB}}
+set t_half [expr {[dict get [island 0 0 bottom $t_items {draw 0}] end] / 2.0}]
+set tp [island [expr {-$t_half}] $z2_bottom bottom $t_items]
+set tn [island [expr {-$t_half}] $z3_top top [aligned {{e TRACKB} {g MTN} {r VSS} {g MTN} {e TRACKB}} $t_items [expr {-$t_half}]]]
+foreach gate [dict get $tp gates] {via1_at [lindex $gate 1] $gate_row}
+foreach upper [pins $tp TRACKB] lower [pins $tn TRACKB] {
+    stripe [lindex $upper 1] [lindex $lower 2] [lindex $upper 3]
+    drop $upper $z2b
+}
+wire2 [lindex [pins $tp TRACKB] 0 1] [lindex [pins $tp TRACKB] 1 1] $z2b
+foreach region [pins $tp VDD] {stripe [lindex $region 1] [lindex $region 2] $rail_bottom}
+foreach region [pins $tn VSS] {stripe [lindex $region 1] $vss_top [lindex $region 3]}
+set trackb_u [lindex [pins $tp TRACKB] 1 1]
+dict set P u [dict get $tp end]
+
+# CENTRE: NMOS PAIR
+set i [island [expr {-$i_half}] $i_bottom bottom $i_items {dummies {MDL MDR}}]
+foreach region [dict get $i regions] {
+    lassign $region name x lo hi
+    stripe $x $lo $i_stripe_top
+    foreach y [track_at $z4_y $name $x] {via1_at $x $y}
+}
+join_units $i MIP MIN $i_pcy $i_inp_y
+foreach gate [dict get $i gates] {
+    lassign $gate name x
+    if {$name in {MDL MDR}} {
+        shape li [expr {$x - $half_contact}] [expr {$t3_top - $diff_surround - $contact_size}] [expr {$x + $half_contact}] $i_pcy
+    }
+}
+set cap_items {{r VSS} {g MCP} {r VSS} {g MCP} {r VSS} {g MCN} {r VSS} {g MCN} {r VSS}}
+set cap_half [expr {[row_length $cap_items] / 2.0}]
+set t3_x [expr {max($i_ring_x, $cap_half + $diff_spacing)}]
+tap_ring p [expr {-$i_ring_x}] $t3_bottom $i_ring_x $vss_top {left right}
+tap_strip p [expr {-$t3_x}] $t3_bottom $t3_x $t3_top 0
+set i_side_x [expr {$i_ring_x - $tap_width / 2.0}]
+foreach name $z4_tracks {
+    foreach y [dict get $z4_y $name] {
+        if {$name eq "VSS"} {
+            wire2 [expr {-$i_side_x}] $i_side_x $y
+            via1_at [expr {-$i_side_x}] $y
+            via1_at $i_side_x $y
+        } elseif {$name eq "DP" && "DP" in $crossed} {
+            crossover $y [dict get $z4_y DN] $i_half
+        } elseif {$name ne "DN" || "DN" ni $crossed} {
+            wire2 [expr {-$i_half}] $i_half $y
+        }
+    }
+}
+crossover $i_inp_y $i_inn_y $i_half
+
+# CENTRE: SAMPLING CAPACITORS
+set c [island [expr {-$cap_half}] $cap_bottom bottom $cap_items]
+foreach region [dict get $c regions] {
+    lassign $region name x lo hi
+    shape li [expr {$x - $half_contact}] $hi [expr {$x + $half_contact}] [expr {$t3_top - $diff_surround}]
+}
+set cap_outer_u [expr {-[lindex [dict get $c regions] 0 1]}]
+
+}
+
+namespace eval sa_latch {
+
+# z1 strap of a net at the PMOS pair
+proc strap_y {name} {
+    variable inp_y
+    variable inn_y
+    variable z1_y
+    if {$name eq "INP"} {return $inp_y}
+    if {$name eq "INN"} {return $inn_y}
+    return [lindex [dict get $z1_y $name] 0]
+}
+
+# HALVES
+# Each half is drawn in u, the distance from the axis: the INP half at x = -u and the INN
+# half at x = u with every net and device swapped for its partner.
+set half_width 0
+foreach {side mirror} {P 1 N 0} {
+
+    # latch PMOS column beside the pair's ring
+    set mpp [island [expr {$q_ring_x + $diff_spacing}] 0 top {{r VDD} {g MPP} {r ON}}]
+    set mpp_pad [gate_x $mpp MPP]
+    set mpp_vdd [lindex [pins $mpp VDD] 0]
+    set jog [expr {[lindex $mpp_vdd 2] + $pad_half_height}]
+    shape m1 [expr {$q_ring_x - $tap_width}] [expr {$jog - $via1_half}] [lindex $mpp_vdd 1] [expr {$jog + $via1_half}]
+    set half_width [expr {max($half_width, [dict get $mpp end] + $sub_surround)}]
+
+    # small PMOS and NMOS rows, outward from the track inverter
+    set u [expr {[dict get $P u] + $diff_spacing}]
+    set vin_width [expr {2 * $pass_offset - ([length MSPP] + [length MSNP]) / 2.0}]
+    set sp [island $u $z2_bottom bottom [list {r INP} {g MSPP} [list w VIN $vin_width]]]
+    set vin_u [lindex [dict get $sp layout] end 2]
+    set sn [island $vin_u $z3_top top [list [list w VIN $vin_width] {g MSNP} {r INP}]]
+    set u [expr {max([dict get $sp end], [dict get $sn end]) + $diff_spacing}]
+    set rp [island $u $z2_bottom bottom {{r ON} {g MRON} {r VDD} {g MRDP} {r DP}}]
+    set u [expr {[dict get $rp end] + $diff_spacing}]
+    set b_items {{e SAEB} {g MBP} {r VDD} {g MPTAIL} {r PTAIL}}
+    set bp [island $u $z2_bottom bottom $b_items]
+    set ptail_gate [gate_x $bp MPTAIL]
+    set widths [widths $b_items $u]
+    set vss_width [expr {$ptail_gate - [length MRFP] / 2.0 - ($u + [lindex $widths 0] + [lindex $widths 1])}]
+    set bn [island $u $z3_top top [list [list e SAEB [lindex $widths 0]] {g MBN} [list r VSS $vss_width] {g MRFP} {r FP}]]
+    set u [expr {max([dict get $bp end], [dict get $bn end]) + $diff_spacing}]
+    set o_items {{e OUTP} {g MOPP} {r VDD}}
+    set op [island $u $z2_bottom bottom $o_items]
+    set on [island $u $z3_top top [aligned {{e OUTP} {g MOPN} {r VSS}} $o_items $u]]
+    set half_width [expr {max($half_width, [dict get $op end] + $sub_surround)}]
+
+    # supplies of the small rows
+    foreach drawn [list $sp $rp $bp $op] {
+        foreach region [pins $drawn VDD] {stripe [lindex $region 1] [lindex $region 2] $rail_bottom}
+    }
+    foreach drawn [list $sn $bn $on] {
+        foreach region [pins $drawn VSS] {stripe [lindex $region 1] $vss_top [lindex $region 3]}
+    }
+
+    # drains that cross the gate row to their NMOS partner
+    foreach {upper lower name} [list $sp $sn VIN $bp $bn SAEB $op $on OUTP] {
+        set a [lindex [pins $upper $name] 0]
+        set b [lindex [pins $lower $name] 0]
+        stripe [lindex $a 1] [lindex $b 2] [lindex $a 3]
+    }
+    dict set P vin_u [lindex [pins $sp VIN] 0 1]
+    dict set P outp_u [lindex [pins $op OUTP] 0 1]
+
+    # latch NMOS beside the NMOS pair's ring
+    set chain_u [expr {$i_ring_x + $diff_spacing}]
+    set ch [island $chain_u $chain_top top {{r TAIL} {g MTAIL} {r VSS} {g MXN} {r DP} {g MNP} {r ON}}]
+    set half_width [expr {max($half_width, [dict get $ch end] + $diff_surround)}]
+    set tail_y [lindex [dict get $z4_y TAIL] 0]
+    set dp_y [lindex [dict get $z4_y [expr {"DP" in $crossed ? "DP" : [net DP]}]] 0]
+    drop [lindex [pins $ch TAIL] 0] $tail_y
+    wire2 $i_half [lindex [pins $ch TAIL] 0 1] $tail_y
+    drop [lindex [pins $ch DP] 0] $dp_y
+    wire2 $i_half [lindex [pins $ch DP] 0 1] $dp_y
+    set chain_vss [lindex [pins $ch VSS] 0]
+    set tap_u [expr {max($chain_u, $cap_half + $diff_spacing)}]
+    tap_strip p $tap_u [expr {$chain_tap_top - $tap_width}] [dict get $ch end] $chain_tap_top
+    stripe [lindex $chain_vss 1] $chain_tap_top [lindex $chain_vss 3]
+    set tap_mid [expr {$chain_tap_top - $tap_width / 2.0}]
+    shape m1 $cap_outer_u [expr {$tap_mid - $via1_half}] $tap_u [expr {$tap_mid + $via1_half}]
+
+    # RISERS
+    set r_inp [lindex [pins $sp INP] 0 1]
+    set r_on2 [lindex [pins $rp ON] 0 1]
+    set r_dp [lindex [pins $rp DP] 0 1]
+    set r_sae [expr {$r_dp + $riser_pitch}]
+    set r_ptail [expr {$r_sae + $riser_pitch}]
+    set r_fn [gate_x $ch MXN]
+    set r_op [gate_x $ch MNP]
+    set r_on [expr {max($r_op + $riser_pitch, [lindex [pins $ch ON] 0 1])}]
+    set r_fp [expr {($r_inp + $r_on2) / 2.0}]
+    set risers [list $r_inp $r_fp $r_on2 $r_dp $r_sae $r_ptail $r_fn $r_op $r_on]
+    set sorted [lsort -real $risers]
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        if {$b - $a < $riser_pitch - 1e-6} {
+            error "metal3 risers at $a and $b are too close for this table"
+        }
+    }
+    set half_width [expr {max($half_width, $r_on + $m3_half)}]
+
+    # INP: pair straps, switches and capacitor
+    set top [strap_y INP]
+    via2_at $r_inp $top
+    set a [lindex [pins $sp INP] 0]
+    drop $a $z2b
+    via2_at $r_inp $z2b
+    set b [lindex [pins $sn INP] 0]
+    drop $b $z3a
+    wire2 [lindex $b 1] $r_inp $z3a
+    via2_at $r_inp $z3a
+    via2_at $r_inp $i_inp_y
+    set cap_pads {}
+    foreach gate [dict get $c gates] {
+        lassign $gate name x
+        if {($mirror && $x < 0) || (!$mirror && $x > 0)} {
+            lappend cap_pads [expr {abs($x)}]
+        }
+    }
+    foreach x $cap_pads {via1_at $x $cap_pcy}
+    wire2 [tcl::mathfunc::min {*}$cap_pads $r_inp] [tcl::mathfunc::max {*}$cap_pads $r_inp] $cap_pcy
+    via2_at $r_inp $cap_pcy
+    riser $r_inp [strap_y INP] $cap_pcy
+
+    # FP: pair drains to the reset switch
+    set top [strap_y FP]
+    via2_at $r_fp $top
+    set b [lindex [pins $bn FP] 0]
+    drop $b $z3b
+    wire2 $r_fp [lindex $b 1] $z3b
+    via2_at $r_fp $z3b
+    riser $r_fp [strap_y FP] $z3b
+
+    # ON: the reset PMOS of the output node
+    set top [strap_y ON]
+    via2_at $r_on2 $top
+    drop [lindex [pins $rp ON] 0] $z2b
+    via2_at $r_on2 $z2b
+    riser $r_on2 [strap_y ON] $z2b
+
+    # DP: the reset PMOS of the NMOS pair's drain
+    drop [lindex [pins $rp DP] 0] $z2b
+    via2_at $r_dp $z2b
+    via2_at $r_dp $dp_y
+    riser $r_dp $z2b [tcl::mathfunc::min [lindex [dict get $z4_y DP] 0] [lindex [dict get $z4_y DN] 0]]
+
+    # SAE: reset gates and the SAE inverter, down to the VSS strip's track and the tail
+    set sae_pads [list [gate_x $rp MRON] [gate_x $rp MRDP] [gate_x $bp MBP]]
+    foreach x $sae_pads {via1_at $x $gate_row}
+    wire2 [tcl::mathfunc::min {*}$sae_pads] [tcl::mathfunc::max {*}$sae_pads $r_sae] $gate_row
+    via2_at $r_sae $gate_row
+    via2_at $r_sae $vss_mid
+    riser $r_sae $gate_row $vss_mid
+    set tail_pad [gate_x $ch MTAIL]
+    via1_at $tail_pad $chain_pcy
+    shape m2 [expr {$tail_pad - $via1_half}] $chain_pcy [expr {$tail_pad + $via1_half}] $vss_mid
+    wire2 0 [expr {max($tail_pad, $r_sae)}] $vss_mid
+
+    # PTAIL: pair sources to the PMOS tail
+    set top [strap_y PTAIL]
+    via2_at $r_ptail $top
+    set b [lindex [pins $bp PTAIL] 0]
+    drop $b $z2b
+    wire2 $r_ptail [lindex $b 1] $z2b
+    via2_at $r_ptail $z2b
+    riser $r_ptail $top $z2b
+
+    # SAEB: SAE inverter output to the PMOS tail and the FP reset gates
+    drop [lindex [pins $bp SAEB] 0] $z2a
+    set saeb_pad [gate_x $bp MPTAIL]
+    stripe $saeb_pad [expr {$gate_row - $pad_half_height}] [expr {$z2a + $pad_half_height}]
+    via1_at $saeb_pad $z2a
+    wire2 0 $saeb_pad $z2a
+
+    # TRACK and TRACKB: inverter to the input switches
+    set msnp_pad [gate_x $sn MSNP]
+    via1_at $msnp_pad $gate_row
+    wire2 0 $msnp_pad $gate_row
+    set mspp_pad [gate_x $sp MSPP]
+    shape m1 $trackb_u [expr {$gate_row - $pad_half_height}] $mspp_pad [expr {$gate_row + $pad_half_height}]
+
+    # FN and OP: latch gates, from the pair's tracks
+    set top [strap_y FN]
+    wire2 $q_half $r_fn $top
+    via2_at $r_fn $top
+    stack_at $r_fn $chain_pcy
+    riser $r_fn [strap_y FN] $chain_pcy
+    set top [strap_y OP]
+    wire2 $q_half $r_op $top
+    via2_at $r_op $top
+    via1_at $mpp_pad $p_pcy
+    wire2 $mpp_pad $r_op $p_pcy
+    via2_at $r_op $p_pcy
+    stack_at $r_op $chain_pcy
+    riser $r_op $p_pcy $chain_pcy
+
+    # ON: latch drains, output inverter gates
+    set top [strap_y ON]
+    set mpp_on [lindex [pins $mpp ON] 0]
+    drop $mpp_on $top
+    wire2 $q_half [lindex $mpp_on 1] $top
+    via2_at $r_on $top
+    set out_pad [gate_x $op MOPP]
+    via1_at $out_pad $gate_row
+    wire2 $out_pad $r_on $gate_row
+    via2_at $r_on $gate_row
+    set ch_on [lindex [pins $ch ON] 0]
+    drop $ch_on $tail_y
+    wire2 [lindex $ch_on 1] $r_on $tail_y
+    via2_at $r_on $tail_y
+    riser $r_on [strap_y ON] $tail_y
 }
 set mirror 0
+set side P
 
-# cell outline, rails and the VSS columns that tie the shields at both edges
-set cell_right [expr {$well_right + 0.6}]
-set cell_left [expr {-$cell_right}]
-tap p $cell_left $ring_bottom $cell_right $vss_rail_top
-rect m1 $cell_left [expr {$vdd_rail_bottom + 0.065}] $cell_right [expr {$vdd_rail_bottom + $ring - 0.065}]
-set shield_top [lindex [dict get $track_y VSS] end]
-foreach column [list [expr {$cell_left + 0.1}] [expr {$cell_right - 0.36}]] {
-    rect m1 $column $vss_rail_mid [expr {$column + 0.26}] [expr {$shield_top + $TRACK + 0.05}]
-    foreach ty [dict get $track_y VSS] {
-        rect via1 $column $ty [expr {$column + 0.26}] [expr {$ty + $TRACK}]
-    }
-}
-foreach ty [dict get $track_y VSS] {
-    rect m2 $cell_left $ty $cell_right [expr {$ty + $TRACK}]
 }
 
-# CHANNEL
-# Each terminal's stripe runs to its net's track and drops a via1. A track runs between
-# its outermost vias, widened to the mirror of its partner's, and port tracks run on
-# to the cell's left edge.
-set span {}
-foreach item $terminals {
-    lassign $item net xc y side
-    if {![dict exists $track_y $net] || $net eq "VSS"} {
-        error "net $net has no channel track"
-    }
-    set ty [lindex [dict get $track_y $net] 0]
-    set x0 [expr {$xc - 0.13}]
-    set x1 [expr {$xc + 0.13}]
-    if {$side eq "n"} {
-        rect m1 $x0 $y $x1 [expr {$ty + $TRACK + 0.05}]
-    } else {
-        rect m1 $x0 [expr {$ty - 0.05}] $x1 $y
-    }
-    rect via1 $x0 $ty $x1 [expr {$ty + $TRACK}]
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] lo hi
-        dict set span $net [list [expr {min($lo, $x0)}] [expr {max($hi, $x1)}]]
-    } else {
-        dict set span $net [list $x0 $x1]
-    }
-}
-foreach pair $partners {
-    lassign $pair first second
-    lassign [dict get $span $first] lo1 hi1
-    lassign [dict get $span $second] lo2 hi2
-    set lo [expr {min($lo1, -$hi2)}]
-    set hi [expr {max($hi1, -$lo2)}]
-    dict set span $first [list $lo $hi]
-    dict set span $second [list [expr {-$hi}] [expr {-$lo}]]
-}
-set ports {VIN VREF TRACK SAE OUTP OUTN}
-set right_ports {VREF OUTN}  ;# N-side ports leave at the right edge, so partners stay mirrored
-foreach net [lsort -unique $channel_nets] {
-    if {$net eq "VSS"} {
-        continue
-    }
-    if {![dict exists $span $net]} {
-        error "net $net has no terminal"
-    }
-    lassign [dict get $span $net] lo hi
-    # a port without a partner spans the cell, so it crosses both halves alike
-    if {$net in $right_ports} {
-        set hi [expr {$cell_right - 0.1}]
-    } elseif {[lsearch [concat {*}$partners] $net] >= 0 && $net in $ports} {
-        set lo [expr {$cell_left + 0.1}]
-    } elseif {$net in $ports} {
-        set lo [expr {$cell_left + 0.1}]
-        set hi [expr {$cell_right - 0.1}]
-    }
-    set ty [lindex [dict get $track_y $net] 0]
-    rect m2 [expr {$lo - 0.1}] $ty [expr {$hi + 0.1}] [expr {$ty + $TRACK}]
-}
+namespace eval sa_latch {
+
+# SUPPLY STRIPS AND WELL
+set rail_x [expr {$half_width - $sub_surround}]
+tap_strip n [expr {-$rail_x}] $rail_bottom $rail_x $rail_top
+set vss_x [expr {$half_width - $diff_surround}]
+tap_strip p [expr {-$vss_x}] $vss_bottom $vss_x $vss_top
+shape nwell [expr {-$half_width}] $well_bottom $half_width $well_top
 
 # PORT LABELS ON METAL
-set index 1
-foreach net $ports {
-    set ty [lindex [dict get $track_y $net] 0]
-    if {$net in $right_ports} {
-        box [um [expr {$cell_right - 0.3}]] [um $ty] [um $cell_right] [um [expr {$ty + $TRACK}]]
-    } else {
-        box [um $cell_left] [um $ty] [um [expr {$cell_left + 0.3}]] [um [expr {$ty + $TRACK}]]
-    }
-    label $net center m2
+proc port_label {name layer x0 y0 x1 y1 index} {
+    shape $layer $x0 $y0 $x1 $y1
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    label $name center $layer
     port make $index
-    incr index
 }
-box [um [expr {$cell_left + 0.5}]] [um [expr {$ring_bottom + 0.065}]] [um [expr {$cell_left + 0.9}]] \
-    [um [expr {$vss_rail_top - 0.065}]]
-label VSS center m1
-port make $index
-incr index
-box [um [expr {$cell_right - 0.9}]] [um [expr {$vdd_rail_bottom + 0.065}]] [um [expr {$cell_right - 0.5}]] \
-    [um [expr {$vdd_rail_bottom + $ring - 0.065}]]
-label VDD center m1
-port make $index
+set rail_mid [expr {($rail_top + $rail_bottom) / 2.0}]
+set gap_mid [expr {($z3_top + $z2_bottom) / 2.0}]
+port_label VDD m1 [expr {-$rail_x}] $rail_bottom [expr {0.5 - $rail_x}] $rail_top 1
+port_label VSS m1 [expr {-$vss_x}] $vss_bottom [expr {0.5 - $vss_x}] $vss_top 2
+foreach {name u_key index sign} {VIN vin_u 3 -1 VREF vin_u 4 1 OUTP outp_u 7 -1 OUTN outp_u 8 1} {
+    set x [expr {$sign * [dict get $P $u_key]}]
+    port_label $name m1 [expr {$x - $via1_half}] [expr {$gap_mid - $via1_half}] [expr {$x + $via1_half}] [expr {$gap_mid + $via1_half}] $index
+}
+port_label TRACK m2 -0.1 [expr {$gate_row - $via1_half}] 0.1 [expr {$gate_row + $via1_half}] 5
+port_label SAE m2 -0.1 [expr {$vss_mid - $via1_half}] 0.1 [expr {$vss_mid + $via1_half}] 6
+
+}
 
 # OUTPUT
 select top cell

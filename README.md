@@ -13,7 +13,9 @@ On a fresh machine, from the repository root:
 | `make build` | makes the venv, sizes the default SKY130 design, and writes its schematics, symbol, bench, netlists and layout under build/sky130/ |
 | `make test` | makes the venv and runs the tests with pytest |
 
-`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and the pair's area-law ratio with a fixed-seed ngspice Monte Carlo (about a minute on 8 cores). `bash .ci/run` does all of it as CI does, and doc/ci_budget.md gives the time of each step.
+`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches (about three minutes on 8 cores). `bash .ci/run` does all of it as CI does, and doc/ci_budget.md gives the time of each step.
+
+`make size` prints, for every locked corner, the V_IN range of the self-test cells (R_ON * exp(-0.9) to R_OFF * exp(0.9)) beside the common modes where each input pair decides, and stops when the cells reach a band that neither pair covers with the design's range margin.
 
 ## Tools
 
@@ -21,9 +23,13 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3.11 with v
 
 xschem exits without a netlist when $HOME/.xschem is missing, so the build creates that folder.
 
+## Benches
+
+The offset benches and the decks of the sizing and the prediction check are jinja2 templates in ambra/templates/. latch_bench.j2 holds what they share (the strobe, the input sources behind their source resistances, and the offset bisection). offset.spice.j2 is the code block of the xschem testbenches offset.sch and offset_low.sch, which signoff runs. The other templates are plain ngspice decks.
+
 ## Layout
 
-layout/sky130/sa_latch.tcl draws sa_latch in Magic from the device table that `ambra layout` writes from sizes.json. The input pair is a common centroid with dummies at both ends inside a contacted p-tap ring. Every other device is placed as the mirror image of its partner about the pair's axis, and the nets run in one metal2 channel where each signal pair lies between VSS shields. A re-sized design gets a new layout from the same script.
+layout/sky130/sa_latch.tcl draws sa_latch in Magic from the device table that `ambra layout` writes from sizes.json. It takes the kit's rules from the ruleset of the kit's own Magic Tcl. Both input pairs are common centroids with a dummy at each end, each inside a closed, contacted tap ring, and the cell is mirror-symmetric about the pairs' axis. A re-sized design gets a new layout from the same script.
 
 ## Status
 
