@@ -155,7 +155,7 @@ def main(argv=None):
             sizes = read_sizes(args.build, args.kit)
             drawn = layout.draw(kits.get(args.kit), "sa_latch", sizes["sa_latch"]["devices"], args.build)
             print(f"wrote {drawn['gds']}")
-    except (design.DesignError, kits.KitError, layout.LayoutError, ValueError) as error:
+    except (design.DesignError, kits.KitError, layout.LayoutError, spice.SpiceError, ValueError) as error:
         print(f"ambra: {error}", file=sys.stderr)
         return 2
     return 0

@@ -52,7 +52,8 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width, pmos_finger):
     cross_n = _device(n, cross_n_width, spec["cross_n_length"], cross_n_fingers, "ON", "OP", "DP", "VSS")
     cross_p_fingers, cross_p_width = _folded(spec["cross_p_width"])
     cross_p = _device(p, cross_p_width, spec["cross_p_length"], cross_p_fingers, "ON", "OP", "VDD", "VDD")
-    transfer = _device(n, spec["transfer_width"], spec["transfer_length"], 1, "DN", "FP", "VSS", "VSS")
+    transfer_fingers, transfer_width = _folded(spec["transfer_width"])
+    transfer = _device(n, transfer_width, spec["transfer_length"], transfer_fingers, "DN", "FP", "VSS", "VSS")
     tail_fingers, tail_width = _folded(_snap_up(pair["w"] / 2), even=True)
     switch = spec["switch_width"]
     cap_fingers, cap_width = _folded(cap_width)

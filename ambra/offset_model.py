@@ -10,7 +10,12 @@ PORTS = ["VDD", "VSS", "VIN", "VREF", "TRACK", "SAE", "OUTP", "OUTN"]
 
 
 def gain_deck(kit, source, devices, shifts):
-    return benches.gain_deck(spice.header(kit, vdd=kit.vdd), spice.subcircuit("latch0", PORTS, devices, shifts),
+    # every finger as its own device, as extraction gives them; a device's shift moves all its fingers.
+    # A whole multi-finger device can also fall in a bin whose model is broken at some corner.
+    drawn = spice.as_drawn(devices)
+    finger_shifts = {finger: shift for name, shift in shifts.items() for finger in drawn
+                     if finger == name or finger.rsplit("_", 1)[0] == name}
+    return benches.gain_deck(spice.header(kit, vdd=kit.vdd), spice.subcircuit("latch0", PORTS, drawn, finger_shifts),
                              source)
 
 

@@ -48,12 +48,13 @@ Review of the plan
        bench with ideal sources hid.
      - high
      - Built. The isolation switches open at 2.0 ns and SAE rises at 2.2 ns.
-       The offset bench drives sa_latch through RL (22.4 kOhm, 20 fF) on the
-       V_IN side and the trim tap's Thevenin resistance plus one tap switch
-       (64 kOhm, 200 fF) on the V_REF side, and prints the signed offset.
-     - Spec row ``offset_sigma`` and the stretch row ``offset_mean`` beside
-       it, on the extracted netlist at all five corners. The mean is 3.0 mV
-       at tt and 2.0 to 3.7 mV over the corners, see F2.
+       Each offset bench drives sa_latch through RL (27.5 kOhm, 20 fF) on
+       the V_IN side and its tap's Thevenin resistance plus one tap switch
+       on the V_REF side (72.75 kOhm at the trim tap 22, 68.7 kOhm at tap 9,
+       200 fF), and prints the signed offset.
+     - Spec rows ``offset_sigma`` and ``offset_sigma_low`` and the stretch
+       rows ``offset_mean`` and ``offset_low_mean`` beside them, on the
+       extracted netlist at all five corners. See F4 for the mean.
    * - R4
      - A binary-tree multiplexer left 0.8 to 1.2 steps of settling error at
        the strobe.
@@ -94,26 +95,30 @@ Review of the plan
      - Only the input pair was sized, and an unsized cross-coupled pair added
        about 9 mV.
      - high
-     - Built. The pair, the cross-coupled NMOS and the cross-coupled PMOS are
-       sized together with gains from a threshold-perturbation run, A_VT is
-       taken per model (nfet_01v8 3.356 mV um with the kit's geometry factor,
-       pfet_01v8 5.856 mV um), the PMOS length is 1.0 um, and a design target
-       above 4.2 mV is refused. The prediction is 3.57 mV.
-     - ``tests/test_latch.py`` (test_latch_inputs_past_a_limit_stop,
-       test_pelgrom_area_law_against_hand_calculation), spec row
-       ``offset_sigma`` (2.35 to 2.90 mV over the five corners, 40 samples,
-       extracted), and the prediction check (3.57 mV predicted against
-       3.64 mV simulated at tt, 2% apart).
+     - Built. Both pairs, the transfer devices and both cross-coupled pairs
+       enter the prediction with gains from a threshold-perturbation run at
+       each bench's common mode. A_VT is taken per model from the kit's
+       mismatch terms (nfet_01v8 3.356 mV um with the kit's geometry factor,
+       pfet_01v8 5.856 mV um, pfet_01v8_lvt 10.89 mV um with no geometry
+       factor on the mismatch term). The kit's mismatch term does not change
+       with the bin, and the geometry factor is taken per finger (F1). The
+       cross-coupled PMOS is 4 um at L = 0.5 um, and a design target above
+       4.2 mV is refused.
+     - ``tests/test_latch.py``, ``tests/test_prediction.py`` (the Pelgrom
+       hand calculation against a pair Monte Carlo for nfet_01v8 and
+       pfet_01v8_lvt), both offset rows after extraction and
+       ``make check-prediction`` (figures in F3).
    * - R10
      - With the square root dropped in sizing and prediction, the prediction
        still landed within 25%.
      - medium
      - Built. The prediction check also holds the area-law ratio
-       sigma(W/4) / sigma(W) of the pair within 20% of a pair Monte Carlo
-       (2.72 predicted against 2.60 simulated).
-     - Fault ``dropped_sqrt`` on ``make check-prediction``. On a copy with
-       the patch applied the check fails with the ratio at 5.74 against 2.74. ``tests/test_prediction.py`` holds the
-       limits.
+       sigma(W/4) / sigma(W) of each pair within 20% of a pair Monte Carlo
+       (3.20 predicted against 3.08 simulated for the NMOS pair, whose
+       quarter-width fingers carry a large narrow-width factor, and 2.00
+       against 1.92 for the PMOS pair).
+     - Fault ``dropped_sqrt`` on ``make check-prediction``.
+       ``tests/test_prediction.py`` holds the limits.
    * - R11
      - The rank correlation of V_IN with the cell current is negative, so a
        threshold of 0.95 never passes, and an absolute value hides a swapped
@@ -172,14 +177,14 @@ Second review of the plan
        latch's input range and the self-test reports a code several steps too
        high.
      - high
-     - The case holds. With the present sizes a 2.8 kOhm cell (R_ON at -3
-       sigma of the wide spread) puts V_IN at 0.61 V (ff_cold), 0.76 V
-       (ff_hot), 0.77 V (tt) and 0.88 V (ss_hot), below the latch's 0.91 V
-       floor, and 1.00 V at ss_cold. Sizing RL for that cell alone would
-       shrink the window below 150 mV, so the fix needs a latch input range
-       that reaches lower, which is part of the sense_amp work.
-     - Still open. The bist bench must read a 2.8 kOhm cell; the case stands
-       with ``sense_sky130:spec:bist_error*``.
+     - Fixed in the latch. The complementary input stage decides from VSS
+       up to VDD, and the sizing checks the whole self-test range at every
+       corner (R16). The 2.85 kOhm cell (R_ON at -3 sigma of the wide
+       spread) puts V_IN at 0.31 V (ff_cold) to 0.86 V (ss_cold), inside the
+       PMOS pair's range.
+     - The range check and its second simulation in
+       ``tests/test_inputrange.py``. The self-test bench that reads this
+       cell is not built yet (``sense_sky130:spec:bist_error*``).
    * - C3
      - A large CODE change draws its charge from the VCLAMP capacitor through
        the shared ladder, which moves VCLAMP by about 75 mV for several reads.
@@ -253,9 +258,12 @@ Review of revision 3
        applied on paper.
      - high
      - Each pair is sized for the 4.2 mV target on its own, and the stretch
-       target is not used. The latch's gate area is {GATE_AREA} um2. The drawn
-       sa_latch is {AREA} against its 280 um2 share, printed as the project's
-       stretch row ``sa_latch_area``.
+       target is not used. The latch's gate area is 86 um2. The drawn
+       sa_latch is 274.8 um2 (16.18 um by 16.99 um) against its 280 um2
+       share, printed as the project's stretch row ``sa_latch_area``. The
+       first row layout came to 280.4 um2 because the VSS strip's implant
+       stood out past the n-well edge, and the old one-row cell was
+       1588 um2.
      - Stretch row ``sa_latch_area`` in every sign-off run; the binding area
        row waits for sense_amp (``sense_sky130:spec:area*``).
    * - R19
@@ -281,6 +289,9 @@ Review of revision 3
 
 Findings while building sa_latch
 --------------------------------
+
+F1 and F2 were found on the first, NMOS-only latch; F3 to F6 on the
+complementary latch.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +332,64 @@ Findings while building sa_latch
        and its B gates below, and INP and INN sit at different distances
        from their neighbours in the channel), and 1.7 mV is the kickback of
        R3 through unequal source resistances acting on symmetric wiring.
-     - Stretch row ``offset_mean``, printed in every sign-off run. No row of
-       the specification bounds the mean, so the residue is listed as an open
-       weakness for the sense_amp work, where the trim choice of C1 must
-       absorb it.
+     - Stretch row ``offset_mean``, printed in every sign-off run. The
+       channel layout is gone. In the row layout of revision 3 the nominal
+       offset of the extracted cell is 0.15 to 0.54 mV at the read window's
+       common mode and 0.05 to 0.54 mV in the PMOS-only range over the five
+       corners (``signoff sim ... --samples 0``, layout of commit {LAYOUT_COMMIT}).
+       While it was drawn, about 0.2 fF of difference between DP and DN
+       moved the offset by several mV, and one metal3 jump that only one of
+       the two nets took gave +4.6 mV. Partner nets therefore run on tracks
+       with identical neighbours, and only the INP and INN gate straps
+       change sides at the axis.
+   * - F3
+     - With 40 samples, the prediction check drew 2.93 mV for the NMOS bench
+       (seeds 101 to 105) against 3.88 mV predicted, a 32% miss. 200
+       samples from other seeds gave 4.14 mV and the next 40 from seeds 106
+       to 110 gave 4.11 mV, so the first draw sat 2.6 times its own scatter
+       low.
+     - medium
+     - The check takes 80 samples per bench, which scatter by about 8%, so
+       the 25% tolerance sits near three times the scatter. The seeds were
+       not changed.
+     - ``make check-prediction`` (offset 3.82 mV predicted, offset_low 4.17
+       mV; figures in doc/ci_budget.md's run).
+   * - F4
+     - {F4_CASE}
+     - medium
+     - {F4_FIX}
+     - Stretch row ``offset_mean`` in every sign-off run, and the trim
+       margin of C1 in the sense_amp work.
+   * - F5
+     - The first complementary latch decided in up to 9.4 ns at ss_cold,
+       with the cross-coupled PMOS at 2 um and L = 1 um, and the PMOS pair
+       behind a switch tail ran in strong inversion with a gain of 0.42.
+     - medium
+     - The cross-coupled PMOS is 4 um at L = 0.5 um (its offset gain is
+       0.02), and the PMOS tail is 2 um at L = 1 um. In a probe sweep of the
+       nominal schematic latch at every corner (4 mV input, common modes
+       from 0.2 V to 0.1 V below VDD in 0.1 V steps, sizes of commit
+       a15da6c), every decision was right and the outputs were VDD/2
+       apart at most 4.4 ns after SAE (ss_cold at 1.5 V). The offset benches
+       read the decision 5.8 ns after SAE. The gain cache is keyed on the
+       deck's text, so a changed bench never reuses gains of the old one.
+     - ``tests/test_inputrange.py`` (decisions at every corner).
+   * - F6
+     - The first clean-clone CI run of the complementary latch (commit
+       a15da6c) missed ``offset_sigma_low`` at ff_hot with 5.62 mV. The
+       sizing takes its gains at tt, where the transfer devices' gain is
+       0.20, and at ff_hot it is 1.02: their low threshold turns them on
+       before FP and FN have separated. A probe of the gains at every
+       corner gave 5.36 mV at ff_hot against 4.17 mV at tt.
+     - high
+     - The transfer devices are 4 um at L = 1 um (4 um at L = 0.5 um
+       before), which lowers their mismatch and raises their threshold. The
+       same probe now gives 4.03 to 4.21 mV over the five corners, ff_hot
+       the worst. The sizing still predicts at tt only, so a corner whose
+       gains differ this much is found by the offset rows, not by the
+       sizing. The gain deck now draws every finger as its own device: a
+       two-finger 8 um transfer device at L = 0.5 um hit a model bin whose
+       Pclm is negative at tt.
+     - Row ``offset_sigma_low`` at all five corners. Predicting at every
+       corner is open (``ambra:usecase:sizing_sky130``).
+

@@ -100,3 +100,12 @@ def test_decks_share_one_bisection():
     assert steps in single and steps in many
     assert many.count("meas tran up") == 3 and single.count("meas tran up") == 1
     assert f"at={benches.STROBE['t_sample']}n" in single
+
+
+def test_gain_deck_shifts_every_finger_of_the_device():
+    devices = latch.devices_for(kits.SKY130, _spec()["latch"], 1.83, 3.5, 5.26, 5.83)
+    source = {"cm_fraction": 0.28, "r_load": 1e4, "r_reference": 6e4, "c_vin": 2e-14, "c_vref": 2e-13}
+    deck = offset_model.gain_deck(kits.SKY130, source, devices, {"MQP": -0.02})
+    fingers = devices["MQP"]["nf"]
+    assert deck.count("VSHIFTMQP_") == fingers and "VSHIFTMQN" not in deck
+    assert deck.count("XMQP_") == fingers and " nf=1" in deck and f"nf={fingers}" not in deck

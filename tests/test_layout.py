@@ -1,5 +1,7 @@
 import copy
 import json
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -44,3 +46,44 @@ def test_unequal_partners_are_refused(tmp_path):
 def test_drawn_latch_is_written(tmp_path):
     report = layout.draw(kits.SKY130, "sa_latch", _devices(), tmp_path)
     assert report["gds"].stat().st_size > 0
+
+
+@pytest.mark.parametrize("names", [("MIP", "MIN", "MDL", "MDR"), ("MQP", "MQN", "MEL", "MER")])
+def test_quarter_width_pair_is_drawn(tmp_path, names):
+    devices = copy.deepcopy(_devices())
+    for name in names:
+        devices[name]["w"] = devices[name]["w"] / 4
+    report = layout.draw(kits.SKY130, "sa_latch", devices, tmp_path)
+    assert report["gds"].stat().st_size > 0
+
+
+def test_dummy_width_must_match_the_pair(tmp_path):
+    devices = copy.deepcopy(_devices())
+    for name in ("MDL", "MDR"):
+        devices[name]["w"] = devices[name]["w"] * 2
+    with pytest.raises(layout.LayoutError, match="MDL must have the finger width of MIP"):
+        layout.draw(kits.SKY130, "sa_latch", devices, tmp_path)
+
+
+def test_partner_nets_are_checked(tmp_path):
+    devices = copy.deepcopy(_devices())
+    devices["MNN"]["g"] = devices["MNP"]["g"]
+    with pytest.raises(layout.LayoutError, match="partner nets"):
+        layout.draw(kits.SKY130, "sa_latch", devices, tmp_path)
+
+
+def test_script_keeps_magic_commands(tmp_path):
+    """The kit's generators call Magic's own commands, so no proc of the script may take their names."""
+    script = Path("layout/sky130/sa_latch.tcl").read_text()
+    procs = set(re.findall(r"^\s*proc\s+(\S+)", script, re.M))
+    probe = tmp_path / "commands.tcl"
+    listing = tmp_path / "commands.txt"
+    probe.write_text(f"set f [open {listing} w]\n"
+                     "foreach space [concat :: [namespace children ::]] {\n"
+                     "    foreach name [info commands ${space}::*] {puts $f [namespace tail $name]}\n"
+                     "}\nclose $f\nquit -noprompt\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout.magicrc(kits.SKY130)), str(probe)],
+                   cwd=tmp_path, capture_output=True, stdin=subprocess.DEVNULL, timeout=120, check=False)
+    commands = set(listing.read_text().split())
+    assert commands, "Magic listed no commands"
+    assert not procs & commands

@@ -14,7 +14,7 @@ foreach name {diff_spacing poly_spacing contact_size gate_extension diff_extensi
 }
 
 # RULES THE RULESET LACKS
-variable grid 0.005
+variable grid 0.005                ;# x.1b
 variable via1_size 0.15            ;# via.1a
 variable via1_m1_enclosure 0.055   ;# via.4a
 variable via1_end_enclosure 0.085  ;# via.5a, m2.5
@@ -22,14 +22,13 @@ variable via2_size 0.20            ;# via2.1a
 variable via2_m2_enclosure 0.04    ;# via2.4
 variable via2_end_enclosure 0.085  ;# via2.5
 variable via2_m3_enclosure 0.065   ;# m3.4
-variable m3_width 0.30             ;# m3.1
 variable m3_spacing 0.30           ;# m3.2
 variable mcon_end_enclosure 0.06   ;# m1.5
 variable poly_contact_enclosure 0.05 ;# licon.8
 variable pdiff_to_polycont 0.235   ;# licon.9
 variable tap_contact_enclosure 0.12  ;# licon.7
 variable ndiff_to_nwell 0.34       ;# diff/tap.9
-variable ptap_to_nwell 0.13        ;# diff/tap.11
+variable implant_enclosure 0.125   ;# psdm.5a, nsdm.5a
 
 # DERIVED SIZES
 variable half_contact [expr {$contact_size / 2.0}]
@@ -41,7 +40,6 @@ variable pad_half_width $via1_half
 variable pad_half_height [expr {$via1_size / 2.0 + $via1_end_enclosure}]
 variable pad_poly_height [expr {$half_contact + $poly_surround}]
 variable pad_li_height [expr {$half_contact + $metal_surround}]
-variable track [expr {2 * $via1_half}]
 # a via2 landing on one track keeps metal spacing from the next
 variable pitch [expr {$via1_half + $mmetal_spacing + $via2_half}]
 variable riser_pitch [expr {2 * $m3_half + $m3_spacing}]
@@ -74,11 +72,6 @@ proc shape {layer x0 y0 x1 y1} {
     }
     box [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
-}
-
-proc real_x {u} {
-    variable mirror
-    return [expr {$mirror ? -$u : $u}]
 }
 
 # net and device names of the half being drawn
@@ -265,8 +258,8 @@ proc island {u0 edge side items {options {}}} {
     variable metal_spacing
     variable pad_li_height
     variable mcon_end_enclosure
-    variable via1_half
-    set options [dict merge {pads 1 dummies {} draw 1} $options]
+    variable contact_size
+    set options [dict merge {dummies {} draw 1} $options]
     set dir [expr {$side eq "bottom" ? 1 : -1}]
 
     set gates {}
@@ -358,9 +351,7 @@ proc island {u0 edge side items {options {}}} {
             }
             set centre [expr {($a + $b) / 2.0}]
             set dummy [expr {[lsearch -exact [dict get $options dummies] $name] >= 0}]
-            if {[dict get $options pads]} {
-                gate_pad $centre $pcy [expr {($b - $a) / 2.0}] $dummy
-            }
+            gate_pad $centre $pcy [expr {($b - $a) / 2.0}] $dummy
             lappend gate_list [list $name $centre]
             continue
         }
@@ -375,7 +366,9 @@ proc island {u0 edge side items {options {}}} {
         } else {
             set centre [expr {($a + $b) / 2.0}]
         }
-        set near [expr {$edge + $dir * $pc_side_inset}]
+        # a narrow finger keeps one whole contact, which moves toward the pads
+        set inset [expr {min($pc_side_inset, $common - $diff_surround - $contact_size)}]
+        set near [expr {$edge + $dir * $inset}]
         set far [expr {$edge + $dir * ($common - $diff_surround)}]
         set x0 [expr {$centre - $half_contact}]
         set x1 [expr {$centre + $half_contact}]
@@ -407,7 +400,7 @@ proc gate_x {drawn name} {
 }
 
 # metal1 stripe extended to y, then a via to the metal2 track there
-proc drop {region y} {
+proc land_on {region y} {
     variable via1_half
     variable via1_end_enclosure
     variable via1_m1_enclosure
@@ -417,9 +410,6 @@ proc drop {region y} {
     via1_at $x $y
 }
 
-}
-
-namespace eval sa_latch {
 
 # TABLE CHECKS
 proc swapped {name} {
@@ -449,12 +439,7 @@ proc check_partner {name} {
 foreach {name other} $pairs {
     check_partner $name
 }
-foreach name {MIP MIN} {
-    if {[dict get $devices $name nf] % 4} {
-        error "$name needs a multiple of four fingers for its common centroid"
-    }
-}
-foreach name {MQP MQN} {
+foreach name {MIP MIN MQP MQN} {
     if {[dict get $devices $name nf] % 4} {
         error "$name needs a multiple of four fingers for its common centroid"
     }
@@ -543,10 +528,10 @@ proc join_units {drawn a b near far} {
     }
 }
 
-# PARTNER TRACKS THAT CROSS AT THE AXIS
-# On the INP half the P net runs at y_own and the N net at y_other; on the INN half they
-# change places, so each net spends half its length on either track. The N net steps
-# across in metal2 at the axis and the P net jumps over it in metal3.
+# INP AND INN STRAPS CROSS AT THE AXIS
+# On the INP half INP runs at y_own and INN at y_other; on the INN half they change
+# places, so each net spends half its length on either track. INN steps across in
+# metal2 at the axis and INP jumps over it in metal3.
 proc crossover {y_own y_other half} {
     variable via1_half
     variable via2_half
@@ -571,22 +556,6 @@ proc crossover {y_own y_other half} {
     shape m3 [expr {-$land - $m3_half}] [expr {min($y_own, $y_other) - $m3_half}] [expr {$land + $m3_half}] [expr {max($y_own, $y_other) + $m3_half}]
 }
 
-# track of a source or drain stripe: crossed partners swap tracks at the axis
-variable crossed {FP FN ON OP DP DN}
-if {[info exists ::env(SA_EXP)] && "nodp" in $::env(SA_EXP)} {set crossed {FP FN ON OP}}
-proc track_at {tracks name x} {
-    variable crossed
-    set index [lsearch -exact $crossed $name]
-    if {$index < 0} {
-        return [expr {[dict exists $tracks $name] ? [dict get $tracks $name] : {}}]
-    }
-    set partner [lindex $crossed [expr {$index % 2 ? $index - 1 : $index + 1}]]
-    if {$x < 0} {return [dict get $tracks $name]}
-    return [dict get $tracks $partner]
-}
-}
-
-namespace eval sa_latch {
 
 # region widths of a planned island, for the row that must line up beneath it
 proc widths {items u0} {
@@ -639,7 +608,8 @@ set inn_y $p_pcy
 set q_ring_top [expr {max($p_pcy + $half_contact + $gate_to_polycont - $half_contact,
                           $p_pcy + $pad_li_height + $metal_spacing - $diff_surround)}]
 set well_top [expr {$q_ring_top + $tap_width + $sub_surround}]
-set z1_tracks {VDD PTAIL ON OP VDD FP FN PTAIL VDD}
+# each partner net lies between a VDD track and a PTAIL track
+set z1_tracks {VDD OP PTAIL ON VDD FP PTAIL FN VDD}
 set z1_y [dict create]
 set k 1
 foreach name $z1_tracks {
@@ -671,7 +641,7 @@ set z3_devices {MTN MSNP MBN MRFP MOPN}
 set z3_height 0
 foreach name $z3_devices {set z3_height [expr {max($z3_height, [finger_width $name])}]}
 set z3_top [expr {min($gate_row - $n_pcy, $well_bottom - $ndiff_to_nwell)}]
-if {$z3_top + $n_pcy != $gate_row} {
+if {abs($z3_top + $n_pcy - $gate_row) > $grid / 2} {
     error "the shared gate row does not fit between the small PMOS and NMOS rows"
 }
 set n_inset [expr {max($diff_surround, $pad_li_height + $metal_spacing + $metal_surround - $n_pcy)}]
@@ -684,13 +654,14 @@ set vss_mid [expr {($vss_top + $vss_bottom) / 2.0}]
 # NMOS pair below the VSS strip, pads at its bottom; tracks from the pads up
 set i_items [centroid_items MIP MIN MDR MDL TAIL DP DN]
 set i_half [expr {[row_length $i_items] / 2.0}]
-set z4_tracks {VSS TAIL DP DN VSS}
+set z4_tracks {TAIL DP TAIL DN TAIL}   ;# DP and DN each between two TAIL tracks
 set i_width [finger_width MIP]
 set first_offset [expr {$via2_half + $mmetal_spacing + $via1_half - $n_pcy}]
-set top_offset [expr {$first_offset + ([llength $z4_tracks] - 2) * $pitch + $pad_half_height}]
-set shield_offset [expr {$first_offset + ([llength $z4_tracks] - 1) * $pitch + 2 * $via1_half + $mmetal_spacing}]
+set top_offset [expr {$first_offset + ([llength $z4_tracks] - 1) * $pitch + $pad_half_height}]
+# the top track keeps metal spacing from the SAE track over the VSS strip
+set clear_offset [expr {$first_offset + ([llength $z4_tracks] - 1) * $pitch + 2 * $via1_half + $mmetal_spacing}]
 set i_bottom [expr {$vss_bottom - max($i_width + $diff_spacing, $top_offset + $mmetal_spacing)}]
-set i_bottom [expr {min($i_bottom, $vss_mid - $shield_offset)}]
+set i_bottom [expr {min($i_bottom, $vss_mid - $clear_offset)}]
 set i_top [expr {$i_bottom + $i_width}]
 set i_stripe_top [expr {max($i_top, $i_bottom + $top_offset)}]
 set z4_y [dict create]
@@ -720,9 +691,6 @@ set cap_top [expr {$t3_bottom - $diff_spacing}]
 set cap_bottom [expr {$cap_top - $cap_width}]
 set cap_pcy [expr {$cap_bottom - $n_pcy}]
 
-}
-
-namespace eval sa_latch {
 
 # CENTRE: PMOS PAIR
 set q_ring_x [expr {$q_half + $diff_spacing + $tap_width}]
@@ -730,7 +698,9 @@ set q [island [expr {-$q_half}] 0 top $q_items {dummies {MEL MER}}]
 foreach region [dict get $q regions] {
     lassign $region name x lo hi
     stripe $x $q_stripe_bottom $hi
-    foreach y [track_at $z1_y $name $x] {via1_at $x $y}
+    if {$name in {PTAIL FP FN}} {
+        foreach y [dict get $z1_y $name] {via1_at $x $y}
+    }
 }
 join_units $q MQP MQN $p_pcy $inp_y
 foreach gate [dict get $q gates] {
@@ -747,9 +717,7 @@ foreach name $z1_tracks {
             wire2 [expr {-$q_side_x}] $q_side_x $y
             via1_at [expr {-$q_side_x}] $y
             via1_at $q_side_x $y
-        } elseif {$name in {ON FP}} {
-            crossover $y [dict get $z1_y [swapped $name]] $q_half
-        } elseif {$name ni {OP FN}} {
+        } else {
             wire2 [expr {-$q_half}] $q_half $y
         }
     }
@@ -765,7 +733,7 @@ set tn [island [expr {-$t_half}] $z3_top top [aligned {{e TRACKB} {g MTN} {r VSS
 foreach gate [dict get $tp gates] {via1_at [lindex $gate 1] $gate_row}
 foreach upper [pins $tp TRACKB] lower [pins $tn TRACKB] {
     stripe [lindex $upper 1] [lindex $lower 2] [lindex $upper 3]
-    drop $upper $z2b
+    land_on $upper $z2b
 }
 wire2 [lindex [pins $tp TRACKB] 0 1] [lindex [pins $tp TRACKB] 1 1] $z2b
 foreach region [pins $tp VDD] {stripe [lindex $region 1] [lindex $region 2] $rail_bottom}
@@ -778,7 +746,9 @@ set i [island [expr {-$i_half}] $i_bottom bottom $i_items {dummies {MDL MDR}}]
 foreach region [dict get $i regions] {
     lassign $region name x lo hi
     stripe $x $lo $i_stripe_top
-    foreach y [track_at $z4_y $name $x] {via1_at $x $y}
+    if {[dict exists $z4_y $name]} {
+        foreach y [dict get $z4_y $name] {via1_at $x $y}
+    }
 }
 join_units $i MIP MIN $i_pcy $i_inp_y
 foreach gate [dict get $i gates] {
@@ -789,22 +759,11 @@ foreach gate [dict get $i gates] {
 }
 set cap_items {{r VSS} {g MCP} {r VSS} {g MCP} {r VSS} {g MCN} {r VSS} {g MCN} {r VSS}}
 set cap_half [expr {[row_length $cap_items] / 2.0}]
-set t3_x [expr {max($i_ring_x, $cap_half + $diff_spacing)}]
+set t3_x [expr {max($i_ring_x, $cap_half)}]
 tap_ring p [expr {-$i_ring_x}] $t3_bottom $i_ring_x $vss_top {left right}
 tap_strip p [expr {-$t3_x}] $t3_bottom $t3_x $t3_top 0
-set i_side_x [expr {$i_ring_x - $tap_width / 2.0}]
-foreach name $z4_tracks {
-    foreach y [dict get $z4_y $name] {
-        if {$name eq "VSS"} {
-            wire2 [expr {-$i_side_x}] $i_side_x $y
-            via1_at [expr {-$i_side_x}] $y
-            via1_at $i_side_x $y
-        } elseif {$name eq "DP" && "DP" in $crossed} {
-            crossover $y [dict get $z4_y DN] $i_half
-        } elseif {$name ne "DN" || "DN" ni $crossed} {
-            wire2 [expr {-$i_half}] $i_half $y
-        }
-    }
+foreach y [dict values $z4_y] {
+    foreach one $y {wire2 [expr {-$i_half}] $i_half $one}
 }
 crossover $i_inp_y $i_inn_y $i_half
 
@@ -816,11 +775,9 @@ foreach region [dict get $c regions] {
 }
 set cap_outer_u [expr {-[lindex [dict get $c regions] 0 1]}]
 
-}
 
-namespace eval sa_latch {
-
-# z1 strap of a net at the PMOS pair
+# metal2 track of a net at the PMOS pair; INP and INN name the half's own strap and the
+# partner's, which lie alike on both halves
 proc strap_y {name} {
     variable inp_y
     variable inn_y
@@ -828,6 +785,12 @@ proc strap_y {name} {
     if {$name eq "INP"} {return $inp_y}
     if {$name eq "INN"} {return $inn_y}
     return [lindex [dict get $z1_y $name] 0]
+}
+
+# a riser reaches the tracks of its net and of the partner net, so mirrored risers cross
+# the same tracks
+proc reach_y {name} {
+    return [expr {max([strap_y [net $name]], [strap_y [swapped [net $name]]])}]
 }
 
 # HALVES
@@ -883,15 +846,20 @@ foreach {side mirror} {P 1 N 0} {
     dict set P outp_u [lindex [pins $op OUTP] 0 1]
 
     # latch NMOS beside the NMOS pair's ring
-    set chain_u [expr {$i_ring_x + $diff_spacing}]
+    set chain_u [expr {max($i_ring_x, $cap_half) + $diff_spacing}]
     set ch [island $chain_u $chain_top top {{r TAIL} {g MTAIL} {r VSS} {g MXN} {r DP} {g MNP} {r ON}}]
-    set half_width [expr {max($half_width, [dict get $ch end] + $diff_surround)}]
+    set half_width [expr {max($half_width, [dict get $ch end] + $implant_enclosure)}]
     set tail_y [lindex [dict get $z4_y TAIL] 0]
-    set dp_y [lindex [dict get $z4_y [expr {"DP" in $crossed ? "DP" : [net DP]}]] 0]
-    drop [lindex [pins $ch TAIL] 0] $tail_y
+    set dp_y [lindex [dict get $z4_y [net DP]] 0]
+    land_on [lindex [pins $ch TAIL] 0] $tail_y
     wire2 $i_half [lindex [pins $ch TAIL] 0 1] $tail_y
-    drop [lindex [pins $ch DP] 0] $dp_y
-    wire2 $i_half [lindex [pins $ch DP] 0 1] $dp_y
+    # both drains step to the middle track outside the row, so their legs to the latch lie alike
+    set leg_y [lindex [dict get $z4_y TAIL] 1]
+    set step_u [expr {$i_half + $via1_half + $via1_end_enclosure - $via1_m1_enclosure + $mmetal_spacing + $via1_half}]
+    wire2 $i_half $step_u $dp_y
+    shape m2 [expr {$step_u - $via1_half}] [expr {min($dp_y, $leg_y) - $via1_half}] [expr {$step_u + $via1_half}] [expr {max($dp_y, $leg_y) + $via1_half}]
+    land_on [lindex [pins $ch DP] 0] $leg_y
+    wire2 [expr {$step_u + $via1_end_enclosure - $via1_m1_enclosure}] [lindex [pins $ch DP] 0 1] $leg_y
     set chain_vss [lindex [pins $ch VSS] 0]
     set tap_u [expr {max($chain_u, $cap_half + $diff_spacing)}]
     tap_strip p $tap_u [expr {$chain_tap_top - $tap_width}] [dict get $ch end] $chain_tap_top
@@ -906,13 +874,13 @@ foreach {side mirror} {P 1 N 0} {
     set r_sae [expr {$r_dp + $riser_pitch}]
     set r_ptail [expr {$r_sae + $riser_pitch}]
     set r_fn [gate_x $ch MXN]
-    set r_op [gate_x $ch MNP]
-    set r_on [expr {max($r_op + $riser_pitch, [lindex [pins $ch ON] 0 1])}]
+    set r_on [expr {max([lindex [pins $ch ON] 0 1], $r_fn + 2 * $riser_pitch)}]
+    set r_op [expr {$r_on - $riser_pitch}]
     set r_fp [expr {($r_inp + $r_on2) / 2.0}]
     set risers [list $r_inp $r_fp $r_on2 $r_dp $r_sae $r_ptail $r_fn $r_op $r_on]
     set sorted [lsort -real $risers]
     foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
-        if {$b - $a < $riser_pitch - 1e-6} {
+        if {$b - $a < $riser_pitch - $grid / 2} {
             error "metal3 risers at $a and $b are too close for this table"
         }
     }
@@ -922,10 +890,10 @@ foreach {side mirror} {P 1 N 0} {
     set top [strap_y INP]
     via2_at $r_inp $top
     set a [lindex [pins $sp INP] 0]
-    drop $a $z2b
+    land_on $a $z2b
     via2_at $r_inp $z2b
     set b [lindex [pins $sn INP] 0]
-    drop $b $z3a
+    land_on $b $z3a
     wire2 [lindex $b 1] $r_inp $z3a
     via2_at $r_inp $z3a
     via2_at $r_inp $i_inp_y
@@ -942,26 +910,26 @@ foreach {side mirror} {P 1 N 0} {
     riser $r_inp [strap_y INP] $cap_pcy
 
     # FP: pair drains to the reset switch
-    set top [strap_y FP]
+    set top [strap_y [net FP]]
     via2_at $r_fp $top
     set b [lindex [pins $bn FP] 0]
-    drop $b $z3b
+    land_on $b $z3b
     wire2 $r_fp [lindex $b 1] $z3b
     via2_at $r_fp $z3b
-    riser $r_fp [strap_y FP] $z3b
+    riser $r_fp [reach_y FP] $z3b
 
     # ON: the reset PMOS of the output node
-    set top [strap_y ON]
+    set top [strap_y [net ON]]
     via2_at $r_on2 $top
-    drop [lindex [pins $rp ON] 0] $z2b
+    land_on [lindex [pins $rp ON] 0] $z2b
     via2_at $r_on2 $z2b
-    riser $r_on2 [strap_y ON] $z2b
+    riser $r_on2 [reach_y ON] $z2b
 
     # DP: the reset PMOS of the NMOS pair's drain
-    drop [lindex [pins $rp DP] 0] $z2b
+    land_on [lindex [pins $rp DP] 0] $z2b
     via2_at $r_dp $z2b
     via2_at $r_dp $dp_y
-    riser $r_dp $z2b [tcl::mathfunc::min [lindex [dict get $z4_y DP] 0] [lindex [dict get $z4_y DN] 0]]
+    riser $r_dp $z2b [expr {min([lindex [dict get $z4_y DP] 0], [lindex [dict get $z4_y DN] 0])}]
 
     # SAE: reset gates and the SAE inverter, down to the VSS strip's track and the tail
     set sae_pads [list [gate_x $rp MRON] [gate_x $rp MRDP] [gate_x $bp MBP]]
@@ -979,13 +947,13 @@ foreach {side mirror} {P 1 N 0} {
     set top [strap_y PTAIL]
     via2_at $r_ptail $top
     set b [lindex [pins $bp PTAIL] 0]
-    drop $b $z2b
+    land_on $b $z2b
     wire2 $r_ptail [lindex $b 1] $z2b
     via2_at $r_ptail $z2b
     riser $r_ptail $top $z2b
 
     # SAEB: SAE inverter output to the PMOS tail and the FP reset gates
-    drop [lindex [pins $bp SAEB] 0] $z2a
+    land_on [lindex [pins $bp SAEB] 0] $z2a
     set saeb_pad [gate_x $bp MPTAIL]
     stripe $saeb_pad [expr {$gate_row - $pad_half_height}] [expr {$z2a + $pad_half_height}]
     via1_at $saeb_pad $z2a
@@ -999,47 +967,47 @@ foreach {side mirror} {P 1 N 0} {
     shape m1 $trackb_u [expr {$gate_row - $pad_half_height}] $mspp_pad [expr {$gate_row + $pad_half_height}]
 
     # FN and OP: latch gates, from the pair's tracks
-    set top [strap_y FN]
+    set top [strap_y [net FN]]
     wire2 $q_half $r_fn $top
     via2_at $r_fn $top
     stack_at $r_fn $chain_pcy
-    riser $r_fn [strap_y FN] $chain_pcy
-    set top [strap_y OP]
+    riser $r_fn [reach_y FN] $chain_pcy
+    set top [strap_y [net OP]]
     wire2 $q_half $r_op $top
     via2_at $r_op $top
     via1_at $mpp_pad $p_pcy
     wire2 $mpp_pad $r_op $p_pcy
     via2_at $r_op $p_pcy
-    stack_at $r_op $chain_pcy
+    set mnp_pad [gate_x $ch MNP]
+    via1_at $mnp_pad $chain_pcy
+    wire2 $mnp_pad $r_op $chain_pcy
+    via2_at $r_op $chain_pcy
     riser $r_op $p_pcy $chain_pcy
 
     # ON: latch drains, output inverter gates
-    set top [strap_y ON]
+    set top [strap_y [net ON]]
     set mpp_on [lindex [pins $mpp ON] 0]
-    drop $mpp_on $top
-    wire2 $q_half [lindex $mpp_on 1] $top
+    land_on $mpp_on $top
+    wire2 $q_half [expr {max([lindex $mpp_on 1], $r_on)}] $top
     via2_at $r_on $top
     set out_pad [gate_x $op MOPP]
     via1_at $out_pad $gate_row
     wire2 $out_pad $r_on $gate_row
     via2_at $r_on $gate_row
     set ch_on [lindex [pins $ch ON] 0]
-    drop $ch_on $tail_y
+    land_on $ch_on $tail_y
     wire2 [lindex $ch_on 1] $r_on $tail_y
     via2_at $r_on $tail_y
-    riser $r_on [strap_y ON] $tail_y
+    riser $r_on [reach_y ON] $tail_y
 }
 set mirror 0
 set side P
 
-}
-
-namespace eval sa_latch {
 
 # SUPPLY STRIPS AND WELL
 set rail_x [expr {$half_width - $sub_surround}]
 tap_strip n [expr {-$rail_x}] $rail_bottom $rail_x $rail_top
-set vss_x [expr {$half_width - $diff_surround}]
+set vss_x [expr {$half_width - $implant_enclosure}]
 tap_strip p [expr {-$vss_x}] $vss_bottom $vss_x $vss_top
 shape nwell [expr {-$half_width}] $well_bottom $half_width $well_top
 
@@ -1052,14 +1020,14 @@ proc port_label {name layer x0 y0 x1 y1 index} {
 }
 set rail_mid [expr {($rail_top + $rail_bottom) / 2.0}]
 set gap_mid [expr {($z3_top + $z2_bottom) / 2.0}]
-port_label VDD m1 [expr {-$rail_x}] $rail_bottom [expr {0.5 - $rail_x}] $rail_top 1
-port_label VSS m1 [expr {-$vss_x}] $vss_bottom [expr {0.5 - $vss_x}] $vss_top 2
+port_label VDD m1 [expr {-$rail_x}] $rail_bottom [expr {$pitch - $rail_x}] $rail_top 1
+port_label VSS m1 [expr {-$vss_x}] $vss_bottom [expr {$pitch - $vss_x}] $vss_top 2
 foreach {name u_key index sign} {VIN vin_u 3 -1 VREF vin_u 4 1 OUTP outp_u 7 -1 OUTN outp_u 8 1} {
     set x [expr {$sign * [dict get $P $u_key]}]
     port_label $name m1 [expr {$x - $via1_half}] [expr {$gap_mid - $via1_half}] [expr {$x + $via1_half}] [expr {$gap_mid + $via1_half}] $index
 }
-port_label TRACK m2 -0.1 [expr {$gate_row - $via1_half}] 0.1 [expr {$gate_row + $via1_half}] 5
-port_label SAE m2 -0.1 [expr {$vss_mid - $via1_half}] 0.1 [expr {$vss_mid + $via1_half}] 6
+port_label TRACK m2 [expr {-$via1_half}] [expr {$gate_row - $via1_half}] $via1_half [expr {$gate_row + $via1_half}] 5
+port_label SAE m2 [expr {-$via1_half}] [expr {$vss_mid - $via1_half}] $via1_half [expr {$vss_mid + $via1_half}] 6
 
 }
 

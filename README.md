@@ -29,7 +29,14 @@ The offset benches and the decks of the sizing and the prediction check are jinj
 
 ## Layout
 
-layout/sky130/sa_latch.tcl draws sa_latch in Magic from the device table that `ambra layout` writes from sizes.json. It takes the kit's rules from the ruleset of the kit's own Magic Tcl. Both input pairs are common centroids with a dummy at each end, each inside a closed, contacted tap ring, and the cell is mirror-symmetric about the pairs' axis. A re-sized design gets a new layout from the same script.
+layout/sky130/sa_latch.tcl draws sa_latch in Magic from the device table that `ambra layout` writes from sizes.json. It takes the kit's rules from the ruleset of the kit's own Magic Tcl (sky130::ruleset) and names the few rules that the ruleset lacks once, at the top. The cell is mirror-symmetric about the pairs' axis, with the INP half on the left. From the top:
+
+- the PMOS pair as a common centroid with a dummy at each end, in a closed n-tap ring, with its drain and tail tracks in metal2 over the diffusion
+- a row of small PMOS devices on the VDD strip, a shared gate row, and a row of small NMOS devices on the VSS strip
+- the NMOS pair as a common centroid with a dummy at each end, in a closed p-tap ring, with the tail, transfer and cross-coupled NMOS sharing diffusion beside it
+- the two sampling capacitors
+
+Rows are joined by metal3 risers in mirrored pairs. A re-sized design gets a new layout from the same script.
 
 ## Status
 
