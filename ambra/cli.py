@@ -8,7 +8,7 @@ from . import benches, design, gmid, inputrange, kits, latch, layout, prediction
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
 C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
-OFFSET_BENCHES = ("offset", "offset_low")
+OFFSET_BENCHES = tuple(latch.TERMS)
 LATCH_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "OUTP": "opin", "OUTN": "opin"}
 
 

@@ -90,13 +90,17 @@ proc net {name} {
 
 variable pairs {MIP MIN MQP MQN MXP MXN MRFP MRFN MNP MNN MPP MPN MSNP MSNN MSPP MSPN MCP MCN
                MROP MRON MRDP MRDN MOPN MONN MOPP MONP MDL MDR MEL MER}
-proc partner_device {name} {
-    variable pairs
-    foreach {a b} $pairs {
+proc partner_in {list name} {
+    foreach {a b} $list {
         if {$name eq $a} {return $b}
         if {$name eq $b} {return $a}
     }
     return $name
+}
+
+proc partner_device {name} {
+    variable pairs
+    return [partner_in $pairs $name]
 }
 
 proc device {name} {
@@ -414,11 +418,7 @@ proc land_on {region y} {
 # TABLE CHECKS
 proc swapped {name} {
     variable partners
-    foreach {a b} $partners {
-        if {$name eq $a} {return $b}
-        if {$name eq $b} {return $a}
-    }
-    return $name
+    return [partner_in $partners $name]
 }
 
 proc check_partner {name} {
