@@ -3,7 +3,7 @@ Design review
 
 This table keeps the findings R1 to R15 of the design review of the architecture
 plan (revision 1), the cases C1 to C4 of a second review of the plan, the
-findings R16 to R20 of the review of revision 3, and the findings F1 to F5 that
+findings R16 to R20 of the review of revision 3, and the findings F1 to F6 that
 came up while sa_latch was built. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it now. Where the part is not built yet, the row says so, and the
@@ -114,9 +114,11 @@ Review of the plan
      - medium
      - Built. The prediction check also holds the area-law ratio
        sigma(W/4) / sigma(W) of each pair within 20% of a pair Monte Carlo
-       (3.20 predicted against 3.08 simulated for the NMOS pair, whose
+       (3.27 predicted against 3.14 simulated for the NMOS pair, whose
        quarter-width fingers carry a large narrow-width factor, and 2.00
-       against 1.92 for the PMOS pair).
+       against 1.92 for the PMOS pair, clean copy in the CI run of commit
+       0538cfe). With the square root dropped the ratios were 6.49 against
+       3.12 and 4.00 against 1.95, and the check printed PREDICTION FAIL.
      - Fault ``dropped_sqrt`` on ``make check-prediction``.
        ``tests/test_prediction.py`` holds the limits.
    * - R11
@@ -240,8 +242,9 @@ Review of revision 3
        unequal values in both orders, missing and garbled inputs, and a
        second simulation in which the nominal latch decides 4 mV of either
        sign at the lowest cell, the highest cell and the middle of the
-       crossover at all five corners. Rows ``offset_sigma`` and
-       ``offset_sigma_low`` on the extracted netlist.
+       crossover at all five corners. Rows ``offset_sigma`` (3.66 to
+       4.16 mV) and ``offset_sigma_low`` (3.72 to 3.90 mV) on the extracted
+       netlist over the five corners, CI run of commit 0538cfe.
    * - R17
      - V_IN settling with RL and both pairs' gates takes 21 ns at ss_hot, and
        an RL no longer capped by the latch range grows to 36 kOhm.
@@ -284,7 +287,10 @@ Review of revision 3
        quarter-width fault cover each pair at its own bench. The self-test's
        second V_os comes with the self-test bench.
      - Rows ``offset_sigma_low`` and ``offset_low_mean``; fault
-       ``quarter_width_pmos_pair``; ``make check-prediction``. The second
+       ``quarter_width_pmos_pair``, which raised the PMOS-range sigma to
+       6.34 to 6.84 mV in the CI run of commit 0538cfe (the NMOS fault
+       ``quarter_width_pair`` gave 11.4 to 11.9 mV on ``offset_sigma``);
+       ``make check-prediction``. The second
        V_os is not built yet (``sense_sky130:spec:bist_error*``).
 
 Findings while building sa_latch
@@ -336,7 +342,7 @@ complementary latch.
        channel layout is gone. In the row layout of revision 3 the nominal
        offset of the extracted cell is 0.15 to 0.54 mV at the read window's
        common mode and 0.05 to 0.54 mV in the PMOS-only range over the five
-       corners (``signoff sim ... --samples 0``, layout of commit {LAYOUT_COMMIT}).
+       corners (``signoff sim ... --samples 0``, layout of commit 0538cfe).
        While it was drawn, about 0.2 fF of difference between DP and DN
        moved the offset by several mV, and one metal3 jump that only one of
        the two nets took gave +4.6 mV. Partner nets therefore run on tracks
@@ -352,14 +358,21 @@ complementary latch.
      - The check takes 80 samples per bench, which scatter by about 8%, so
        the 25% tolerance sits near three times the scatter. The seeds were
        not changed.
-     - ``make check-prediction`` (offset 3.82 mV predicted, offset_low 4.17
-       mV; figures in doc/ci_budget.md's run).
+     - ``make check-prediction``. On the clean copy in the CI run of commit
+       0538cfe: 3.89 mV predicted against 3.64 mV (6.8%) for offset and
+       4.19 mV against 4.16 mV (0.7%) for offset_low.
    * - F4
-     - {F4_CASE}
-     - medium
-     - {F4_FIX}
-     - Stretch row ``offset_mean`` in every sign-off run, and the trim
-       margin of C1 in the sense_amp work.
+     - The issue asked for any mean offset above 3 mV to be named, since it
+       adds to the trim margin. In the clean-clone CI run of commit 0538cfe
+       no corner comes near it: the mean over 40 samples is 0.59 to 1.07 mV
+       at the read window's common mode and -0.42 to 0.35 mV in the
+       PMOS-only range.
+     - low
+     - None needed. The means lie within 0.55 mV of the nominal offsets of
+       the extracted cell (0.15 to 0.54 mV and 0.05 to 0.54 mV, F2), which
+       is less than a 40-sample mean scatters (about 0.65 mV).
+     - Stretch rows ``offset_mean`` and ``offset_low_mean`` in every
+       sign-off run, and the trim margin of C1 in the sense_amp work.
    * - F5
      - The first complementary latch decided in up to 9.4 ns at ss_cold,
        with the cross-coupled PMOS at 2 um and L = 1 um, and the PMOS pair

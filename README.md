@@ -40,4 +40,4 @@ Rows are joined by metal3 risers in mirrored pairs. A re-sized design gets a new
 
 ## Status
 
-sa_latch is signed off on SKY130: drc, lvs and pex pass, and the offset bench meets the offset_sigma row on the extracted netlist at all five corners. doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
+sa_latch is the complementary StrongARM of revision 3 and passes drc, lvs and pex on SKY130 at 274.8 um2. On the extracted netlist both offset rows hold at all five corners: 3.66 to 4.16 mV at the read window's common mode and 3.72 to 3.90 mV where only the PMOS pair decides (40 samples per corner, CI run of commit 0538cfe). The faults quarter_width_pair, quarter_width_pmos_pair and dropped_sqrt are caught in the same sign-off run. doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
