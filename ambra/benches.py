@@ -44,8 +44,7 @@ def monte_carlo_deck(header, subcircuit, source, count, seed, v_cm, nets):
 
 
 def pair_deck(header, lines, count, seed, supply=None):
-    return TEMPLATES.get_template("pair_mc.spice.j2").render(header=header, lines=lines, count=count, seed=seed,
-                                                            supply=supply)
+    return render("pair_mc.spice.j2", header=header, lines=lines, count=count, seed=seed, supply=supply)
 
 
 def decision_deck(header, subcircuit, source, points):
@@ -56,5 +55,5 @@ def decision_deck(header, subcircuit, source, points):
 def cell_read_deck(header, clamp, v_clamp, r_load, resistances):
     """Operating point of the load, the clamp and one cell resistance after another (the cell's
     resistance includes the access and switch resistances)."""
-    return TEMPLATES.get_template("cell_read.spice.j2").render(header=header, clamp=clamp, v_clamp=v_clamp,
-                                                              r_load=r_load, resistances=resistances)
+    return render("cell_read.spice.j2", header=header, clamp=clamp, v_clamp=v_clamp, r_load=r_load,
+                  resistances=resistances)

@@ -444,7 +444,6 @@ class Table:
         point["gm_gds"] = point["gm_w"] / point["gds_w"]
         return point
 
-
     def peak_gm_id(self, l, vsb):
         """Greatest gm/ID along the VGS sweep at this length and VSB, its weak-inversion peak."""
         return max(self.at_vgs(l, vsb, vgs)["gm_id"] for vgs in self.vgs[1:])

@@ -71,8 +71,8 @@ def size_load(read_path, design, nmos_from):
     """Largest RL that keeps V_IN(R_ON) inside the NMOS pair's range at every corner, so that normal
     reads at the trim tap are decided where the offset row is judged."""
     margin = design["read"]["latch_cm_margin"]
-    limits = {name: (c["vdd"] - nmos_from[name] - margin) / c["i_on"] for name, c in read_path["corners"].items()}
-    r_load = math.floor(min(limits.values()) / 100.0) * 100.0
+    limits = [(c["vdd"] - nmos_from[name] - margin) / c["i_on"] for name, c in read_path["corners"].items()]
+    r_load = math.floor(min(limits) / 100.0) * 100.0
     require(r_load > 0, f"no load resistor keeps V_IN(R_ON) above the NMOS pair's range "
                         f"({max(nmos_from.values()):.3f} V at most)")
     windows = {name: r_load * (c["i_on"] - c["i_off"]) * 1e3 for name, c in read_path["corners"].items()}
