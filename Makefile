@@ -33,7 +33,7 @@ signoff: build
 	$(SIGNOFF) run signoff/sense_$(KIT).toml
 
 .PHONY: check-prediction
-check-prediction: size
+check-prediction: views
 	$(PYTHON) -m ambra.cli check-prediction --kit $(KIT) --build $(BUILD)
 
 clean:

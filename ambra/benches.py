@@ -57,3 +57,72 @@ def cell_read_deck(header, clamp, v_clamp, r_load, resistances):
     resistance includes the access and switch resistances)."""
     return render("cell_read.spice.j2", header=header, clamp=clamp, v_clamp=v_clamp, r_load=r_load,
                   resistances=resistances)
+
+
+# READ BENCHES
+
+READ = {"start_ns": 2.0, "cycle_ns": 30.0, "high_ns": 20.0, "edge_ns": 0.1, "sample_ns": 20.0,
+        "ramp_ns": 100.0, "wake_reads": 12, "wake_spacing_ns": 150.0, "idle_ns": 5.0,
+        "step_ps": 100, "wake_step_ps": 400}
+
+
+def read_source(sizes, design):
+    """Ladder stand-in, access resistor and cells of the read benches, from the sizes."""
+    ladder, cells = design["ladder"], design["cells"]
+    segments, total = ladder["segments"], ladder["r_total"]
+    clamp_tap, trim_tap = sizes["read"]["clamp"]["tap"], sizes["read"]["trim_tap"]
+    unit = total / segments
+    r_on, r_off = cells["r_on"], cells["r_off"]
+    return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,
+                r_parallel=r_on * r_off / (r_off - r_on),
+                r_below_clamp=clamp_tap * unit, r_between=(trim_tap - clamp_tap) * unit,
+                r_above_ref=(segments - trim_tap) * unit, r_tap_switch=ladder["tap_switch_ohm"],
+                c_vref=ladder["c_vref"], c_clamp=ladder["c_clamp"])
+
+
+def _schedule(reads, rows, bench, stop=None):
+    word_lines = [[read["start"] for read in reads if read["row"] == row] for row in range(rows)]
+    stop = stop or reads[-1]["start"] + bench["cycle_ns"]
+    for index, read in enumerate(reads):
+        read["next_start"] = reads[index + 1]["start"] if index + 1 < len(reads) else stop
+    return {"reads": reads, "enable": [read["start"] for read in reads], "word_lines": word_lines, "stop": stop}
+
+
+def pattern_reads(bench):
+    """A preset read of row 1, the checkerboard (R_OFF on even rows) from row 0 up, then its inverse
+    from the last row down: every read changes OUT."""
+    rows, first, cycle = bench["rows"], bench["start_ns"], bench["cycle_ns"]
+    order = [(1, False, False)]
+    order += [(row, row % 2 == 0, True) for row in range(rows)]
+    order += [(row, row % 2 == 1, True) for row in reversed(range(rows))]
+    reads = [{"row": row, "expected": expected, "counted": counted, "start": first + index * cycle}
+             for index, (row, expected, counted) in enumerate(order)]
+    return reads, first + (rows + 1) * cycle - 5.0
+
+
+def wake_reads(bench):
+    reads = []
+    for index in range(bench["wake_reads"]):
+        row = index % 2
+        reads.append({"row": row, "expected": row == 0, "counted": False,
+                      "start": bench["ramp_ns"] + 50.0 + index * bench["wake_spacing_ns"]})
+    return reads
+
+
+def read_control(bench):
+    reads, flip = pattern_reads(bench)
+    bench = dict(bench, flip_ns=flip)
+    lines = ["PEVEN" if row % 2 == 0 else "PODD" for row in range(bench["rows"])]
+    return render("read.spice.j2", bench=bench, lines=lines,
+                  pattern=_schedule(reads, bench["rows"], bench),
+                  wake=_schedule(wake_reads(bench), bench["rows"], bench))
+
+
+def read_mc_control(bench, on_row, off_row):
+    """Preset read of the R_OFF row, then the R_ON row and the R_OFF row, with the checkerboard held."""
+    first, cycle = bench["start_ns"], bench["cycle_ns"]
+    order = [(off_row, True, False), (on_row, False, True), (off_row, True, True)]
+    reads = [{"row": row, "expected": expected, "counted": counted, "start": first + index * cycle}
+             for index, (row, expected, counted) in enumerate(order)]
+    lines = ["PEVEN" if row % 2 == 0 else "PODD" for row in range(bench["rows"])]
+    return render("read_mc.spice.j2", bench=bench, lines=lines, pattern=_schedule(reads, bench["rows"], bench))

@@ -1,24 +1,65 @@
 import argparse
 import json
+import math
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, design, gmid, inputrange, kits, latch, layout, prediction, readpath, spice, views
+from . import benches, design, gmid, inputrange, kits, latch, layout, prediction, readpath, sense, spice, views
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
 C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
 OFFSET_BENCHES = tuple(latch.TERMS)
 LATCH_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "OUTP": "opin", "OUTN": "opin"}
+SENSE_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "BL": "iopin", "OUT": "opin", "DONE": "opin"}
+READ_BENCHES = ("read", "read_mc")
 
 
-def locked_corners(root, kit):
+def locked_corner_table(root, kit):
     path = Path(root) / "signoff" / f"sense_{kit}.limits.toml"
     if not path.exists():
         raise design.DesignError(f"the locked limits {path} are missing")
     with path.open("rb") as handle:
         limits = tomllib.load(handle)
-    return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def locked_corners(root, kit):
+    return {name: corner["vdd"] for name, corner in locked_corner_table(root, kit).items()}
+
+
+def _offset_sources(spec, r_load, trim_tap, low_tap, c_vin):
+    segments = spec["ladder"]["segments"]
+    common = {"r_load": r_load, "c_vin": c_vin, "c_vref": C_VREF}
+    sources = {}
+    for bench, tap in (("offset", trim_tap), ("offset_low", low_tap)):
+        sources[bench] = dict(common, cm_fraction=tap / segments, v_cm=tap / segments * spec["vdd"],
+                              r_reference=readpath.tap_source(spec, tap)["r_reference"], tap=tap)
+    return sources
+
+
+def _latch_within_kick(kit, spec, tables, sources, table, pairs, build_root, work):
+    """The latch, with sampling capacitors doubled until the strobe's kick keeps the held inputs inside
+    the deciding pair's range with the range margin at every corner."""
+    latch_spec = dict(spec["latch"])
+    margin = latch_spec["range_margin"]
+    for attempt in range(4):
+        cell = latch.size(kit, dict(spec, latch=latch_spec), tables, sources, Path(build_root) / kit.name)
+        subcircuit = spice.subcircuit("sa_latch", cell["ports"], spice.as_drawn(cell["devices"]))
+        jobs = [(bench, name) for bench in OFFSET_BENCHES for name in table]
+        with ThreadPoolExecutor(max_workers=min(len(jobs), spice.cores())) as pool:
+            values = pool.map(lambda job: sense.kickback(kit, table[job[1]], subcircuit, sources[job[0]], work,
+                                                         job[0]), jobs)
+            kicks = dict(zip(jobs, values))
+        shortfalls = sense.kick_shortfalls(kicks, pairs, margin)
+        worst = max(sorted(shortfalls), key=shortfalls.get)
+        if shortfalls[worst] <= 0:
+            return cell, subcircuit, {f"{bench} {name}": kick for (bench, name), kick in kicks.items()}
+        latch_spec["sample_cap_ratio"] = 2 * max(latch_spec["sample_cap_ratio"], 0.5)
+    raise design.DesignError(f"the strobe's kick carries the held inputs {shortfalls[worst] * 1e3:.0f} mV out of "
+                             f"the deciding pair's range at {worst[1]} ({worst[0]}) with the sampling capacitors "
+                             f"doubled three times")
 
 
 def size(kit_name, design_path, build_root, root="."):
@@ -26,37 +67,82 @@ def size(kit_name, design_path, build_root, root="."):
     spec = design.load(design_path)
     design.require(spec.get("kit") == kit.name, f"design file {design_path} is for kit {spec.get('kit')!r}, "
                                                 f"not {kit.name!r}")
+    design.require("sense" in spec, f"design file {design_path} has no [sense] section")
     tables = gmid.load(kit.name, build_root=build_root)
-    corners = locked_corners(root, kit.name)
+    table = locked_corner_table(root, kit.name)
+    corners = {name: corner["vdd"] for name, corner in table.items()}
+    work = Path(build_root) / kit.name / "sense"
+    work.mkdir(parents=True, exist_ok=True)
+    sense_spec, segments = spec["sense"], spec["ladder"]["segments"]
 
-    read_path = readpath.size_read_path(spec, tables, kit, corners)
+    # currents through the clamp with the switches as simulated at each corner
+    parts = sense.measure_parts(kit, sense_spec, table, spec["read"]["v_read"], work)
+    switches = {name: parts[name]["r_men"] + parts[name]["r_msel"] for name in table}
+    read_path = readpath.size_read_path(spec, tables, kit, corners, switches)
     pairs = inputrange.pair_ranges(tables, kit, spec["latch"], corners)
-    r_load, windows = readpath.size_load(read_path, spec, {name: pair["nmos_from"] for name, pair in pairs.items()})
-    cells = inputrange.cell_range(read_path, spec, r_load, tables, kit)
+
+    # load: range, saturation and window first, then the settling bound with the latch's C_IN
+    reach = math.exp(inputrange.SPREAD_SIGMAS * inputrange.WIDE_SIGMA_LN_R)
+    clamp = read_path["clamp"]
+    low_currents = {}
+    for name, values in read_path["corners"].items():
+        series = spec["cells"]["r_on"] / reach + values["r_fixed"]
+        low_currents[name] = {"r_series": series, "current": readpath.cell_current(
+            tables[kit.nmos][name], clamp["w"], clamp["l"], values["v_clamp"], series)}
+    upper, lower = sense.load_bounds(read_path, spec, parts, pairs, tables, kit, low_currents)
+    budget = sense_spec["settle_budget_ns"] - sense_spec["latch_logic_ns"]
+    r_load = min(upper.values())
+    low_tap = inputrange.low_tap(pairs, segments, spec["latch"]["range_margin"])
+    for attempt in range(3):
+        r_load = math.floor(r_load / 100.0) * 100.0
+        bound = max(lower, key=lower.get)
+        design.require(r_load >= lower[bound], f"RL of {r_load:g} ohm gives less than "
+                                               f"{spec['read']['window_margin']:g} x 150 mV of window at {bound[1]}")
+        level = sense.levels(read_path, parts, r_load)
+        trim = sense.trim_code(level, segments)
+        sources = _offset_sources(spec, r_load, trim, low_tap, C_VIN)
+        cell, subcircuit, kicks = _latch_within_kick(kit, spec, tables, sources, table, pairs, build_root, work)
+        devices = sense.devices_for(kit, sense_spec, dict(clamp, model=kit.nmos), 1.0, 1.0)
+        c_in = {name: sense.input_capacitance(
+            kit, table[name], subcircuit, devices["MCL"], devices["MPRE"],
+            {"v_in": level[name]["v_on"], "v_ref": trim * corners[name] / segments,
+             "v_clamp": read_path["corners"][name]["v_clamp"], "v_source": spec["read"]["v_read"]}, work)
+            for name in table}
+        settled = sense.settle_bound(parts, read_path, r_load, c_in, budget)
+        if settled >= r_load:
+            break
+        upper[("settling", "all")] = settled
+        r_load = settled
+    else:
+        raise design.DesignError("the load and the latch's input capacitance did not agree in three passes")
+
+    windows = {name: value["window_mv"] for name, value in level.items()}
+    cells = inputrange.cell_range(read_path, spec, {name: value["r_load"] for name, value in level.items()},
+                                  tables, kit)
     margin = spec["latch"]["range_margin"]
     worst = inputrange.check(cells, pairs, margin)
-
-    # offset benches: the trim tap at the read window's common mode, and a tap where the PMOS pair decides alone
-    source = readpath.trim_source(read_path, spec, r_load)
-    segments = spec["ladder"]["segments"]
-    low_tap = inputrange.low_tap(pairs, segments, margin)
-    low = readpath.tap_source(spec, low_tap)
-    common = {"r_load": r_load, "c_vin": C_VIN, "c_vref": C_VREF}
-    sources = {
-        "offset": dict(common, cm_fraction=source["cm_fraction"], v_cm=source["v_cm"],
-                       r_reference=source["r_reference"], tap=source["trim_tap"]),
-        "offset_low": dict(common, cm_fraction=low_tap / segments, v_cm=low_tap / segments * spec["vdd"],
-                           r_reference=low["r_reference"], tap=low_tap),
-    }
-    cell = latch.size(kit, spec, tables, sources, Path(build_root) / kit.name)
+    timing = sense.size_timing(kit, sense_spec, table, parts, read_path, level, c_in, clamp, r_load,
+                                subcircuit, work)
+    energy = sense.energy(kit, spec, read_path, level, c_in, timing, subcircuit, sources["offset"]["v_cm"], work)
+    trim_check = sense.check_trim(kit, level, trim, segments, cell["predictions"]["offset"], clamp, read_path,
+                                  spec["cells"]["r_on"], tables)
     return {
         "kit": kit.name,
         "vdd": spec["vdd"],
-        "read": dict(read_path, r_load=r_load, windows_mv=windows, **source),
+        "read": dict(read_path, r_load=r_load, windows_mv=windows, trim_tap=trim, levels=level,
+                     load_bounds={f"{kind} {corner}": value for (kind, corner), value in {**upper, **lower}.items()},
+                     c_in_f=c_in, kickback_v=kicks, switches={name: {key: parts[name][key] for key in ("r_men", "r_msel", "r_mpen")}
+                                            for name in table}),
         "input_range": {"margin": margin, "worst": worst,
                         "corners": {name: dict(pairs[name], cells=list(cells[name])) for name in pairs}},
         "offset_sources": sources,
         "sa_latch": cell,
+        "sense_amp": {"ports": sense.PORTS, "devices": timing["devices"], "timing": timing["corners"],
+                      "energy": energy, "trim": trim_check},
+        "bitline16": {"devices": sense.bitline_devices(kit, sense_spec)},
+        # every row of the schematic column is alike, so the two-read bench takes the first two
+        "read_bench": dict(benches.read_source({"read": {"clamp": clamp, "trim_tap": trim}}, spec),
+                           mc_rows={"on": 1, "off": 0}),
     }
 
 
@@ -90,11 +176,40 @@ def draw_views(sizes, build_root):
         (xschem_dir / f"{bench}.sch").write_text(
             views.render_schematic([], [dut], code=benches.offset_control(sizes["offset_sources"][bench])))
 
+    # sense_amp, bitline16 and the read benches
+    amplifier = sizes["sense_amp"]
+    instances = [views.instance(name, device, *views.grid(index))
+                 for index, (name, device) in enumerate(amplifier["devices"].items())]
+    instances.append(views.subcircuit_instance("x1", "sa_latch", ports, {port: port for port in ports}, 1400, 0))
+    _cell_views(xschem_dir, "sense_amp", amplifier["ports"], SENSE_PORT_KINDS, instances)
+    rows = len(sizes["bitline16"]["devices"])
+    column_ports = ["BL_COL", *(f"WL{row}" for row in range(rows)), *(f"C{row}" for row in range(rows)), "VSS"]
+    instances = [views.instance(name, device, *views.grid(index))
+                 for index, (name, device) in enumerate(sizes["bitline16"]["devices"].items())]
+    _cell_views(xschem_dir, "bitline16", column_ports, {"BL_COL": "iopin", "VSS": "iopin"}, instances,
+                default="iopin")
+    amplifier_nets = {port: port for port in amplifier["ports"]}
+    dut = views.subcircuit_instance("XDUT", "sense_amp", amplifier["ports"], amplifier_nets, 0, 0)
+    column = views.subcircuit_instance("XBL", "bitline16", column_ports, {port: port for port in column_ports}, 600, 0)
+    bench = sizes["read_bench"]
+    codes = {"read": benches.read_control(bench),
+             "read_mc": benches.read_mc_control(bench, bench["mc_rows"]["on"], bench["mc_rows"]["off"])}
+    for name in READ_BENCHES:
+        (xschem_dir / f"{name}.sch").write_text(views.render_schematic([], [dut, column], code=codes[name]))
+
     netlist_dir = out / "netlist"
-    views.netlist(xschem_dir / "sa_latch.sch", netlist_dir, kit, subckt=True)
-    for bench in OFFSET_BENCHES:
-        views.netlist(xschem_dir / f"{bench}.sch", netlist_dir, kit, subckt=False)
+    for cell_name in ("sa_latch", "sense_amp", "bitline16"):
+        views.netlist(xschem_dir / f"{cell_name}.sch", netlist_dir, kit, subckt=True)
+    for bench_name in (*OFFSET_BENCHES, *READ_BENCHES):
+        views.netlist(xschem_dir / f"{bench_name}.sch", netlist_dir, kit, subckt=False)
     return netlist_dir
+
+
+def _cell_views(folder, name, ports, kinds, instances, default="ipin"):
+    (folder / f"{name}.sch").write_text(
+        views.render_schematic([(port, kinds.get(port, default)) for port in ports], instances))
+    directions = {port: {"opin": "out", "iopin": "inout"}.get(kinds.get(port, default), "in") for port in ports}
+    (folder / f"{name}.sym").write_text(views.render_symbol(ports, directions))
 
 
 def read_sizes(build_root, kit_name):
@@ -109,7 +224,11 @@ def check_prediction(kit_name, build_root):
     try:
         kit = kits.get(kit_name)
         sizes = read_sizes(build_root, kit.name)
-        passed, text = prediction.check(kit, sizes, Path(build_root) / kit.name / "prediction")
+        netlist = Path(build_root) / kit.name / "netlist" / "read_mc.spice"
+        if not netlist.exists():
+            raise design.DesignError(f"{netlist} is missing: run ambra views first")
+        passed, text = prediction.check(kit, sizes, Path(build_root) / kit.name / "prediction",
+                                        locked_corner_table(".", kit.name), netlist.read_text())
     except (design.DesignError, kits.KitError, spice.SpiceError, ValueError) as error:
         # a stale PASS report must not outlive a check that could not run
         if report_path.parent.is_dir():
@@ -144,10 +263,12 @@ def main(argv=None):
             target = write_sizes(sizes, args.build)
             ranges = sizes["input_range"]["corners"]
             print(inputrange.table({name: ranges[name]["cells"] for name in ranges}, ranges))
+            amplifier = sizes["sense_amp"]
+            print(sense.table({"corners": amplifier["timing"]}, amplifier["trim"], amplifier["energy"]))
             predictions = sizes["sa_latch"]["predictions"]
             sigmas = ", ".join(f"{bench} {predictions[bench]['sigma_mv']:.2f} mV" for bench in OFFSET_BENCHES)
             print(f"wrote {target}: predicted latch offset sigma {sigmas}, RL {sizes['read']['r_load']:g} ohm, "
-                  f"PMOS-only bench at tap {sizes['offset_sources']['offset_low']['tap']}")
+                  f"trim tap {sizes['read']['trim_tap']}, PMOS-only bench at tap {sizes['offset_sources']['offset_low']['tap']}")
         elif args.command == "views":
             out = draw_views(read_sizes(args.build, args.kit), args.build)
             print(f"wrote schematics and netlists under {out.parent}")

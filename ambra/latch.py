@@ -56,7 +56,8 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width, pmos_finger):
     transfer = _device(n, transfer_width, spec["transfer_length"], transfer_fingers, "DN", "FP", "VSS", "VSS")
     tail_fingers, tail_width = _folded(_snap_up(pair["w"] / 2), even=True)
     switch = spec["switch_width"]
-    cap_fingers, cap_width = _folded(cap_width)
+    # two fingers at least, one on either side of the axis
+    cap_fingers, cap_width = _folded(max(cap_width, 2 * spec["sample_cap_finger"]), even=True)
     return {
         # two fingers each, so the layout can place one on either side of the axis
         "MTN": _device(n, 1.0, 0.15, 2, "TRACKB", "TRACK", "VSS", "VSS"),
@@ -67,8 +68,8 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width, pmos_finger):
         "MSPP": _device(p, switch, 0.15, 1, "VIN", "TRACKB", "INP", "VDD"),
         "MSNN": _device(n, switch, 0.15, 1, "VREF", "TRACK", "INN", "VSS"),
         "MSPN": _device(p, switch, 0.15, 1, "VREF", "TRACKB", "INN", "VDD"),
-        "MCP": _device(n, cap_width, 2.0, cap_fingers, "VSS", "INP", "VSS", "VSS"),
-        "MCN": _device(n, cap_width, 2.0, cap_fingers, "VSS", "INN", "VSS", "VSS"),
+        "MCP": _device(n, cap_width, spec["sample_cap_length"], cap_fingers, "VSS", "INP", "VSS", "VSS"),
+        "MCN": _device(n, cap_width, spec["sample_cap_length"], cap_fingers, "VSS", "INN", "VSS", "VSS"),
 
         # NMOS input stage
         "MTAIL": _device(n, tail_width, 0.15, tail_fingers, "TAIL", "SAE", "VSS", "VSS"),
@@ -148,7 +149,8 @@ def _optimise_nmos(kit, spec, gains, devices, target, min_finger):
     fingers, length = spec["pair_fingers"], spec["pair_length"]
     fixed_sq = sum(_term(kit, gains, devices, term, TERMS["offset"]) ** 2
                    for term in ("other_pair", "transfer", "cross_p"))
-    for step in range(1, 65):
+    # the layout draws the cross-coupled NMOS as one finger
+    for step in range(1, int(MAX_FINGER_UM / 0.5) + 1):
         cross_width = 0.5 * step
         cross_fingers = _folded(cross_width)[0]
         n_term = gains["cross_n"] * offset_model.pair_sigma_mv(kit, kit.nmos, cross_width,
@@ -165,7 +167,7 @@ def _optimise_nmos(kit, spec, gains, devices, target, min_finger):
         area = 2 * (fingers * finger * length + cross_width * spec["cross_n_length"])
         if best is None or area < best[0]:
             best = (area, finger, cross_width)
-    require(best is not None, f"no NMOS pair and cross-coupled NMOS up to 32 um meet the {target:g} mV "
+    require(best is not None, f"no NMOS pair and cross-coupled NMOS up to {MAX_FINGER_UM:g} um meet the {target:g} mV "
                               f"offset target at the read window's common mode")
     return best[1], best[2]
 
@@ -209,7 +211,7 @@ def size(kit, design, tables, sources, build_dir):
 
     # gains from a first guess, then sizes for the target, then gains again at those sizes
     finger, cross_width, pmos_finger = 2 * min_finger, spec["cross_n_width"], 4 * min_finger
-    for attempt in range(4):
+    for attempt in range(6):
         cap_width = _cap_width(kit, spec, point, finger)
         devices = devices_for(kit, spec, finger, cross_width, cap_width, pmos_finger)
         predictions = {}
@@ -218,10 +220,15 @@ def size(kit, design, tables, sources, build_dir):
             predictions[bench] = offset_model.predict(kit, devices, gains, terms)
         if attempt > 0 and all(p["sigma_mv"] <= target for p in predictions.values()):
             break
-        # the gains move a little with the sizes, so aim 1% below the target
+        # the gains move a little with the sizes, so aim 1% below the target. The pairs only grow after
+        # the first guess: the cross-coupled NMOS gain falls as the NMOS pair widens, and shrinking the
+        # pair again made the sizes swing between two states
         aim = 0.99 * target
-        finger, cross_width = _optimise_nmos(kit, spec, predictions["offset"]["gains"], devices, aim, min_finger)
-        pmos_finger = _optimise_pmos(kit, spec, predictions["offset_low"]["gains"], devices, aim, min_finger)
+        nmos_finger, cross_width = _optimise_nmos(kit, spec, predictions["offset"]["gains"], devices, aim,
+                                                  min_finger)
+        low_finger = _optimise_pmos(kit, spec, predictions["offset_low"]["gains"], devices, aim, min_finger)
+        finger = nmos_finger if attempt == 0 else max(finger, nmos_finger)
+        pmos_finger = low_finger if attempt == 0 else max(pmos_finger, low_finger)
 
     gate_area = sum(device["w"] * device["l"] for device in devices.values())
     require(gate_area <= LATCH_GATE_AREA_UM2,
@@ -238,4 +245,4 @@ def size(kit, design, tables, sources, build_dir):
 def _cap_width(kit, spec, point, finger):
     pair_cgg = point["cgg_w"] * spec["pair_fingers"] * finger
     area = spec["sample_cap_ratio"] * pair_cgg / kit.cox_f_um2
-    return max(kit.wmin, _snap_up(area / 2.0))
+    return max(kit.wmin, _snap_up(area / spec["sample_cap_length"]))

@@ -10,6 +10,9 @@ from . import benches, spice
 
 SIGMA_TOLERANCE = 0.25
 RATIO_TOLERANCE = 0.20
+WINDOW_TOLERANCE = 0.25
+# the multi-finger schematic devices fall in bins whose parameter checks fail at some corners
+READ_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
 CORNER = "tt"
 TEMPERATURE = 27
 
@@ -268,6 +271,56 @@ def simulate(kit, sizes, folder, samples=LATCH_SAMPLES, decks=LATCH_DECKS, pairs
     return runs
 
 
+# READ WINDOW
+
+def predicted_windows(sizes):
+    levels = _lookup(sizes, ("read", "levels"))
+    if not isinstance(levels, dict) or not levels:
+        raise PredictionError("sizes.json has no read window at any corner")
+    return {corner: figure(_lookup(levels, (corner, "window_mv")), f"read.levels.{corner}.window_mv")
+            for corner in levels}
+
+
+def window_deck(kit, corner, netlist):
+    """The two-read bench as xschem wrote it, behind the model files of one corner."""
+    body = [line for line in netlist.splitlines() if line.strip().lower() != ".end"]
+    return "\n".join(["* read window at " + corner["name"], spice.corner_header(kit, corner), *body[1:], ".end", ""])
+
+
+def read_window(output):
+    value = spice.single(output, "window_mv")
+    if not math.isfinite(value):
+        raise spice.SpiceError("the read window is not finite")
+    return value
+
+
+def simulate_windows(kit, corners, netlist, folder):
+    def one(name):
+        deck = window_deck(kit, corners[name], netlist)
+        return read_window(spice.run(deck, Path(folder) / "window" / name, "window", init=READ_INIT))
+    with ThreadPoolExecutor(max_workers=min(WORKERS, spice.cores())) as pool:
+        return dict(zip(corners, pool.map(one, corners)))
+
+
+def judge_windows(predicted, simulated):
+    """Each corner's predicted window against ngspice; every corner of either side must be in both."""
+    if not predicted or not simulated:
+        raise PredictionError("no corner to judge the read window at")
+    for corner in sorted(set(predicted) | set(simulated)):
+        if corner not in predicted:
+            raise PredictionError(f"no predicted read window at {corner}")
+        if corner not in simulated:
+            raise PredictionError(f"no simulated read window at {corner}")
+    return {corner: compare(predicted[corner], simulated[corner], WINDOW_TOLERANCE) for corner in sorted(predicted)}
+
+
+def worst_corner(comparisons):
+    """Corner of the greatest relative error, the first in name order on a tie."""
+    if not comparisons:
+        raise PredictionError("no corner to judge")
+    return max(sorted(comparisons), key=lambda corner: comparisons[corner].error)
+
+
 # CHECK AND REPORT
 
 def judge(predicted, latch_run, pair_run):
@@ -275,9 +328,12 @@ def judge(predicted, latch_run, pair_run):
             "area-law ratio": compare(predicted["area_law_ratio"], pair_run.ratio, RATIO_TOLERANCE)}
 
 
-def report(kit, results):
-    """`results` maps each bench to its comparisons, latch run and pair run."""
+def report(kit, results, windows=None):
+    """`results` maps each bench to its comparisons, latch run and pair run, and `windows` each corner to
+    its read-window comparison."""
+    windows = windows or {}
     comparisons = [comparison for bench in results for comparison in results[bench][0].values()]
+    comparisons += list(windows.values())
     passed = all(comparison.passed for comparison in comparisons)
     lines = [f"sa_latch offset prediction against ngspice Monte Carlo ({kit.name}, {CORNER}, {TEMPERATURE} C, "
              f"{CORNER}_mm mismatch)", "",
@@ -298,12 +354,22 @@ def report(kit, results):
                   f"{PAIR_DECKS} decks from seed {pair_run.seed}, "
                   f"{CURRENT_DENSITY * 1e6:g} uA/um, sigma {pair_run.sigma_wide_mv:.3f} mV at W and "
                   f"{pair_run.sigma_narrow_mv:.3f} mV at W/{NARROW_DIVISOR}"]
+    if windows:
+        lines += ["", "read window against the two-read bench on the schematic, nominal",
+                  f"{'corner':<12}{'predicted':>13}{'simulated':>13}{'error':>9}{'limit':>8}  result"]
+        for corner, comparison in windows.items():
+            lines.append(f"{corner:<12}{comparison.predicted:>10.1f} mV{comparison.simulated:>10.1f} mV"
+                         f"{comparison.error:>8.1%}{comparison.tolerance:>8.0%}  "
+                         f"{'PASS' if comparison.passed else 'FAIL'}")
+        lines.append(f"worst window corner: {worst_corner(windows)}")
     lines += [f"worst error: {worst(comparisons).error:.1%}", f"PREDICTION {'PASS' if passed else 'FAIL'}"]
     return passed, "\n".join(lines) + "\n"
 
 
-def check(kit, sizes, folder):
+def check(kit, sizes, folder, corners, read_netlist):
     predicted = {bench: predicted_figures(sizes, bench) for bench in SEEDS}
+    predicted_window = predicted_windows(sizes)
     runs = simulate(kit, sizes, folder)
     results = {bench: (judge(predicted[bench], *runs[bench]), *runs[bench]) for bench in SEEDS}
-    return report(kit, results)
+    windows = judge_windows(predicted_window, simulate_windows(kit, corners, read_netlist, folder))
+    return report(kit, results, windows)

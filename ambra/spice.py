@@ -6,7 +6,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kits
 
 
 class SpiceError(RuntimeError):
@@ -18,6 +17,28 @@ def header(kit, corner="tt", temperature=27, vdd=None, mismatch=False):
     lines = [f".lib {kit.model_library} {section}", f".temp {temperature}"]
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
+    return "\n".join(lines)
+
+
+def corner_header(kit, corner):
+    """Model files of one locked corner: the transistors' process with the corner's own resistors and
+    capacitors, which the .lib sections of the kit do not combine."""
+    root = kit.model_library.parent
+    process = corner["process"]
+    res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
+    continuous = {"typical": "nom", "high": "high", "low": "low"}
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {root}/continuous/parameters_fet_{process}.spice",
+             f".include {root}/continuous/parameters_res_{continuous[res]}.spice",
+             f".include {root}/continuous/parameters_cap_{continuous[cap]}.spice"]
+    lines += [f".include {root}/continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {root}/corners/{process}.spice",
+              f".include {root}/corners/{process}/specialized_cells.spice",
+              f".include {root}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {root}/rescap/res_{res}__cap_{cap}__lin.spice",
+              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines)
 
 
@@ -61,7 +82,7 @@ def cores():
         return max(1, os.cpu_count() or 1)
 
 
-def run(deck, folder, name="deck"):
+def run(deck, folder, name="deck", init=()):
     """Run one ngspice batch job in its own folder with one thread, and return its output."""
     program = shutil.which("ngspice")
     if program is None:
@@ -73,7 +94,7 @@ def run(deck, folder, name="deck"):
 
     # ngspice ignores OMP_NUM_THREADS, and its idle OpenMP thread spins away the processor
     # that another run needs
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in ("set num_threads=1", *init)))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([program, "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env=environment, stdin=subprocess.DEVNULL)

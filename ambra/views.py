@@ -44,6 +44,21 @@ def mos_instance(name, device, x, y):
             "attributes": attributes, "pins": _pins(x, y, MOS_PINS[kind], device)}
 
 
+RESISTOR_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
+
+
+def resistor_instance(name, device, x, y):
+    attributes = {"L": device["l"], "model": device["model"], "spiceprefix": "X", "mult": 1}
+    return {"name": name, "symbol": f"sky130_fd_pr/{device['model']}.sym", "x": x, "y": y,
+            "attributes": attributes, "pins": _pins(x, y, RESISTOR_PINS, device)}
+
+
+def instance(name, device, x, y):
+    if "d" in device:
+        return mos_instance(name, device, x, y)
+    return resistor_instance(name, device, x, y)
+
+
 def two_pin_instance(name, symbol, value, plus, minus, x, y):
     return {"name": name, "symbol": symbol, "x": x, "y": y, "attributes": {"value": value},
             "pins": _pins(x, y, TWO_PIN, {"p": plus, "m": minus})}
@@ -111,7 +126,11 @@ def netlist(schematic, out_dir, kit, subckt):
     if subckt:
         if "**.subckt" not in text or "**.ends" not in text:
             raise ViewError(f"xschem netlist of {schematic.name} has no subcircuit wrapper")
-        text = text.replace("**.subckt", ".subckt").replace("**.ends", ".ends")
+        # xschem comments out the wrapper of a top-level schematic, continuation lines included
+        text = re.sub(r"^\*\*\.subckt(.*\n)((?:\*\+.*\n)*)",
+                      lambda match: ".subckt" + match.group(1) + match.group(2).replace("*+", "+"),
+                      text, flags=re.MULTILINE)
+        text = text.replace("**.ends", ".ends")
         text = re.sub(r"^\.end\s*$", "", text, flags=re.MULTILINE)
         target.write_text(text)
     return target

@@ -134,7 +134,8 @@ def test_cell_range_matches_an_operating_point(sizes, tmp_path):
     clamp = dict(read["clamp"], model=kits.SKY130.nmos)
     v_clamp = read["clamp"]["tap"] * 1.8 / 32
     header = spice.header(kits.SKY130, "tt", 27, 1.8)
-    output = spice.run(benches.cell_read_deck(header, clamp, v_clamp, read["r_load"], resistances), tmp_path, "read")
+    r_load = read["levels"]["tt"]["r_load"]
+    output = spice.run(benches.cell_read_deck(header, clamp, v_clamp, r_load, resistances), tmp_path, "read")
     simulated = [spice.single(output, f"vin{index}") for index in range(2)]
     predicted = sizes["input_range"]["corners"]["tt"]["cells"]
     for model, ngspice in zip(predicted, simulated):

@@ -226,3 +226,62 @@ def test_same_seed_repeats_and_another_differs(tmp_path):
                            for name, seed in (("first", 7), ("again", 7), ("other", 8)))
     assert again.sigma_wide_mv == first.sigma_wide_mv
     assert other.sigma_wide_mv != first.sigma_wide_mv
+
+
+# READ WINDOW
+
+WINDOWS = {"tt": 450.0, "ss_cold": 230.0}
+
+
+@pytest.mark.parametrize("factor, passed", [
+    (1.249, True), (1.251, False),    # predicted above simulated
+    (0.751, True), (0.749, False),    # predicted below simulated
+])
+def test_window_limit_is_25_percent(factor, passed):
+    predicted = {corner: value * (factor if corner == "ss_cold" else 1.0) for corner, value in WINDOWS.items()}
+    judged = prediction.judge_windows(predicted, WINDOWS)
+    assert judged["ss_cold"].passed is passed and judged["tt"].passed
+    assert prediction.worst_corner(judged) == "ss_cold"
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_worst_window_corner_does_not_depend_on_order(order):
+    errors = {"tt": 1.10, "ss_cold": 1.20}
+    predicted = {corner: WINDOWS[corner] * errors[corner] for corner in order}
+    simulated = {corner: WINDOWS[corner] for corner in order}
+    judged = prediction.judge_windows(predicted, simulated)
+    assert prediction.worst_corner(judged) == "ss_cold"
+    passed, text = prediction.report(kits.SKY130, _results(sigma=4.1, ratio=2.1), judged)
+    assert passed and "worst window corner: ss_cold" in text
+
+
+def test_a_failing_window_fails_the_check():
+    judged = prediction.judge_windows({"tt": 450.0, "ss_cold": 300.0}, WINDOWS)
+    passed, text = prediction.report(kits.SKY130, _results(sigma=4.1, ratio=2.1), judged)
+    assert not passed and "PREDICTION FAIL" in text
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    ({"tt": 450.0}, WINDOWS),                       # a corner without a prediction
+    (WINDOWS, {"tt": 450.0}),                       # a corner without a simulation
+    ({}, {}),
+    ({"tt": 450.0, "ss_cold": "230"}, WINDOWS),     # garbled figure
+    ({"tt": 450.0, "ss_cold": float("nan")}, WINDOWS),
+    ({"tt": 450.0, "ss_cold": -230.0}, WINDOWS),
+])
+def test_missing_or_garbled_windows_fail(predicted, simulated):
+    with pytest.raises(prediction.PredictionError):
+        prediction.judge_windows(predicted, simulated)
+
+
+@pytest.mark.parametrize("levels", [None, {}, {"tt": {}}, {"tt": {"window_mv": "450"}}])
+def test_missing_or_garbled_predicted_windows_fail(levels):
+    sizes = {"read": {} if levels is None else {"levels": levels}}
+    with pytest.raises(prediction.PredictionError):
+        prediction.predicted_windows(sizes)
+
+
+@pytest.mark.parametrize("output", ["", "window_mv = \n", "window_mv = 1.0\nwindow_mv = 2.0\n", "window_mv = nan\n"])
+def test_garbled_window_output_fails(output):
+    with pytest.raises(spice.SpiceError):
+        prediction.read_window(output)

@@ -866,6 +866,14 @@ foreach {side mirror} {P 1 N 0} {
     stripe [lindex $chain_vss 1] $chain_tap_top [lindex $chain_vss 3]
     set tap_mid [expr {$chain_tap_top - $tap_width / 2.0}]
     shape m1 $cap_outer_u [expr {$tap_mid - $via1_half}] $tap_u [expr {$tap_mid + $via1_half}]
+    # a short capacitor row ends above the tap: its outer contact steps out past the gate pads and
+    # runs down to the tap's line
+    lassign [lindex [dict get $c regions] 0] - - cap_lo cap_hi
+    set cap_mid [expr {($cap_lo + $cap_hi) / 2.0}]
+    set drop_u [expr {$cap_outer_u + 2 * $via1_half + $metal_spacing}]
+    shape m1 [expr {$cap_outer_u - $via1_half}] [expr {$cap_mid - $via1_half}] [expr {$drop_u + $via1_half}] [expr {$cap_mid + $via1_half}]
+    shape m1 [expr {$drop_u - $via1_half}] [expr {min($cap_mid, $tap_mid) - $via1_half}] \
+        [expr {$drop_u + $via1_half}] [expr {max($cap_mid, $tap_mid) + $via1_half}]
 
     # RISERS
     set r_inp [lindex [pins $sp INP] 0 1]

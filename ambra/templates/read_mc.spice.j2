@@ -1,0 +1,23 @@
+{%- import "read_bench.j2" as bench_parts -%}
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+{{ bench_parts.ladder(bench) }}
+{{ bench_parts.cells(bench, lines) }}
+VPEVEN PEVEN VSS 0
+VPODD PODD VSS {vdd}
+{{ bench_parts.schedule("EN", pattern.enable, bench) }}
+{%- for row in range(bench.rows) %}
+{{ bench_parts.schedule("WL" ~ row, pattern.word_lines[row], bench) }}
+{%- endfor %}
+.control
+* a preset read of the R_OFF row, then the R_ON row with the highest V_IN and the R_OFF row with the lowest
+tran {{ bench.step_ps }}p {{ '%.6g' % pattern.stop }}n
+{{ bench_parts.start(bench) }}
+{%- for read in pattern.reads %}
+{{ bench_parts.read(loop.index0, read, bench, energy=read.counted) }}
+{%- endfor %}
+let window_mv = (vin_off_low - vin_on_high) * 1000
+print window_mv
+print t_valid_ns
+print errors
+.endc

@@ -13,9 +13,18 @@ On a fresh machine, from the repository root:
 | `make build` | makes the venv, sizes the default SKY130 design, and writes its schematics, symbol, bench, netlists and layout under build/sky130/ |
 | `make test` | makes the venv and runs the tests with pytest |
 
-`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches (about three minutes on 8 cores). `bash .ci/run` does all of it as CI does, and doc/ci_budget.md gives the time of each step.
+`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `bash .ci/run` does all of it as CI does, and doc/ci_budget.md gives the time of each step.
 
-`make size` prints, for every locked corner, the V_IN range of the self-test cells (R_ON * exp(-0.9) to R_OFF * exp(0.9)) beside the common modes where each input pair decides, and stops when the cells reach a band that neither pair covers with the design's range margin.
+`make size` prints, for every locked corner, the V_IN range of the self-test cells (R_ON * exp(-0.9) to R_OFF * exp(0.9)) beside the common modes where each input pair decides, and stops when the cells reach a band that neither pair covers with the design's range margin. It then prints the amplifier's timing and trim margin at every corner and the read energy at tt:
+
+| column | meaning |
+|---|---|
+| C_IN | capacitance on V_IN while the latch tracks (ngspice AC) |
+| settle | ln(dV / 2 mV) time constants of RL and C_IN |
+| t_SAE | EN to SAE through the delay stage, with the latch as its load |
+| t_valid | t_SAE plus the latch and logic allowance |
+| trim margin | distance of the trim tap to V_IN(R_ON) below it and V_IN(R_OFF) above it |
+| 6 sigma+mean | six sigma of the read path's offset plus the latch's systematic offset, which the margin must exceed |
 
 ## Tools
 
@@ -23,9 +32,40 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3.11 with v
 
 xschem exits without a netlist when $HOME/.xschem is missing, so the build creates that folder.
 
+## sense_amp
+
+sense_amp is the amplifier without the ladder. While EN is low, MPRE holds V_IN at VDD and the latch tracks it. When EN rises, MPEN and MEN connect the load RL (res_high_po) and the clamp MCL to the bitline, and the cell current pulls V_IN down to VDD - I_cell * RL. VCLAMP, a ladder tap, sits on MCL's gate and is never switched. EN also charges a delay stage of res_xhigh_po and a MOS capacitor, and when its output crosses the threshold TRACK falls, which opens the latch's input switches, and SAE rises a gate later. An SR latch of NAND gates takes the decision and drives OUT. DONE is set once the SR latch holds the latch's decision with the other output low, and it stays set until EN falls. DONE opens MEN and MPEN and ends the strobe, so the cell current and the latch's PMOS stage stop once OUT is valid.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V |
+| EN | in | read enable, active high |
+| BL | inout | bitline, through the access resistance to bitline16 |
+| VREF | in | reference from the ladder's trim tap |
+| VCLAMP | in | clamp gate from a fixed ladder tap |
+| OUT | out | 1 when V_IN > V_REF (cell resistance above the reference) |
+| DONE | out | the read has been decided, until EN falls |
+
+bitline16 holds 16 nfet_01v8 select devices with their drains on BL_COL, gates on WL0 to WL15 and sources on C0 to C15.
+
+The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The read energy at tt comes from the energy equation.
+
 ## Benches
 
-The offset benches and the decks of the sizing and the prediction check are jinja2 templates in ambra/templates/. latch_bench.j2 holds what they share (the strobe, the input sources behind their source resistances, and the offset bisection). offset.spice.j2 is the code block of the xschem testbenches offset.sch and offset_low.sch, which signoff runs. The other templates are plain ngspice decks.
+Every bench is a jinja2 template in ambra/templates/ and becomes an xschem testbench with the device under test as XDUT.
+
+| bench | device | what it prints |
+|---|---|---|
+| offset | sa_latch at the trim tap's common mode | offset_mv, by bisection to 0.1 mV |
+| offset_low | sa_latch at tap 9, where only the PMOS pair decides | offset_mv |
+| read | sense_amp and bitline16, 16 cells | window_mv, t_valid_ns, energy_pj, errors, idle_ua, wake_ns |
+| read_mc | sense_amp and bitline16, two rows | window_mv, t_valid_ns, errors |
+
+latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The read benches stand in for the ladder with a divider of its planned resistance (320 kOhm) and taps at the clamp and trim codes, a 4 kOhm tap switch, 200 fF on V_REF and 2 pF on VCLAMP. The divider hangs from the same VDD source as the amplifier, so its current is counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
+
+The read bench first ramps VDD from zero in 100 ns and reads rows 0 and 1 in turn every 150 ns; wake_ns is the time from VDD at 90% to the first read of the last unbroken run of right reads. It then reads the checkerboard (R_OFF on even rows) from row 0 up and its inverse from row 15 down, after a preset read of row 1, so that every read changes OUT. Each cycle is 30 ns with EN and the word line high for 20 ns. idle_ua is the supply current over the last 5 ns with EN low, ladder included. The two-read bench reads the R_OFF row, then the R_ON row and the R_OFF row again, and judges the last two. On the schematic every row is alike, so it reads rows 1 and 0.
+
+The decks of the sizing and the prediction check are plain ngspice templates in the same folder.
 
 ## Layout
 
