@@ -2,10 +2,11 @@
 
 from .views import TEMPLATES
 
-# timing of one strobe: the switches open, then SAE rises a gate delay later. The PMOS pair decides
-# in up to 5 ns at the PMOS-only bench's common mode (ss_hot), so the decision is read 5.8 ns after SAE.
+# timing of one strobe: the switches open, then SAE rises a gate delay later. Near its threshold the
+# extracted latch at the PMOS-only bench's common mode (ss_cold) needs more than 5.8 ns to decide, so
+# the decision is read 7.8 ns after SAE.
 STROBE = {"t_open": 2.0, "t_open_end": 2.05, "t_strobe": 2.2, "t_strobe_end": 2.25,
-          "t_sample": 8.0, "t_stop": 8.5}
+          "t_sample": 10.0, "t_stop": 10.5}
 SPAN_V = 0.1
 RESOLUTION_V = 1e-4
 

@@ -211,7 +211,7 @@ def size(kit, design, tables, sources, build_dir):
 
     # gains from a first guess, then sizes for the target, then gains again at those sizes
     finger, cross_width, pmos_finger = 2 * min_finger, spec["cross_n_width"], 4 * min_finger
-    for attempt in range(6):
+    for attempt in range(10):
         cap_width = _cap_width(kit, spec, point, finger)
         devices = devices_for(kit, spec, finger, cross_width, cap_width, pmos_finger)
         predictions = {}
@@ -220,15 +220,15 @@ def size(kit, design, tables, sources, build_dir):
             predictions[bench] = offset_model.predict(kit, devices, gains, terms)
         if attempt > 0 and all(p["sigma_mv"] <= target for p in predictions.values()):
             break
-        # the gains move a little with the sizes, so aim 1% below the target. The pairs only grow after
-        # the first guess: the cross-coupled NMOS gain falls as the NMOS pair widens, and shrinking the
-        # pair again made the sizes swing between two states
+        # the gains move a little with the sizes, so aim 1% below the target. Each step goes half way:
+        # the cross-coupled NMOS gain falls as the NMOS pair widens, and full steps swung the sizes
+        # between two states
         aim = 0.99 * target
         nmos_finger, cross_width = _optimise_nmos(kit, spec, predictions["offset"]["gains"], devices, aim,
                                                   min_finger)
         low_finger = _optimise_pmos(kit, spec, predictions["offset_low"]["gains"], devices, aim, min_finger)
-        finger = nmos_finger if attempt == 0 else max(finger, nmos_finger)
-        pmos_finger = low_finger if attempt == 0 else max(pmos_finger, low_finger)
+        finger = nmos_finger if attempt == 0 else _snap_up(0.5 * (finger + nmos_finger))
+        pmos_finger = low_finger if attempt == 0 else _snap_up(0.5 * (pmos_finger + low_finger))
 
     gate_area = sum(device["w"] * device["l"] for device in devices.values())
     require(gate_area <= LATCH_GATE_AREA_UM2,
