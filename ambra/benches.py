@@ -67,11 +67,10 @@ READ = {"start_ns": 2.0, "cycle_ns": 30.0, "high_ns": 20.0, "edge_ns": 0.1, "sam
         "step_ps": 100, "wake_step_ps": 400}
 
 
-def read_source(sizes, design):
-    """Ladder stand-in, access resistor and cells of the read benches, from the sizes."""
+def read_source(design, clamp_tap, trim_tap):
+    """Ladder stand-in, access resistor and cells of the read benches."""
     ladder, cells = design["ladder"], design["cells"]
     segments, total = ladder["segments"], ladder["r_total"]
-    clamp_tap, trim_tap = sizes["read"]["clamp"]["tap"], sizes["read"]["trim_tap"]
     unit = total / segments
     r_on, r_off = cells["r_on"], cells["r_off"]
     return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,

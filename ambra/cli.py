@@ -131,8 +131,9 @@ def size(kit_name, design_path, build_root, root="."):
         "vdd": spec["vdd"],
         "read": dict(read_path, r_load=r_load, windows_mv=windows, trim_tap=trim, levels=level,
                      load_bounds={f"{kind} {corner}": value for (kind, corner), value in {**upper, **lower}.items()},
-                     c_in_f=c_in, kickback_v=kicks, switches={name: {key: parts[name][key] for key in ("r_men", "r_msel", "r_mpen")}
-                                            for name in table}),
+                     c_in_f=c_in, kickback_v=kicks,
+                     switches={name: {key: parts[name][key] for key in ("r_men", "r_msel", "r_mpen")}
+                               for name in table}),
         "input_range": {"margin": margin, "worst": worst,
                         "corners": {name: dict(pairs[name], cells=list(cells[name])) for name in pairs}},
         "offset_sources": sources,
@@ -141,8 +142,7 @@ def size(kit_name, design_path, build_root, root="."):
                       "energy": energy, "trim": trim_check},
         "bitline16": {"devices": sense.bitline_devices(kit, sense_spec)},
         # every row of the schematic column is alike, so the two-read bench takes the first two
-        "read_bench": dict(benches.read_source({"read": {"clamp": clamp, "trim_tap": trim}}, spec),
-                           mc_rows={"on": 1, "off": 0}),
+        "read_bench": dict(benches.read_source(spec, clamp["tap"], trim), mc_rows={"on": 1, "off": 0}),
     }
 
 

@@ -101,18 +101,18 @@ def devices_for(kit, spec, clamp, load_length, delay_length):
     devices.update({
         # X falls once the SR latch holds the decision on OUTP or OUTN, with the other output low, so
         # that both outputs passing through the threshold together never set DONE
-        "MXN1": _mos(n, 1.0, 0.15, "X", "Q", "XA", "VSS"),
-        "MXN2": _mos(n, 1.0, 0.15, "XA", "OUTP", "XA2", "VSS"),
-        "MXN3": _mos(n, 1.0, 0.15, "XA2", "RB", "VSS", "VSS"),
-        "MXN4": _mos(n, 1.0, 0.15, "X", "QB", "XB", "VSS"),
-        "MXN5": _mos(n, 1.0, 0.15, "XB", "OUTN", "XB2", "VSS"),
-        "MXN6": _mos(n, 1.0, 0.15, "XB2", "SB", "VSS", "VSS"),
-        "MXP1": _mos(p, 2.0, 0.15, "XC", "Q", "VDD", "VDD"),
-        "MXP2": _mos(p, 2.0, 0.15, "XC", "OUTP", "VDD", "VDD"),
-        "MXP3": _mos(p, 2.0, 0.15, "XC", "RB", "VDD", "VDD"),
-        "MXP4": _mos(p, 2.0, 0.15, "X", "QB", "XC", "VDD"),
-        "MXP5": _mos(p, 2.0, 0.15, "X", "OUTN", "XC", "VDD"),
-        "MXP6": _mos(p, 2.0, 0.15, "X", "SB", "XC", "VDD"),
+        "MSTN1": _mos(n, 1.0, 0.15, "X", "Q", "XA", "VSS"),
+        "MSTN2": _mos(n, 1.0, 0.15, "XA", "OUTP", "XA2", "VSS"),
+        "MSTN3": _mos(n, 1.0, 0.15, "XA2", "RB", "VSS", "VSS"),
+        "MSTN4": _mos(n, 1.0, 0.15, "X", "QB", "XB", "VSS"),
+        "MSTN5": _mos(n, 1.0, 0.15, "XB", "OUTN", "XB2", "VSS"),
+        "MSTN6": _mos(n, 1.0, 0.15, "XB2", "SB", "VSS", "VSS"),
+        "MSTP1": _mos(p, 2.0, 0.15, "XC", "Q", "VDD", "VDD"),
+        "MSTP2": _mos(p, 2.0, 0.15, "XC", "OUTP", "VDD", "VDD"),
+        "MSTP3": _mos(p, 2.0, 0.15, "XC", "RB", "VDD", "VDD"),
+        "MSTP4": _mos(p, 2.0, 0.15, "X", "QB", "XC", "VDD"),
+        "MSTP5": _mos(p, 2.0, 0.15, "X", "OUTN", "XC", "VDD"),
+        "MSTP6": _mos(p, 2.0, 0.15, "X", "SB", "XC", "VDD"),
     })
     # DONE is held from the settled SR latch until EN falls
     devices.update(_nand(kit, "MDZ", "Z", "X", "DONEB", "ZM"))
