@@ -3,16 +3,17 @@ Design review
 
 This table keeps the findings R1 to R15 of the design review of the architecture
 plan (revision 1), the cases C1 to C4 of a second review of the plan, the
-findings R16 to R20 of the review of revision 3, and the findings F1 to F6 that
-came up while sa_latch was built. Each row gives the
+findings R16 to R20 of the review of revision 3, the findings F1 to F6 that
+came up while sa_latch was built, and F7 to F14 from sense_amp and the read
+benches. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it now. Where the part is not built yet, the row says so, and the
 item stands in ``signoff/pending``.
 
 Figures quoted below come from ``signoff run signoff/sense_sky130.toml`` on the
 extracted sa_latch (40 samples at each of tt, ss_hot, ff_cold, ss_cold and
-ff_hot), from ``make check-prediction`` and from ``make size``, as named in each
-row. Rows R1 to R15 and F1, F2 quote the first, NMOS-only latch where they say
+ff_hot) and on the schematics of sense_amp and bitline16, from ``make
+check-prediction`` and from ``make size``, as named in each row. Rows R1 to R15 and F1, F2 quote the first, NMOS-only latch where they say
 so; the complementary latch of revision 3 replaced it.
 
 Review of the plan
@@ -31,26 +32,34 @@ Review of the plan
      - With EN low, V_IN held at VDD and BL at VSS while the clamp stayed on
        drew 184 to 450 uA and 3 to 8 pJ per cycle.
      - high
-     - MEN in series between the clamp and BL, on only while EN is high and
-       DONE is low, and no bitline pull-down.
-     - Not built yet. The read bench (idle_ua, energy_pj) stands in the pending
-       rows ``sense_sky130:spec:energy*`` and ``ambra:cell:sense_amp``.
+     - Built. MEN sits between the clamp's source and BL and MPEN between
+       VDD and RL, both on only while EN is high and DONE is low, and no
+       device pulls BL down. With EN low the read bench draws 5.3 to
+       7.0 uA from VDD over the five corners (idle_ua), of which 5.6 uA at
+       tt is the ladder stand-in, and the read energy is 1.74 pJ at tt
+       (CI run of commit d4a5a86).
+     - ``tests/test_sense.py`` (no device but MEN on BL), row ``energy``
+       and the printed idle_ua of the read bench.
    * - R2
      - The shut-off pulled the shared VCLAMP tap to 0 V, so every R_ON read
        after a read returned 1.
      - high
-     - DONE opens MEN and MPEN only, and VCLAMP is never switched.
-     - Not built yet. The checkerboard read bench is pending
-       (``sense_sky130:spec:pattern*``).
+     - Built. DONE opens MEN and MPEN only, and VCLAMP is only the clamp's
+       gate. The read bench reads 33 times back to back, every read changing
+       OUT, with VCLAMP on 2 pF behind the 320 kOhm divider: no read was
+       wrong at any corner, in 40 mismatch samples at tt, or in the two-read
+       bench's 200 mismatch samples (CI run of commit d4a5a86).
+     - ``tests/test_sense.py`` (VCLAMP reaches only MCL's gate), rows
+       ``pattern``, ``pattern_corners`` and ``pattern_mc``.
    * - R3
      - Kickback onto V_IN and V_REF, which sit behind unequal source
        resistances, gave +11 to +189 mV of systematic offset that an offset
        bench with ideal sources hid.
      - high
      - Built. The isolation switches open at 2.0 ns and SAE rises at 2.2 ns.
-       Each offset bench drives sa_latch through RL (27.5 kOhm, 20 fF) on
+       Each offset bench drives sa_latch through RL (22.8 kOhm, 20 fF) on
        the V_IN side and its tap's Thevenin resistance plus one tap switch
-       on the V_REF side (72.75 kOhm at the trim tap 22, 68.7 kOhm at tap 9,
+       on the V_REF side (58.7 kOhm at the trim tap 25, 68.7 kOhm at tap 9,
        200 fF), and prints the signed offset.
      - Spec rows ``offset_sigma`` and ``offset_sigma_low`` and the stretch
        rows ``offset_mean`` and ``offset_low_mean`` beside them, on the
@@ -71,26 +80,36 @@ Review of the plan
    * - R6
      - The window equation left out the clamp's 1/gm, a 32% miss.
      - high
-     - Built in the sizing. The cell current is solved from the gm/ID tables at
-       the rounded VCLAMP tap, with V_SB, at every corner.
-     - The sizing runs in every ``make build``. The window prediction check
-       against ngspice is not built yet, because the read bench is missing
-       (``ambra:usecase:prediction``).
+     - Built. The cell current is solved from the gm/ID tables at the
+       rounded VCLAMP tap, with V_SB, at every corner, with MEN and the select
+       device at their on-resistance from an ngspice operating point at each
+       corner and RL at its poly value there. ``make check-prediction`` puts
+       the predicted window within 0.8% to 4.1% of the two-read bench at the
+       five corners (225.3 mV predicted against 234.8 mV at ss_cold, the
+       smallest; clean clone of commit d4a5a86).
+     - ``make check-prediction`` and its tests in ``tests/test_prediction.py``
+       (a case just past 25% on each side, the worst corner in both orders,
+       missing and garbled figures).
    * - R7
      - At ss_cold with low resistors the window fell to 152 to 164 mV.
      - medium
-     - ss_cold is a locked corner, and RL is sized for 1.5 x 150 mV at the
-       worst corner. The first-cut sizing gives 233 mV at ss_cold, the worst
-       corner (``make size``, build/sky130/sizes.json).
-     - Window row at ss_cold, not built yet (``sense_sky130:spec:window*``).
+     - Built. ss_cold is a locked corner, and RL (22.8 kOhm at tt) is the
+       largest value that the latch's range, the clamp's saturation and the
+       settling allow, which gives 1.5 x 150 mV at ss_cold with 40 Ohm to
+       spare (F7). The read bench gives 227.4 mV at ss_cold, the least of the
+       five corners, and the two-read bench at least 221.5 mV over 200
+       mismatch samples (CI run of commit d4a5a86).
+     - Rows ``window_corners`` and ``window_mc`` at ss_cold.
    * - R8
      - On SG13G2 at ff_hot the trim tap left 10 mV of margin to V_IN(R_ON).
      - medium
-     - The trim code must have the largest worst-case margin over all
-       corners. The present sizing still picks the tap at the tt common mode,
-       so the fix is not in yet.
-     - Not built yet (``sense_sky130:spec:pattern*``,
-       ``sense_sg13g2:spec:pattern*``).
+     - Built for SKY130. The trim code is the tap with the largest worst-case
+       margin over all corners, tap 25, whose least margin is 28.3 mV to
+       V_IN(R_ON) at ss_cold in the sizing's prediction (``make size``). The
+       read benches put V_IN(R_ON) at ss_cold further from the tap than
+       predicted, because the window there comes out 4% above the prediction.
+     - Rows ``pattern_corners`` and ``pattern_mc``; SG13G2 is pending
+       (``sense_sg13g2:spec:pattern*``).
    * - R9
      - Only the input pair was sized, and an unsized cross-coupled pair added
        about 9 mV.
@@ -114,11 +133,11 @@ Review of the plan
      - medium
      - Built. The prediction check also holds the area-law ratio
        sigma(W/4) / sigma(W) of each pair within 20% of a pair Monte Carlo
-       (3.27 predicted against 3.14 simulated for the NMOS pair, whose
+       (3.12 predicted against 2.99 simulated for the NMOS pair, whose
        quarter-width fingers carry a large narrow-width factor, and 2.00
-       against 1.92 for the PMOS pair, clean copy in the CI run of commit
-       0538cfe). With the square root dropped the ratios were 6.49 against
-       3.12 and 4.00 against 1.95, and the check printed PREDICTION FAIL.
+       against 1.92 for the PMOS pair, clean clone of commit d4a5a86). With
+       the square root dropped the ratios were 6.58 against 3.16 and 4.00
+       against 1.93, and the check printed PREDICTION FAIL (CI run of commit d4a5a86).
      - Fault ``dropped_sqrt`` on ``make check-prediction``.
        ``tests/test_prediction.py`` holds the limits.
    * - R11
@@ -138,8 +157,22 @@ Review of the plan
    * - R13
      - The read came to 1.9 to 2.0 pJ with no energy equation in the sizing.
      - high
-     - The self-timed shut-off and an energy equation with 25% margin.
-     - Not built yet (``sense_sky130:spec:energy*``).
+     - Built. DONE stops the cell current and the strobe (F9), and the sizing
+       holds the energy equation: cell current until DONE, the ladder over
+       the 30 ns cycle, and the switched charge of the latch, V_IN, the SAE
+       delay and the logic. It predicts 1.83 pJ at tt, and the read bench
+       measures 1.74 pJ (CI run of commit d4a5a86). The equation's 25% margin (1.60 pJ) is not
+       met, and the stretch row (1 pJ) is missed. The hand check at tt, for
+       the R_ON read: 1.8 V x 31.9 uA x 10.4 ns until DONE is 0.60 pJ, the
+       ladder 1.8 V^2 / 320 kOhm x 30 ns is 0.30 pJ, V_IN's 59 fF recharged by
+       0.75 V is 0.08 pJ, the 33 fF delay capacitor 0.11 pJ, and the logic's
+       gate capacitance at most 0.26 pJ. With the latch's 0.43 pJ from its
+       own strobe deck the sum is 1.78 pJ, 2% above the bench. A factor of two
+       in any term, or the R_OFF read taken for the worst, shows as a miss
+       of more than 15%. At ff_cold the read bench draws 2.08 pJ; the
+       specification gives the read energy at tt only.
+     - Row ``energy`` at tt; ``ambra:usecase:sizing_sky130`` holds the
+       margin.
    * - R14
      - Benches at three corners with 40 samples came to 2.7 h on 2 cores.
      - high
@@ -150,8 +183,13 @@ Review of the plan
      - VCLAMP and the ladder start from 0 V at power-up, which benches from the
        DC operating point never see.
      - medium
-     - A VDD ramp from zero in the read bench (wake_ns).
-     - Not built yet (``sense_sky130:spec:t_valid*``).
+     - Built. The read bench first ramps VDD from zero in 100 ns and reads
+       rows 0 and 1 in turn every 150 ns. The first read of the last unbroken
+       run of right reads starts 360 to 960 ns after VDD reaches 90%
+       (wake_ns, ss_cold the slowest, CI run of commit d4a5a86), which is set by the 2 pF on
+       VCLAMP behind the divider's 72 kOhm. The value of that capacitor
+       belongs to the ladder.
+     - The printed wake_ns of the read bench, for the datasheet.
 
 Second review of the plan
 -------------------------
@@ -170,10 +208,16 @@ Second review of the plan
        no minimum margin, so a 5 mV margin at ss_cold misreads about 12% of
        amplifiers while every row passes.
      - high
-     - The read bench must sample mismatch at every corner, and the trim code
-       must keep six sigma of the whole read path's offset at the worst
-       corner. This is the rule for the read bench and the trim choice.
-     - Not built yet. The rule stands with ``sense_sky130:spec:pattern*``.
+     - Built. The sizing prints the trim tap's margin at every corner beside
+       six sigma of the read path's offset plus the latch's systematic
+       offset, and refuses a tap below it. The read path's sigma adds the
+       clamp's threshold, which RL sees through the follower's degeneration
+       (1.6 to 2.0 mV), to the latch's 4.1 mV. At tap 25 the worst corner is
+       ss_cold with 28.3 mV against 27.1 mV (``make size``). The two-read
+       bench reads the R_ON and R_OFF rows with mismatch at every corner.
+     - ``tests/test_sense.py`` (a margin just past the need, the worst corner
+       in both orders, missing and garbled rows); row ``pattern_mc``, 0 wrong
+       reads in 200 samples (CI run of commit d4a5a86).
    * - C2
      - RL is sized for R_ON = 7 kOhm, so a low cell drives V_IN below the
        latch's input range and the self-test reports a code several steps too
@@ -242,28 +286,47 @@ Review of revision 3
        unequal values in both orders, missing and garbled inputs, and a
        second simulation in which the nominal latch decides 4 mV of either
        sign at the lowest cell, the highest cell and the middle of the
-       crossover at all five corners. Rows ``offset_sigma`` (3.66 to
-       4.16 mV) and ``offset_sigma_low`` (3.72 to 3.90 mV) on the extracted
-       netlist over the five corners, CI run of commit 0538cfe.
+       crossover at all five corners. Rows ``offset_sigma`` (3.77 to
+       4.29 mV) and ``offset_sigma_low`` (3.18 to 3.69 mV) on the extracted
+       netlist over the five corners, CI run of commit d4a5a86.
    * - R17
      - V_IN settling with RL and both pairs' gates takes 21 ns at ss_hot, and
        an RL no longer capped by the latch range grows to 36 kOhm.
      - high
-     - Partly built. RL is still capped so that V_IN(R_ON) stays 0.15 V
-       inside the NMOS pair's range at every corner, which now gives
-       27.5 kOhm (22.4 kOhm with the old tt-only floor). The settling bound,
-       t_SAE and the sampling capacitors from the kickback charge belong to
-       the sense_amp sizing.
-     - Not built yet (``sense_sky130:spec:t_valid*``,
-       ``ambra:usecase:sizing_sky130``).
+     - Built. RL is bounded by ln(dV / 2 mV) x RL x C_IN plus a 2 ns allowance
+       for the latch and logic within 16 ns at every corner, with RL at its
+       poly value and MPEN in series. C_IN comes from an ngspice AC run of
+       the tracking latch with the clamp and precharge drains: 58 to 66 fF.
+       The sampling capacitors are two 1 um fingers at L = 0.5 um, the
+       smallest that the layout draws, and the sizing doubles them while the
+       strobe's kick would carry the held inputs out of the deciding pair's
+       range with the range margin at any corner (F8). The delay resistor is
+       sized so that TRACK falls only after V_IN has settled at every corner,
+       which ff_cold binds. The read bench gives 7.9 to 13.2 ns from EN to
+       OUT at the five corners and 9.8 to 10.6 ns in 40 mismatch samples at
+       tt; the two-read bench at most 13.7 ns at ss_hot in 200 samples
+       (CI run of commit d4a5a86). The hand check at tt: the delay resistor is 595.6 kOhm
+       (80.78 um of res_xhigh_po at 7.38 kOhm/um); its node carries about
+       10 fF until the MOS capacitor inverts near 0.5 V and 42 fF after, so
+       the node takes 595.6 kOhm x 10 fF x ln(1.8 / 1.3) = 1.9 ns and then
+       595.6 kOhm x 42 fF x ln(1.3 / 1.05) = 5.3 ns to reach the narrow
+       inverter's threshold near 0.75 V. With 0.3 ns of buffers and 0.7 ns
+       from SAE to OUT the hand figure is 8.2 ns against 10.2 ns simulated.
+       A swapped edge would show 10 ns more or less, and a factor of two in
+       the RC as much.
+     - Rows ``t_valid``, ``t_valid_corners`` and ``t_valid_mc``;
+       ``tests/test_sense.py`` (settling time against a hand figure, the
+       bound at every corner, the kick rule).
    * - R18
      - The area targets left nothing for wiring, and the stretch target was
        applied on paper.
      - high
      - Each pair is sized for the 4.2 mV target on its own, and the stretch
-       target is not used. The latch's gate area is 86 um2. The drawn
-       sa_latch is 274.8 um2 (16.18 um by 16.99 um) against its 280 um2
-       share, printed as the project's stretch row ``sa_latch_area``. The
+       target is not used. The latch's gate area is 77 um2. The drawn
+       sa_latch is 281.2 um2 against its 280 um2 share, printed as the
+       project's stretch row ``sa_latch_area``; it was 274.8 um2 before the
+       sampling capacitors shrank and the PMOS pair grew from 45.0 um to
+       56.8 um (F8). The
        first row layout came to 280.4 um2 because the VSS strip's implant
        stood out past the n-well edge, and the old one-row cell was
        1588 um2.
@@ -273,9 +336,16 @@ Review of revision 3
      - A read sample costs at least 14 s, and the read rows at every corner
        would take CI past 60 minutes on 2 cores.
      - high
-     - The two-read bench and its timing come with the read bench. The
-       offset_low bench was timed and added to doc/ci_budget.md.
-     - Not built yet (``sense_sky130:spec:pattern_mc*``); doc/ci_budget.md.
+     - Built. One read bench sample takes 13.3 s and one two-read sample
+       1.7 s on one processor, with a 100 ps step cap in the reads and 400 ps
+       in the wake-up ramp (F12). The full pattern runs at every corner
+       nominal and with 40 mismatch samples at tt, and the two-read bench
+       carries the mismatch rows at every corner.
+     - doc/ci_budget.md, with the 2-core run. The benches' own measurements
+       (window, t_valid, wrong reads, energy, idle current and wake-up) are
+       held against an ideal stand-in of sense_amp in
+       ``tests/test_read_bench.py``, with the worst read in both orders and
+       a bench whose TRACK never falls, which must fail.
    * - R20
      - The offset bench sits where only the NMOS pair decides, so a PMOS pair
        at a quarter of its width passes every row.
@@ -288,8 +358,8 @@ Review of revision 3
        second V_os comes with the self-test bench.
      - Rows ``offset_sigma_low`` and ``offset_low_mean``; fault
        ``quarter_width_pmos_pair``, which raised the PMOS-range sigma to
-       6.34 to 6.84 mV in the CI run of commit 0538cfe (the NMOS fault
-       ``quarter_width_pair`` gave 11.4 to 11.9 mV on ``offset_sigma``);
+       6.83 to 8.32 mV in the CI run of commit d4a5a86 (the NMOS fault
+       ``quarter_width_pair`` gave 10.09 to 11.31 mV on ``offset_sigma``);
        ``make check-prediction``. The second
        V_os is not built yet (``sense_sky130:spec:bist_error*``).
 
@@ -358,19 +428,19 @@ complementary latch.
      - The check takes 80 samples per bench, which scatter by about 8%, so
        the 25% tolerance sits near three times the scatter. The seeds were
        not changed.
-     - ``make check-prediction``. On the clean copy in the CI run of commit
-       0538cfe: 3.89 mV predicted against 3.64 mV (6.8%) for offset and
-       4.19 mV against 4.16 mV (0.7%) for offset_low.
+     - ``make check-prediction``. On a clean clone of commit d4a5a86:
+       4.18 mV predicted against 3.87 mV (8.1%) for offset and 3.89 mV
+       against 3.83 mV (1.4%) for offset_low.
    * - F4
      - The issue asked for any mean offset above 3 mV to be named, since it
-       adds to the trim margin. In the clean-clone CI run of commit 0538cfe
-       no corner comes near it: the mean over 40 samples is 0.59 to 1.07 mV
-       at the read window's common mode and -0.42 to 0.35 mV in the
-       PMOS-only range.
+       adds to the trim margin. In the CI run of commit d4a5a86 no corner comes near it: the
+       mean over 40 samples is 0.51 to 0.91 mV at the read window's common
+       mode and 0.55 to 1.37 mV in the PMOS-only range.
      - low
-     - None needed. The means lie within 0.55 mV of the nominal offsets of
-       the extracted cell (0.15 to 0.54 mV and 0.05 to 0.54 mV, F2), which
-       is less than a 40-sample mean scatters (about 0.65 mV).
+     - None needed. In the layout of commit 0538cfe the means lay within
+       0.55 mV of the nominal offsets of the extracted cell (0.15 to 0.54 mV
+       and 0.05 to 0.54 mV, F2), which is less than a 40-sample mean
+       scatters (about 0.65 mV).
      - Stretch rows ``offset_mean`` and ``offset_low_mean`` in every
        sign-off run, and the trim margin of C1 in the sense_amp work.
    * - F5
@@ -384,7 +454,7 @@ complementary latch.
        from 0.2 V to 0.1 V below VDD in 0.1 V steps, sizes of commit
        a15da6c), every decision was right and the outputs were VDD/2
        apart at most 4.4 ns after SAE (ss_cold at 1.5 V). The offset benches
-       read the decision 5.8 ns after SAE. The gain cache is keyed on the
+       read the decision 7.8 ns after SAE (F10). The gain cache is keyed on the
        deck's text, so a changed bench never reuses gains of the old one.
      - ``tests/test_inputrange.py`` (decisions at every corner).
    * - F6
@@ -406,3 +476,134 @@ complementary latch.
      - Row ``offset_sigma_low`` at all five corners. Predicting at every
        corner is open (``ambra:usecase:sizing_sky130``).
 
+
+Findings while building sense_amp
+---------------------------------
+
+F7 to F14 came up while sense_amp, bitline16 and the read benches were built.
+Figures of the design as it stands are from the CI run of commit d4a5a86 unless a
+row names another run. Figures of a failing case that no commit holds come from
+probes made while the design was built (``make size`` and ``signoff sim`` on
+uncommitted states); those scripts are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F7
+     - The source follower on a VDD-ratioed tap spreads the R_ON current from
+       16.6 uA (ss_cold) to 37.2 uA (ff_cold). With the clamp at gm/ID = 12
+       and L = 0.5 um, a 1 um select device and a 2 um MEN, the window needs
+       RL of at least 29.2 kOhm at ss_cold and the clamp's saturation for the
+       lowest self-test cell allows at most 27.2 kOhm at ff_cold, so no load
+       met both.
+     - high
+     - The clamp runs at gm/ID = 15 with L = 1 um (12.85 um wide), the select
+       devices are 1.5 um and MEN 3 um. The currents now span 19.7 to
+       41.1 uA, and RL = 22.8 kOhm meets the window's 1.5 x 150 mV at
+       ss_cold with 40 Ohm to spare. The longer clamp also cuts its share of
+       the read path's offset to 1.6 to 2.0 mV. A replica-biased VCLAMP
+       would hold the bitline at a VDD-ratioed voltage whatever V_GS does.
+       The sizing's own load bounds, fed with an ideal bitline at 0.288 V
+       times VDD / 1.8 V (the follower's tt value, so the same cell energy
+       at tt), give currents of 26.2 to 36.7 uA, RL up to 20.6 kOhm and a
+       worst-corner window of 325 mV at ss_cold against the follower's
+       225 mV (a probe at commit d4a5a86). The replica and its amplifier
+       draw current all the time and would add their own offset to the
+       bitline voltage, and VCLAMP comes from the ladder, which is not built.
+       The follower meets every read row, so the replica is weighed with the
+       ladder (``ambra:cell:ref_ladder``) and not built here.
+     - ``make size`` (the load bounds are in sizes.json), rows
+       ``window_corners`` and ``window_mc``.
+   * - F8
+     - With the sampling capacitors at four times the NMOS pair's gate
+       (5 um at L = 2 um), C_IN was 150 fF and the settling bound allowed
+       only 14.1 kOhm of load, far below the window's need.
+     - high
+     - The capacitors are sized from the strobe's kick: they start at two
+       1 um fingers at L = 0.5 um and are doubled while the kick would carry
+       the held inputs out of the deciding pair's range with the range
+       margin at any corner. The kick is 233 to 352 mV down at the trim tap
+       and 184 to 567 mV up at tap 9, which leaves the inputs inside, so the
+       floor stands and C_IN is 58 to 66 fF. A study on the schematic of
+       commit 669f871 (capacitor ratios 4 to 0.1) saw the common-mode kick
+       at 1.25 V grow from 138 to 261 mV and the 40-sample offset sigma at tt
+       move from 3.44 to 3.63 mV. Smaller capacitors raise the PMOS pair's
+       gain in its own bench, so the pair grew from 45.0 to 56.8 um. The
+       shorter capacitor row left the latch NMOS's tap strip joined to VSS
+       only through the substrate, which LVS refused, and 0.42 um fingers
+       broke the metal1 area rule; the outer capacitor contact now steps
+       past the gate pads down to the tap's line, and the fingers are 1 um.
+     - ``tests/test_sense.py`` (the kick rule just past each end, the worst
+       corner in both orders, missing and garbled kicks); drc and lvs of
+       sa_latch; rows ``offset_sigma`` and ``offset_sigma_low``.
+   * - F9
+     - With SAE held until EN fell, the first read bench drew 2.28 pJ at tt
+       on the schematic. For the rest of the 20 ns the latch's PMOS stage
+       kept charging FP and FN, about 0.37 pC of the latch's 0.52 pC a
+       cycle.
+     - high
+     - DONE now ends the strobe as well as the read: SAE is the NOR of TRACK
+       and RUNB, and DONE is held in a NAND latch until EN falls, so the
+       latch's reset cannot clear it. The read energy at tt is 1.74 pJ.
+     - Row ``energy``; the energy equation in the sizing (R13).
+   * - F10
+     - The first read-bench CI run (commit 4630448) gave 4.75 mV for
+       ``offset_sigma_low`` at ss_cold on the extracted latch, against
+       3.14 mV on the schematic with the same seeds and 3.53 mV from the gain
+       probe at that corner. Near its threshold the extracted latch at
+       0.46 V had not decided 5.8 ns after SAE, when the bench read it.
+     - medium
+     - The offset benches read the decision 7.8 ns after SAE. Read at 7.8,
+       9.8 and 11.8 ns after SAE, the same 40 samples gave 3.80, 3.79 and
+       3.79 mV. Each offset sample now simulates 10.5 ns instead of 8.5 ns.
+       In the amplifier the SR latch and DONE wait for the decision, so a
+       slow decision only delays OUT.
+     - Row ``offset_sigma_low`` at ss_cold, now 3.18 to 3.69 mV over the
+       five corners.
+   * - F11
+     - The delay stage's narrow inverter (0.42 um at L = 1 um, to keep the
+       crowbar current low while its input ramps) drove TRACK itself. With
+       the latch's switches as its load, TRACK fell 12.6 ns after EN at tt,
+       while the delay deck without that load gave 9.3 ns.
+     - medium
+     - Two plain inverters now follow the narrow one, and the delay deck
+       carries the latch as the load of TRACK and SAE. The sizing's t_valid
+       is 11.3 ns at tt against 10.2 ns from the read bench.
+     - ``make size``; rows ``t_valid`` and ``t_valid_corners``.
+   * - F12
+     - The read bench wrote its source times with four digits, so edges
+       after 1 us collapsed onto each other and the wake-up reads at 1650 ns
+       came out wrong at ff_cold.
+     - medium
+     - Times are written with six digits. The transient step cap is 100 ps
+       in the reads and 400 ps in the wake-up ramp. Against 50 ps and 200 ps
+       at tt on the schematic this moved the window by 1 mV, t_valid by
+       0.04 ns and the energy by 0.1%, in half the time.
+     - The read bench's printed wake_ns and its rows.
+   * - F13
+     - Once DONE ends the strobe, a DONE set while both latch outputs pass
+       their threshold together would reset the latch before it had decided
+       and leave OUT wrong. This was found by reasoning; no run showed it.
+     - medium
+     - DONE is set only when the SR latch holds OUTP with OUTN low, or OUTN
+       with OUTP low.
+     - Rows ``pattern``, ``pattern_corners`` and ``pattern_mc`` (no wrong
+       read in any run).
+   * - F14
+     - With the cross-coupled NMOS held to one finger, as the layout draws
+       it, the latch's sizing swung between two states and ended above the
+       4.2 mV ceiling, because the cross-coupled NMOS's gain falls as the
+       NMOS pair widens. In the first run the quarter-width PMOS fault's
+       build also failed: the kick rule doubled the capacitors around the
+       planted bug until the gate area passed its limit.
+     - medium
+     - Each sizing pass goes half way to the new sizes. The quarter-width
+       faults now narrow the pairs after the whole sizing, as a drawing
+       error would, and both are caught.
+     - Faults ``quarter_width_pair`` and ``quarter_width_pmos_pair``.

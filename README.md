@@ -48,7 +48,7 @@ sense_amp is the amplifier without the ladder. While EN is low, MPRE holds V_IN 
 
 bitline16 holds 16 nfet_01v8 select devices with their drains on BL_COL, gates on WL0 to WL15 and sources on C0 to C15.
 
-The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The read energy at tt comes from the energy equation.
+The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell with MPEN's drop counted, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The read energy at tt comes from the energy equation.
 
 ## Benches
 
@@ -80,4 +80,15 @@ Rows are joined by metal3 risers in mirrored pairs. A re-sized design gets a new
 
 ## Status
 
-sa_latch is the complementary StrongARM of revision 3 and passes drc, lvs and pex on SKY130 at 274.8 um2. On the extracted netlist both offset rows hold at all five corners: 3.66 to 4.16 mV at the read window's common mode and 3.72 to 3.90 mV where only the PMOS pair decides (40 samples per corner, CI run of commit 0538cfe). The faults quarter_width_pair, quarter_width_pmos_pair and dropped_sqrt are caught in the same sign-off run. doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
+sa_latch is the complementary StrongARM of revision 3 and passes drc, lvs and pex on SKY130 at 281.2 um2. On the extracted netlist both offset rows hold at all five corners: 3.77 to 4.29 mV at the trim tap's common mode and 3.18 to 3.69 mV where only the PMOS pair decides (40 samples per corner, CI run of commit d4a5a86).
+
+sense_amp and bitline16 are built as schematics, and the read rows hold on them (same run):
+
+| row | figure | limit |
+|---|---|---|
+| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 440.9 / 227.4 / 221.5 mV at least | 150 mV |
+| t_valid, same three | 10.6 / 13.2 / 13.7 ns at most | 20 ns |
+| energy at tt | 1.74 pJ | 2 pJ |
+| pattern and pattern_mc | 0 wrong reads | 0 |
+
+The layouts of sense_amp and bitline16 are not drawn yet, so the read rows and the area row stay in signoff/pending. The faults quarter_width_pair, quarter_width_pmos_pair and dropped_sqrt are caught in the same sign-off run. doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
