@@ -268,7 +268,8 @@ def main(argv=None):
             predictions = sizes["sa_latch"]["predictions"]
             sigmas = ", ".join(f"{bench} {predictions[bench]['sigma_mv']:.2f} mV" for bench in OFFSET_BENCHES)
             print(f"wrote {target}: predicted latch offset sigma {sigmas}, RL {sizes['read']['r_load']:g} ohm, "
-                  f"trim tap {sizes['read']['trim_tap']}, PMOS-only bench at tap {sizes['offset_sources']['offset_low']['tap']}")
+                  f"trim tap {sizes['read']['trim_tap']}, "
+                  f"PMOS-only bench at tap {sizes['offset_sources']['offset_low']['tap']}")
         elif args.command == "views":
             out = draw_views(read_sizes(args.build, args.kit), args.build)
             print(f"wrote schematics and netlists under {out.parent}")

@@ -167,8 +167,8 @@ def _optimise_nmos(kit, spec, gains, devices, target, min_finger):
         area = 2 * (fingers * finger * length + cross_width * spec["cross_n_length"])
         if best is None or area < best[0]:
             best = (area, finger, cross_width)
-    require(best is not None, f"no NMOS pair and cross-coupled NMOS up to {MAX_FINGER_UM:g} um meet the {target:g} mV "
-                              f"offset target at the read window's common mode")
+    require(best is not None, f"no NMOS pair and cross-coupled NMOS up to {MAX_FINGER_UM:g} um meet the "
+                              f"{target:g} mV offset target at the read window's common mode")
     return best[1], best[2]
 
 

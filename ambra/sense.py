@@ -177,7 +177,6 @@ def input_capacitance(kit, corner, latch_subcircuit, clamp, precharge, levels, f
 
 DELAY_PATH = ("MENBN", "MENBP", "MEDN", "MEDP", "MDR", "MCD", "MTRN", "MTRP", "MTKN", "MTKP", "MTTN", "MTTP",
               "MSAN1", "MSAN2", "MSAP1", "MSAP2")
-# the SAE stage alone sees RUNB as ENB, since DONE stays low there
 
 
 def sae_delays(kit, corner, devices, lengths, latch_subcircuit, folder):
@@ -186,8 +185,7 @@ def sae_delays(kit, corner, devices, lengths, latch_subcircuit, folder):
     lines = [spice.device_line(name, devices[name]) for name in DELAY_PATH]
     deck = TEMPLATES.get_template("sae_delay.spice.j2").render(
         header=spice.corner_header(kit, corner), subcircuit=latch_subcircuit, lines=lines, resistor=resistor,
-        lengths=lengths,
-        t_stop=EN_HIGH_NS + 20, half=corner["vdd"] / 2)
+        lengths=lengths, t_stop=EN_HIGH_NS + 20, half=corner["vdd"] / 2)
     output = _cached(deck, folder, f"delay_{corner['name']}")
     return [(spice.single(output, f"delay{index}") * 1e9, spice.single(output, f"strobe{index}") * 1e9)
             for index in range(len(lengths))]
@@ -247,14 +245,7 @@ def _effective_load(parts, corner, r_load):
 
 
 def _vdsat(table, length, vsb, current, width):
-    low, high = 0.05, 1.79
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if table.at_vgs(length, vsb, middle)["id_w"] < current / width:
-            low = middle
-        else:
-            high = middle
-    point = table.at_vgs(length, vsb, 0.5 * (low + high))
+    point = table.at_vgs(length, vsb, vgs_at_density(table, length, vsb, current / width))
     return 2.0 / point["gm_w"] * point["id_w"]
 
 

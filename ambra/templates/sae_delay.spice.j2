@@ -6,6 +6,7 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 VEN EN 0 PWL(0 0 1n 0 1.1n {vdd})
 VLEVEL LEVEL 0 {vdd/2}
+* DONE stays low here, so RUNB follows ENB
 ERUNB RUNB 0 ENB 0 1
 {%- for line in lines %}
 {{ line }}
