@@ -88,16 +88,25 @@ def _schedule(reads, rows, bench, stop=None):
     return {"reads": reads, "enable": [read["start"] for read in reads], "word_lines": word_lines, "stop": stop}
 
 
+def _timed(order, bench):
+    """Reads one cycle apart from (row, expected OUT, counted) in `order`."""
+    first, cycle = bench["start_ns"], bench["cycle_ns"]
+    return [{"row": row, "expected": expected, "counted": counted, "start": first + index * cycle}
+            for index, (row, expected, counted) in enumerate(order)]
+
+
+def _pattern_lines(rows):
+    return ["PEVEN" if row % 2 == 0 else "PODD" for row in range(rows)]
+
+
 def pattern_reads(bench):
     """A preset read of row 1, the checkerboard (R_OFF on even rows) from row 0 up, then its inverse
     from the last row down: every read changes OUT."""
-    rows, first, cycle = bench["rows"], bench["start_ns"], bench["cycle_ns"]
+    rows = bench["rows"]
     order = [(1, False, False)]
     order += [(row, row % 2 == 0, True) for row in range(rows)]
     order += [(row, row % 2 == 1, True) for row in reversed(range(rows))]
-    reads = [{"row": row, "expected": expected, "counted": counted, "start": first + index * cycle}
-             for index, (row, expected, counted) in enumerate(order)]
-    return reads, first + (rows + 1) * cycle - 5.0
+    return _timed(order, bench), bench["start_ns"] + (rows + 1) * bench["cycle_ns"] - 5.0
 
 
 def wake_reads(bench):
@@ -112,17 +121,13 @@ def wake_reads(bench):
 def read_control(bench):
     reads, flip = pattern_reads(bench)
     bench = dict(bench, flip_ns=flip)
-    lines = ["PEVEN" if row % 2 == 0 else "PODD" for row in range(bench["rows"])]
-    return render("read.spice.j2", bench=bench, lines=lines,
+    return render("read.spice.j2", bench=bench, lines=_pattern_lines(bench["rows"]),
                   pattern=_schedule(reads, bench["rows"], bench),
                   wake=_schedule(wake_reads(bench), bench["rows"], bench))
 
 
 def read_mc_control(bench, on_row, off_row):
     """Preset read of the R_OFF row, then the R_ON row and the R_OFF row, with the checkerboard held."""
-    first, cycle = bench["start_ns"], bench["cycle_ns"]
-    order = [(off_row, True, False), (on_row, False, True), (off_row, True, True)]
-    reads = [{"row": row, "expected": expected, "counted": counted, "start": first + index * cycle}
-             for index, (row, expected, counted) in enumerate(order)]
-    lines = ["PEVEN" if row % 2 == 0 else "PODD" for row in range(bench["rows"])]
-    return render("read_mc.spice.j2", bench=bench, lines=lines, pattern=_schedule(reads, bench["rows"], bench))
+    reads = _timed([(off_row, True, False), (on_row, False, True), (off_row, True, True)], bench)
+    return render("read_mc.spice.j2", bench=bench, lines=_pattern_lines(bench["rows"]),
+                  pattern=_schedule(reads, bench["rows"], bench))
