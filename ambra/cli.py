@@ -3,7 +3,6 @@ import json
 import math
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import benches, design, gmid, inputrange, kits, latch, layout, prediction, readpath, sense, spice, views
@@ -29,9 +28,9 @@ def locked_corners(root, kit):
     return {name: corner["vdd"] for name, corner in locked_corner_table(root, kit).items()}
 
 
-def _offset_sources(spec, r_load, trim_tap, low_tap, c_vin):
+def _offset_sources(spec, r_load, trim_tap, low_tap):
     segments = spec["ladder"]["segments"]
-    common = {"r_load": r_load, "c_vin": c_vin, "c_vref": C_VREF}
+    common = {"r_load": r_load, "c_vin": C_VIN, "c_vref": C_VREF}
     sources = {}
     for bench, tap in (("offset", trim_tap), ("offset_low", low_tap)):
         sources[bench] = dict(common, cm_fraction=tap / segments, v_cm=tap / segments * spec["vdd"],
@@ -48,10 +47,8 @@ def _latch_within_kick(kit, spec, tables, sources, table, pairs, build_root, wor
         cell = latch.size(kit, dict(spec, latch=latch_spec), tables, sources, Path(build_root) / kit.name)
         subcircuit = spice.subcircuit("sa_latch", cell["ports"], spice.as_drawn(cell["devices"]))
         jobs = [(bench, name) for bench in OFFSET_BENCHES for name in table]
-        with ThreadPoolExecutor(max_workers=min(len(jobs), spice.cores())) as pool:
-            values = pool.map(lambda job: sense.kickback(kit, table[job[1]], subcircuit, sources[job[0]], work,
-                                                         job[0]), jobs)
-            kicks = dict(zip(jobs, values))
+        kicks = sense.in_parallel(lambda job: sense.kickback(kit, table[job[1]], subcircuit, sources[job[0]], work,
+                                                             job[0]), jobs)
         shortfalls = sense.kick_shortfalls(kicks, pairs, margin)
         worst = max(sorted(shortfalls), key=shortfalls.get)
         if shortfalls[worst] <= 0:
@@ -100,7 +97,7 @@ def size(kit_name, design_path, build_root, root="."):
                                                f"{spec['read']['window_margin']:g} x 150 mV of window at {bound[1]}")
         level = sense.levels(read_path, parts, r_load)
         trim = sense.trim_code(level, segments)
-        sources = _offset_sources(spec, r_load, trim, low_tap, C_VIN)
+        sources = _offset_sources(spec, r_load, trim, low_tap)
         cell, subcircuit, kicks = _latch_within_kick(kit, spec, tables, sources, table, pairs, build_root, work)
         devices = sense.devices_for(kit, sense_spec, dict(clamp, model=kit.nmos), 1.0, 1.0)
         c_in = {name: sense.input_capacitance(
@@ -165,10 +162,7 @@ def draw_views(sizes, build_root):
     ports = cell["ports"]
     instances = [views.mos_instance(name, device, *views.grid(index))
                  for index, (name, device) in enumerate(cell["devices"].items())]
-    (xschem_dir / "sa_latch.sch").write_text(
-        views.render_schematic([(port, LATCH_PORT_KINDS.get(port, "ipin")) for port in ports], instances))
-    directions = {port: {"opin": "out", "iopin": "inout"}.get(LATCH_PORT_KINDS.get(port), "in") for port in ports}
-    (xschem_dir / "sa_latch.sym").write_text(views.render_symbol(ports, directions))
+    _cell_views(xschem_dir, "sa_latch", ports, LATCH_PORT_KINDS, instances)
 
     # offset benches
     dut = views.subcircuit_instance("x1", "sa_latch", ports, {port: port for port in ports}, 0, 0)

@@ -13,8 +13,8 @@ WIDE_SIGMA_LN_R = 0.30
 
 
 def cell_range(read_path, design, r_load, tables, kit):
-    """V_IN of the lowest and the highest self-test cell at every corner, from the read-path solver.
-    `r_load` is one value or one per corner."""
+    """V_IN of the lowest and the highest self-test cell at every corner, from the read-path solver, with
+    `r_load` holding the load at each corner."""
     cells = design["cells"]
     reach = math.exp(SPREAD_SIGMAS * WIDE_SIGMA_LN_R)
     clamp = read_path["clamp"]
@@ -25,8 +25,8 @@ def cell_range(read_path, design, r_load, tables, kit):
 
         def v_in(resistance):
             current = readpath.cell_current(tables[kit.nmos][corner], clamp["w"], clamp["l"], v_clamp,
-                                            resistance + values.get("r_fixed", read_path["r_fixed"]))
-            return values["vdd"] - current * (r_load[corner] if isinstance(r_load, dict) else r_load)
+                                            resistance + values["r_fixed"])
+            return values["vdd"] - current * r_load[corner]
         ranges[corner] = (v_in(cells["r_on"] / reach), v_in(cells["r_off"] * reach))
     return ranges
 

@@ -4,6 +4,7 @@ import math
 
 from .design import require
 
+
 def vgs_at_density(table, length, vsb, id_w):
     low, high = 0.05, 1.79
     for _ in range(60):

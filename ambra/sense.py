@@ -38,7 +38,8 @@ def _cached(deck, folder, name):
     return output
 
 
-def _parallel(function, items):
+def in_parallel(function, items):
+    """`function` of every item, on as many workers as there are processors, keyed by item."""
     with ThreadPoolExecutor(max_workers=min(len(items), spice.cores())) as pool:
         return dict(zip(items, pool.map(function, items)))
 
@@ -153,7 +154,7 @@ def measure_parts(kit, spec, corners, v_read, folder):
             parts[f"r_{switch.lower()}"] = spice.single(output, f"r_{switch.lower()}")
         return parts
 
-    return _parallel(one, list(corners))
+    return in_parallel(one, list(corners))
 
 
 def resistance(part, length):
@@ -313,7 +314,7 @@ def size_timing(kit, spec, corners, parts, read_path, level, c_in, clamp, r_load
     settle = {name: settle_time_ns(parts, name, read_path["corners"][name], r_load, c_in[name]) for name in corners}
     trial = devices_for(kit, spec, dict(clamp, model=kit.nmos), load_length, 1.0)
     lengths = (20.0, 60.0)
-    delays = _parallel(lambda name: sae_delays(kit, corners[name], trial, lengths, latch_subcircuit, folder),
+    delays = in_parallel(lambda name: sae_delays(kit, corners[name], trial, lengths, latch_subcircuit, folder),
                        list(corners))
     needed = []
     for name, runs in delays.items():
@@ -323,7 +324,7 @@ def size_timing(kit, spec, corners, parts, read_path, level, c_in, clamp, r_load
         needed.append(lengths[0] + (settle[name] - short) / slope)
     delay_length = max(1.0, math.ceil(max(needed) / SNAP - 1e-9) * SNAP)
     devices = devices_for(kit, spec, dict(clamp, model=kit.nmos), load_length, delay_length)
-    final = _parallel(lambda name: sae_delays(kit, corners[name], devices, (delay_length,), latch_subcircuit,
+    final = in_parallel(lambda name: sae_delays(kit, corners[name], devices, (delay_length,), latch_subcircuit,
                                               folder)[0], list(corners))
 
     timing = {}

@@ -7,7 +7,6 @@ import subprocess
 from pathlib import Path
 
 
-
 class SpiceError(RuntimeError):
     pass
 
