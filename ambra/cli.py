@@ -235,6 +235,10 @@ def check_prediction(kit_name, build_root):
     return 0 if passed else 1
 
 
+# sense_amp reads the sa_latch GDS, so sa_latch is drawn first
+LAYOUT_CELLS = ("sa_latch",)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ambra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -269,8 +273,9 @@ def main(argv=None):
             print(f"wrote schematics and netlists under {out.parent}")
         elif args.command == "layout":
             sizes = read_sizes(args.build, args.kit)
-            drawn = layout.draw(kits.get(args.kit), "sa_latch", sizes["sa_latch"]["devices"], args.build)
-            print(f"wrote {drawn['gds']}")
+            for cell_name in LAYOUT_CELLS:
+                drawn = layout.draw(kits.get(args.kit), cell_name, sizes[cell_name]["devices"], args.build)
+                print(f"wrote {drawn['gds']}")
     except (design.DesignError, kits.KitError, layout.LayoutError, spice.SpiceError, ValueError) as error:
         print(f"ambra: {error}", file=sys.stderr)
         return 2

@@ -11,11 +11,15 @@ class LayoutError(RuntimeError):
     pass
 
 
+# MOS devices have w, nf and d g s; resistors have their terminals p and m
+TABLE_KEYS = ("w", "l", "nf", "d", "g", "s", "p", "m", "b", "model")
+
+
 def tcl_device_table(devices):
     lines = ["set devices [dict create]"]
     for name in sorted(devices):
         device = devices[name]
-        fields = " ".join(f"{key} {device[key]}" for key in ("w", "l", "nf", "d", "g", "s", "b", "model"))
+        fields = " ".join(f"{key} {device[key]}" for key in TABLE_KEYS if key in device)
         lines.append(f"dict set devices {name} {{{fields}}}")
     return "\n".join(lines) + "\n"
 

@@ -24,6 +24,11 @@ def test_device_table_is_tcl():
                                   "dict set devices MX {w 1.5 l 0.15 nf 1 d A g B s C b VSS model nfet_01v8}"]
 
 
+def test_resistor_table_keeps_its_terminals():
+    table = layout.tcl_device_table({"RX": {"l": 8.0, "p": "A", "m": "B", "b": "VSS", "model": "res_high_po_0p35"}})
+    assert table.splitlines()[1] == "dict set devices RX {l 8.0 p A m B b VSS model res_high_po_0p35}"
+
+
 def test_missing_script_fails(tmp_path):
     with pytest.raises(layout.LayoutError, match="no layout script"):
         layout.draw(kits.SKY130, "nocell", {}, tmp_path)
@@ -74,8 +79,10 @@ def test_partner_nets_are_checked(tmp_path):
 
 def test_script_keeps_magic_commands(tmp_path):
     """The kit's generators call Magic's own commands, so no proc of the script may take their names."""
-    script = Path("layout/sky130/sa_latch.tcl").read_text()
-    procs = set(re.findall(r"^\s*proc\s+(\S+)", script, re.M))
+    procs = set()
+    for script in Path("layout/sky130").glob("*.tcl"):
+        procs |= set(re.findall(r"^\s*proc\s+(\S+)", script.read_text(), re.M))
+    assert "island" in procs
     probe = tmp_path / "commands.tcl"
     listing = tmp_path / "commands.txt"
     probe.write_text(f"set f [open {listing} w]\n"
