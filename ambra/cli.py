@@ -235,8 +235,8 @@ def check_prediction(kit_name, build_root):
     return 0 if passed else 1
 
 
-# sense_amp reads the sa_latch GDS, so sa_latch is drawn first
-LAYOUT_CELLS = ("sa_latch",)
+# cell and the device table that it draws; sense_amp reads the GDS of the cells above it
+LAYOUT_CELLS = (("sa_latch", "sa_latch"),)
 
 
 def main(argv=None):
@@ -273,8 +273,8 @@ def main(argv=None):
             print(f"wrote schematics and netlists under {out.parent}")
         elif args.command == "layout":
             sizes = read_sizes(args.build, args.kit)
-            for cell_name in LAYOUT_CELLS:
-                drawn = layout.draw(kits.get(args.kit), cell_name, sizes[cell_name]["devices"], args.build)
+            for cell_name, table in LAYOUT_CELLS:
+                drawn = layout.draw(kits.get(args.kit), cell_name, sizes[table]["devices"], args.build)
                 print(f"wrote {drawn['gds']}")
     except (design.DesignError, kits.KitError, layout.LayoutError, spice.SpiceError, ValueError) as error:
         print(f"ambra: {error}", file=sys.stderr)
