@@ -236,7 +236,7 @@ def check_prediction(kit_name, build_root):
 
 
 # cell and the device table that it draws; sense_amp reads the GDS of the cells above it
-LAYOUT_CELLS = (("sa_latch", "sa_latch"),)
+LAYOUT_CELLS = (("sa_latch", "sa_latch"), ("bitline16", "bitline16"))
 
 
 def main(argv=None):
