@@ -36,5 +36,9 @@ signoff: build
 check-prediction: views
 	$(PYTHON) -m ambra.cli check-prediction --kit $(KIT) --build $(BUILD)
 
+.PHONY: check-layout
+check-layout: layout
+	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD)
+
 clean:
 	rm -rf $(BUILD)

@@ -5,7 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import benches, design, gmid, inputrange, kits, latch, layout, prediction, readpath, sense, spice, views
+from . import (benches, design, gmid, inputrange, kits, latch, layout, layoutcheck, prediction, readpath, sense, spice,
+               views)
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
 C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
@@ -235,6 +236,19 @@ def check_prediction(kit_name, build_root):
     return 0 if passed else 1
 
 
+def check_layout(kit_name, build_root, cell_name):
+    try:
+        kit = kits.get(kit_name)
+        gds = Path(build_root) / kit.name / "layout" / f"{cell_name}.gds"
+        items = layoutcheck.check(gds, cell_name, kit.name)
+    except (kits.KitError, RuntimeError) as error:
+        print(f"ambra: layout rule check could not run: {error}", file=sys.stderr)
+        return 2
+    passed, text = layoutcheck.report(items)
+    print(text, end="")
+    return 0 if passed else 1
+
+
 # cell and the device table that it draws; sense_amp reads the GDS of the cells above it
 LAYOUT_CELLS = (("sa_latch", "sa_latch"), ("bitline16", "bitline16"))
 
@@ -250,9 +264,15 @@ def main(argv=None):
     check = commands.add_parser("check-prediction")
     check.add_argument("--kit", default="sky130")
     check.add_argument("--build", default="build")
+    rules = commands.add_parser("check-layout")
+    rules.add_argument("--kit", default="sky130")
+    rules.add_argument("--build", default="build")
+    rules.add_argument("--cell", default="sa_latch")
     args = parser.parse_args(argv)
     if args.command == "check-prediction":
         return check_prediction(args.kit, args.build)
+    if args.command == "check-layout":
+        return check_layout(args.kit, args.build, args.cell)
 
     design_path = args.design or f"designs/{args.kit}.toml"
     try:

@@ -78,6 +78,21 @@ layout/sky130/sa_latch.tcl draws sa_latch in Magic from the device table that `a
 
 Rows are joined by metal3 risers in mirrored pairs. A re-sized design gets a new layout from the same script.
 
+## Layout rule check
+
+`make check-layout` draws the layout and runs `ambra check-layout --kit sky130 --build build`, which reads build/sky130/layout/sa_latch.gds with KLayout (`--cell` names another cell, and a cell that holds sa_latch is checked flat). Every tap ring that encloses gates holds one pair. The tap is first closed over gaps of up to 1 um so that a ring with a gap is still found, and there must be exactly one such ring around NMOS gates and one around PMOS gates in the n-well. The gates in a ring are split into nets by connectivity over poly, licon, li, mcon, metal1 to metal3 and their vias. The two nets with the most gates, in equal number, are the pair, and every other gate is a dummy.
+
+| item | passes when |
+|---|---|
+| ring | a hole of the merged tap (65/44) holds every gate of the ring, so a gap of one 5 nm grid step fails |
+| contacts | no stretch of the hole's edge longer than 1 um lacks a licon (66/44) under li (67/20) in the inner 0.41 um of the ring |
+| centroid | the mean gate centres of the two devices agree within 5 nm in x and in y |
+| dummies | the outermost gate at each end of the row belongs to neither device |
+
+No SKY130 rule bounds the spacing of contacts along a tap, so the 1 um limit is taken from the drawn rings with margin. Their longest bare stretch is 0.255 um around the NMOS pair and 0.17 um around the PMOS pair (`make check-layout` on commit c37251e), and at the 0.34 um contact pitch 1 um lets two neighbouring contacts be left out but not three.
+
+The check prints one line per item and pair and ends with LAYOUT RULES PASS, or LAYOUT RULES FAIL with exit status 1. It stops with exit status 2 and never passes when the GDS is missing or unreadable, the cell is missing, one of nwell, diff, tap, poly, licon and li is empty, or the rings are not one of each kind. The fault open_guard_ring cuts 0.3 um out of the left side of the NMOS pair's ring. That layout still passes drc and lvs, and only this check catches it.
+
 ## Status
 
 sa_latch is the complementary StrongARM of revision 3 and passes drc, lvs and pex on SKY130 at 281.2 um2. On the extracted netlist both offset rows hold at all five corners: 3.77 to 4.29 mV at the trim tap's common mode and 3.18 to 3.69 mV where only the PMOS pair decides (40 samples per corner, CI run of commit d4a5a86).
