@@ -94,3 +94,69 @@ def test_script_keeps_magic_commands(tmp_path):
     commands = set(listing.read_text().split())
     assert commands, "Magic listed no commands"
     assert not procs & commands
+
+
+def _amplifier_devices():
+    if not SIZES.exists():
+        pytest.fail(f"{SIZES} is missing: run make build first")
+    return json.loads(SIZES.read_text())["sense_amp"]["devices"]
+
+
+def _draw_logic(tmp_path, devices):
+    layout.draw(kits.SKY130, "sa_latch", _devices(), tmp_path)
+    return layout.draw(kits.SKY130, "sense_logic", devices, tmp_path)
+
+
+def test_drawn_logic_is_written(tmp_path):
+    report = _draw_logic(tmp_path, _amplifier_devices())
+    assert report["gds"].stat().st_size > 0
+
+
+def test_logic_needs_the_latch(tmp_path):
+    with pytest.raises(layout.LayoutError, match="sa_latch must be drawn first"):
+        layout.draw(kits.SKY130, "sense_logic", _amplifier_devices(), tmp_path)
+
+
+def test_logic_gate_on_another_net_is_refused(tmp_path):
+    devices = copy.deepcopy(_amplifier_devices())
+    devices["MQN1"]["s"] = "VSS"
+    with pytest.raises(layout.LayoutError, match="MQN1 is drawn between"):
+        _draw_logic(tmp_path, devices)
+
+
+def test_logic_device_left_out_is_refused(tmp_path):
+    devices = copy.deepcopy(_amplifier_devices())
+    devices["MSPARE"] = dict(devices["MOUTN"])
+    with pytest.raises(layout.LayoutError, match="MSPARE of the table is not drawn"):
+        _draw_logic(tmp_path, devices)
+
+
+def test_logic_device_missing_from_table_is_refused(tmp_path):
+    devices = copy.deepcopy(_amplifier_devices())
+    del devices["MOUTN"]
+    with pytest.raises(layout.LayoutError, match="MOUTN is missing from the table"):
+        _draw_logic(tmp_path, devices)
+
+
+def test_logic_rows_taller_than_the_latch_are_refused(tmp_path):
+    """PMOS fingers of 1.3 um instead of 1 um make the four row pairs just taller than the latch."""
+    devices = copy.deepcopy(_amplifier_devices())
+    for device in devices.values():
+        if device.get("model") == "pfet_01v8" and device["w"] == 1.0:
+            device["w"] = 1.3
+    with pytest.raises(layout.LayoutError, match="the rows need"):
+        _draw_logic(tmp_path, devices)
+
+
+def test_short_capacitor_still_holds_its_gate(tmp_path):
+    devices = copy.deepcopy(_amplifier_devices())
+    devices["MCD"]["l"] = 2.0
+    report = _draw_logic(tmp_path, devices)
+    assert report["gds"].stat().st_size > 0
+
+
+def test_capacitor_shorter_than_its_gate_is_refused(tmp_path):
+    devices = copy.deepcopy(_amplifier_devices())
+    devices["MCD"]["l"] = devices["MTRN"]["l"] / 2
+    with pytest.raises(layout.LayoutError, match="MCD is shorter than MTRN"):
+        _draw_logic(tmp_path, devices)
