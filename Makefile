@@ -38,7 +38,8 @@ check-prediction: views
 
 .PHONY: check-layout
 check-layout: layout
-	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD)
+	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD) --cell sa_latch
+	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD) --cell sense_amp
 
 clean:
 	rm -rf $(BUILD)

@@ -250,7 +250,8 @@ def check_layout(kit_name, build_root, cell_name):
 
 
 # cell and the device table that it draws; sense_amp reads the GDS of the cells above it
-LAYOUT_CELLS = (("sa_latch", "sa_latch"), ("sense_logic", "sense_amp"), ("bitline16", "bitline16"))
+LAYOUT_CELLS = (("sa_latch", "sa_latch"), ("sense_logic", "sense_amp"), ("sense_amp", "sense_amp"),
+                ("bitline16", "bitline16"))
 
 
 def main(argv=None):

@@ -78,6 +78,15 @@ layout/sky130/sa_latch.tcl draws sa_latch in Magic from the device table that `a
 
 Rows are joined by metal3 risers in mirrored pairs. A re-sized design gets a new layout from the same script.
 
+layout/sky130/sense_amp.tcl reads the GDS of sa_latch and sense_logic, places both as instances and draws the read path between them, so the amplifier is one band of the latch's height. From left to right:
+
+- sense_logic, as drawn or mirrored, whichever lets every pin be routed
+- RD (res_xhigh_po_0p35) and RL (res_high_po_0p35) as equal straight segments standing in columns, joined head to head in li
+- the read-path column: MPEN and MPRE hanging from the band's top in a well that joins the latch's, MCL and MEN standing above a p-tap that runs into the latch's bottom tap
+- sa_latch
+
+The pins of both subcells are found with `findlabel`. A logic pin on the edge that faces the resistors comes over in metal2, and one on the far edge crosses the block in metal4. Either is brought to its own metal3 column over the resistors, which a small search assigns. The latch's pins are reached through the free metal2 band over its PMOS pair.
+
 ## Layout rule check
 
 `make check-layout` draws the layout and runs `ambra check-layout --kit sky130 --build build`, which reads build/sky130/layout/sa_latch.gds with KLayout (`--cell` names another cell, and a cell that holds sa_latch is checked flat). Every tap ring that encloses gates holds one pair. The tap is first closed over gaps of up to 1 um so that a ring with a gap is still found, and there must be exactly one such ring around NMOS gates and one around PMOS gates in the n-well. The gates in a ring are split into nets by connectivity over poly, licon, li, mcon, metal1 to metal3 and their vias. The two nets with the most gates, in equal number, are the pair, and every other gate is a dummy.
