@@ -262,6 +262,9 @@ def main(argv=None):
         command.add_argument("--kit", default="sky130")
         command.add_argument("--design", default=None)
         command.add_argument("--build", default="build")
+        if name == "layout":
+            command.add_argument("--cell", action="append", choices=[cell for cell, _ in LAYOUT_CELLS],
+                                 help="draw only this cell (repeatable); default every cell")
     check = commands.add_parser("check-prediction")
     check.add_argument("--kit", default="sky130")
     check.add_argument("--build", default="build")
@@ -295,6 +298,8 @@ def main(argv=None):
         elif args.command == "layout":
             sizes = read_sizes(args.build, args.kit)
             for cell_name, table in LAYOUT_CELLS:
+                if args.cell and cell_name not in args.cell:
+                    continue
                 drawn = layout.draw(kits.get(args.kit), cell_name, sizes[table]["devices"], args.build)
                 print(f"wrote {drawn['gds']}")
     except (design.DesignError, kits.KitError, layout.LayoutError, spice.SpiceError, ValueError) as error:

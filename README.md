@@ -87,6 +87,8 @@ layout/sky130/sense_amp.tcl reads the GDS of sa_latch and sense_logic, places bo
 
 The pins of both subcells are found with `findlabel`. A logic pin on the edge that faces the resistors comes over in metal2, and one on the far edge crosses the block in metal4. Either is brought to its own metal3 column over the resistors, which a small search assigns. The latch's pins are reached through the free metal2 band over its PMOS pair.
 
+layout/sky130/bitline16.tcl draws the column as one column of a 1T1R array. Neighbouring rows share a drain contact to BL_COL in mirrored pairs, the word lines run across the column in poly with their contacts on one edge, and pairs are parted by diffusion spacing, which gives a row pitch of 0.745 um. Each source Ci has its own contact and metal1 pad, BL_COL runs along the column in metal2, and a contacted p-tap strip along the far edge carries VSS. The cell is 2.655 x 11.89 um (31.6 um2).
+
 ## Layout rule check
 
 `make check-layout` draws the layout and runs `ambra check-layout --kit sky130 --build build`, which reads build/sky130/layout/sa_latch.gds with KLayout (`--cell` names another cell, and a cell that holds sa_latch is checked flat). Every tap ring that encloses gates holds one pair. The tap is first closed over gaps of up to 1 um so that a ring with a gap is still found, and there must be exactly one such ring around NMOS gates and one around PMOS gates in the n-well. The gates in a ring are split into nets by connectivity over poly, licon, li, mcon, metal1 to metal3 and their vias. The two nets with the most gates, in equal number, are the pair, and every other gate is a dummy.
