@@ -4,15 +4,16 @@ Design review
 This table keeps the findings R1 to R15 of the design review of the architecture
 plan (revision 1), the cases C1 to C4 of a second review of the plan, the
 findings R16 to R20 of the review of revision 3, the findings F1 to F6 that
-came up while sa_latch was built, and F7 to F14 from sense_amp and the read
-benches. Each row gives the
+came up while sa_latch was built, F7 to F14 from sense_amp and the read
+benches, and F15 to F21 from the layouts of sense_amp and bitline16. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it now. Where the part is not built yet, the row says so, and the
 item stands in ``signoff/pending``.
 
 Figures quoted below come from ``signoff run signoff/sense_sky130.toml`` on the
 extracted sa_latch (40 samples at each of tt, ss_hot, ff_cold, ss_cold and
-ff_hot) and on the schematics of sense_amp and bitline16, from ``make
+ff_hot), on the schematics of sense_amp and bitline16 up to commit d4a5a86 and
+on their extracted layouts from commit 24b2d9c on, from ``make
 check-prediction`` and from ``make size``, as named in each row. Rows R1 to R15 and F1, F2 quote the first, NMOS-only latch where they say
 so; the complementary latch of revision 3 replaced it.
 
@@ -37,7 +38,8 @@ Review of the plan
        device pulls BL down. With EN low the read bench draws 5.3 to
        7.0 uA from VDD over the five corners (idle_ua), of which 5.6 uA at
        tt is the ladder stand-in, and the read energy is 1.74 pJ at tt
-       (CI run of commit d4a5a86).
+       (CI run of commit d4a5a86) on the schematic and 2.43 pJ on the
+       extracted amplifier and column (CI run of commit 24b2d9c, F15).
      - ``tests/test_sense.py`` (no device but MEN on BL), row ``energy``
        and the printed idle_ua of the read bench.
    * - R2
@@ -169,7 +171,8 @@ Review of the plan
        gate capacitance at most 0.26 pJ. With the latch's 0.43 pJ from its
        own strobe deck the sum is 1.78 pJ, 2% above the bench. A factor of two
        in any term, or the R_OFF read taken for the worst, shows as a miss
-       of more than 15%. At ff_cold the read bench draws 2.08 pJ; the
+       of more than 15%. The equation has no wiring term, and after
+       extraction the bench measures 2.43 pJ (F15). At ff_cold the read bench draws 2.08 pJ; the
        specification gives the read energy at tt only.
      - Row ``energy`` at tt; ``ambra:usecase:sizing_sky130`` holds the
        margin.
@@ -313,7 +316,10 @@ Review of revision 3
        inverter's threshold near 0.75 V. With 0.3 ns of buffers and 0.7 ns
        from SAE to OUT the hand figure is 8.2 ns against 10.2 ns simulated.
        A swapped edge would show 10 ns more or less, and a factor of two in
-       the RC as much.
+       the RC as much. On the extracted layouts the same rows give 10.3 to
+       17.2 ns over the corners and at most 17.7 ns in the two-read bench,
+       because ND's wiring stretches the delay (F16, CI run of commit
+       24b2d9c).
      - Rows ``t_valid``, ``t_valid_corners`` and ``t_valid_mc``;
        ``tests/test_sense.py`` (settling time against a hand figure, the
        bound at every corner, the kick rule).
@@ -330,15 +336,19 @@ Review of revision 3
        first row layout came to 280.4 um2 because the VSS strip's implant
        stood out past the n-well edge, and the old one-row cell was
        1588 um2.
-     - Stretch row ``sa_latch_area`` in every sign-off run; the binding area
-       row waits for sense_amp (``sense_sky130:spec:area*``).
+     - Stretch row ``sa_latch_area`` in every sign-off run, and the binding
+       row ``area``: the drawn sense_amp is 550.8 um2 against 600 um2, with
+       sense_logic at 120.5 um2 and the read path and resistors in a strip of
+       8.2 um, so the 500 um2 target is missed by 51 um2 (CI run of commit
+       24b2d9c, ``ambra:cell:sense_amp``).
    * - R19
      - A read sample costs at least 14 s, and the read rows at every corner
        would take CI past 60 minutes on 2 cores.
      - high
      - Built. One read bench sample takes 13.3 s and one two-read sample
-       1.7 s on one processor, with a 100 ps step cap in the reads and 400 ps
-       in the wake-up ramp (F12). The full pattern runs at every corner
+       1.7 s on one processor on the schematic, and 23.6 s and 3.6 s on the
+       extracted amplifier and column (commit 24b2d9c), with a 100 ps step
+       cap in the reads and 400 ps in the wake-up ramp (F12). The full pattern runs at every corner
        nominal and with 40 mismatch samples at tt, and the two-read bench
        carries the mismatch rows at every corner.
      - doc/ci_budget.md, with the 2-core run. The benches' own measurements
@@ -607,3 +617,113 @@ uncommitted states); those scripts are not kept.
        faults now narrow the pairs after the whole sizing, as a drawing
        error would, and both are caught.
      - Faults ``quarter_width_pair`` and ``quarter_width_pmos_pair``.
+
+Findings while drawing sense_amp and bitline16
+----------------------------------------------
+
+F15 to F21 came up while sense_amp, its logic block and bitline16 were drawn and
+the read rows moved to the extracted netlists. Figures are from ``signoff sim``
+runs of one nominal sample on commit 3f4ce10 (the layouts as committed) and from
+the CI run named in the row. The split of the energy comes from the same tt deck
+with groups of wiring capacitors taken out of the extracted netlist; those
+edited decks are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F15
+     - On the extracted amplifier and column the read energy at tt is
+       2.43 pJ against the 2 pJ row (1.74 pJ on the schematic). With every
+       wiring capacitor taken out of the same netlist it is 1.79 pJ, so the
+       wiring adds 0.64 pJ. Of that, 0.18 pJ comes through the SAE delay's
+       node ND (its wiring holds the strobe back 2.1 ns, and the cell current
+       flows until DONE), 0.15 pJ from the wiring inside sa_latch (the PMOS
+       tail alone carries 35 fF), and about 0.3 pJ from the logic and the
+       nets between the blocks.
+     - high
+     - Not fixed. The sizing's energy equation has no wiring term, and its
+       prediction (1.83 pJ) already missed the 25% margin. The levers, in
+       the order of their yield: the ladder's total resistance (640 kOhm
+       would save 0.15 pJ but slows VREF and VCLAMP), the SAE delay sized
+       with the extracted load on ND (0.18 pJ at most, less the part that
+       V_IN settling needs once its own wiring is counted), the crossings
+       between sense_logic and sa_latch (SAE, TRACK, OUTP, OUTN and RUNB
+       carry 53 fF and cross the logic block in metal4), and the PMOS pair's
+       width. None reaches 2 pJ alone.
+     - Row ``energy``, open in ``signoff/pending`` with this figure.
+   * - F16
+     - The SAE delay grew from 9.4 to 12.1 ns at tt after extraction, and
+       the worst t_valid from 13.2 to 17.2 ns at ss_hot (17.7 ns with
+       mismatch, CI run of commit 24b2d9c). ND carries 7 fF of wiring and
+       each of RD's six joints about 0.9 fF, against about 30 fF that the
+       sizing's delay deck sees.
+     - medium
+     - Left for now. The rows hold with 2.3 ns to spare, and V_IN's own
+       wiring (7.7 fF on VIN and 17.7 fF on each sampled input) slows its
+       settling in the same direction, so a delay sized with ND's wiring
+       alone would open the switches early. Both allowances belong in the
+       sizing together, which moves RL and the window too. RD drawn in seven segments has the same delay as one
+       device of the same length in a bench of RD alone with 40 fF (17.1 and
+       17.2 ns to half VDD), so the segments are not the cause.
+     - Rows ``t_valid``, ``t_valid_corners`` and ``t_valid_mc``.
+   * - F17
+     - The quarter-width PMOS fault makes sa_latch 14.4 um tall, shorter
+       than the 16.7 um that the logic block's four row pairs need, and the
+       amplifier's script places everything in the latch's band. The fault's
+       build failed, which signoff counts as no catch.
+     - medium
+     - The logic block refuses a latch shorter than its rows with a message
+       that names both heights. The fault's build draws the latch alone,
+       because its row reads sa_latch only. A band taller than the latch
+       (MCL in two fingers, the switches' well apart from the latch's) is
+       listed with ``ambra:cell:sense_amp``.
+     - ``tests/test_layout.py`` (rows just too tall are refused); fault
+       ``quarter_width_pmos_pair``.
+   * - F18
+     - The bridge from BL_COL to WL5 joins two ports of bitline16, and
+       signoff refuses to extract such a layout ("the ports BL_COL and WL5
+       are shorted"). Every run of the pattern row then gives no value, which
+       signoff does not count as a catch.
+     - medium
+     - The fault stays in the configuration and open in
+       ``signoff/pending`` with a reason that starts with "tool:". The
+       stand-in is our own: the patched layout joins BL_COL to WL5 and to no
+       other port, and the read bench with a 1 Ohm bridge from BL_COL to WL5
+       on the column gives 16 wrong reads at tt, while the clean
+       column reads all right.
+     - ``tests/test_bridge.py``.
+   * - F19
+     - The kit's SRAM library has a cell named sense_amp on Magic's search
+       path, so ``load sense_amp`` would bring in the kit's macro.
+     - medium
+     - The script makes its cell by renaming Magic's empty start cell and
+       never loads it by name.
+     - Check ``lvs``: 100 devices and 8 ports match.
+   * - F20
+     - No SKY130 rule bounds how far apart the contacts of a tap ring may
+       be, so a ring with most of its contacts left out would still pass as
+       contacted.
+     - low
+     - The layout rule check allows at most 1 um of ring without a contact
+       under li. The drawn rings have 0.255 um (NMOS) and 0.17 um (PMOS), and
+       at the 0.34 um contact pitch 1 um lets two neighbouring contacts go but
+       not three.
+     - ``tests/test_layoutcheck.py``: 1.0 um passes and 1.005 um fails.
+   * - F21
+     - The two-read bench reads rows 1 and 0, chosen on the schematic where
+       every row is alike.
+     - low
+     - Kept. The extraction is capacitance only, and the column's rows
+       differ by 0.03 fF on BL_COL (0.233 fF at the end rows against
+       0.263 fF). In the read bench at ss_cold the R_ON reads spread over
+       4 mV and the R_OFF reads over 4.5 mV, and the spread follows the order
+       of the reads, not the rows: row 1 gives the highest R_ON V_IN as the
+       first read of the checkerboard, and the lowest R_OFF V_IN falls on
+       rows 3 to 9 late in the inverse pass.
+     - Rows ``window_mc`` and ``pattern_mc``.

@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 | `make build` | makes the venv, sizes the default SKY130 design, and writes its schematics, symbol, bench, netlists and layout under build/sky130/ |
 | `make test` | makes the venv and runs the tests with pytest |
 
-`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `bash .ci/run` does all of it as CI does, and doc/ci_budget.md gives the time of each step.
+`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `make check-layout` runs the layout rule check on the drawn latch and amplifier. `bash .ci/run` builds, checks the layout, signs off and tests as CI does, and doc/ci_budget.md gives the time of each step.
 
 `make size` prints, for every locked corner, the V_IN range of the self-test cells (R_ON * exp(-0.9) to R_OFF * exp(0.9)) beside the common modes where each input pair decides, and stops when the cells reach a band that neither pair covers with the design's range margin. It then prints the amplifier's timing and trim margin at every corner and the read energy at tt:
 
@@ -91,7 +91,7 @@ layout/sky130/bitline16.tcl draws the column as one column of a 1T1R array. Neig
 
 ## Layout rule check
 
-`make check-layout` draws the layout and runs `ambra check-layout --kit sky130 --build build`, which reads build/sky130/layout/sa_latch.gds with KLayout (`--cell` names another cell, and a cell that holds sa_latch is checked flat). Every tap ring that encloses gates holds one pair. The tap is first closed over gaps of up to 1 um so that a ring with a gap is still found, and there must be exactly one such ring around NMOS gates and one around PMOS gates in the n-well. The gates in a ring are split into nets by connectivity over poly, licon, li, mcon, metal1 to metal3 and their vias. The two nets with the most gates, in equal number, are the pair, and every other gate is a dummy.
+`make check-layout` draws the layout and runs `ambra check-layout --kit sky130 --build build --cell CELL` on sa_latch and on sense_amp, which holds it. The check reads build/sky130/layout/CELL.gds with KLayout and flattens the cell. CI runs it after every build. Every tap ring that encloses gates holds one pair. The tap is first closed over gaps of up to 1 um so that a ring with a gap is still found, and there must be exactly one such ring around NMOS gates and one around PMOS gates in the n-well. The gates in a ring are split into nets by connectivity over poly, licon, li, mcon, metal1 to metal3 and their vias. The two nets with the most gates, in equal number, are the pair, and every other gate is a dummy.
 
 | item | passes when |
 |---|---|
@@ -106,15 +106,15 @@ The check prints one line per item and pair and ends with LAYOUT RULES PASS, or 
 
 ## Status
 
-sa_latch is the complementary StrongARM of revision 3 and passes drc, lvs and pex on SKY130 at 281.2 um2. On the extracted netlist both offset rows hold at all five corners: 3.77 to 4.29 mV at the trim tap's common mode and 3.18 to 3.69 mV where only the PMOS pair decides (40 samples per corner, CI run of commit d4a5a86).
-
-sense_amp and bitline16 are built as schematics, and the read rows hold on them (same run):
+sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column (CI run of commit 24b2d9c).
 
 | row | figure | limit |
 |---|---|---|
-| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 440.9 / 227.4 / 221.5 mV at least | 150 mV |
-| t_valid, same three | 10.6 / 13.2 / 13.7 ns at most | 20 ns |
-| energy at tt | 1.74 pJ | 2 pJ |
+| area of sense_amp | 550.8 um2 (sa_latch 281.2, sense_logic 120.5 um2 of it) | 600 um2 |
+| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 470.4 / 249.2 / 248.8 mV at least | 150 mV |
+| t_valid, same three | 13.7 / 17.2 / 17.7 ns at most | 20 ns |
+| energy at tt | 2.43 pJ (missed) | 2 pJ |
 | pattern and pattern_mc | 0 wrong reads | 0 |
+| offset sigma at the trim tap / in the PMOS-only range, 40 samples at each corner | 3.77 to 4.29 / 3.18 to 3.69 mV | 5 mV |
 
-The layouts of sense_amp and bitline16 are not drawn yet, so the read rows and the area row stay in signoff/pending. The faults quarter_width_pair, quarter_width_pmos_pair and dropped_sqrt are caught in the same sign-off run. doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
+The read energy misses its row after extraction, because the wiring adds 0.64 pJ to the 1.79 pJ that the same netlist draws without it (review finding F15). The amplifier meets its area row but not the 500 um2 target. The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt and open_guard_ring are caught in the same sign-off run. signoff cannot extract the bridged column of bitline_wordline_bridge, so that fault stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
