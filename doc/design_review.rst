@@ -655,7 +655,12 @@ edited decks are not kept.
        V_IN settling needs once its own wiring is counted), the crossings
        between sense_logic and sa_latch (SAE, TRACK, OUTP, OUTN and RUNB
        carry 53 fF and cross the logic block in metal4), and the PMOS pair's
-       width. None reaches 2 pJ alone.
+       width. None reaches 2 pJ alone. One was tried on an uncommitted copy
+       of commit 24b2d9c: with 10 fF on ND in the sizing's delay deck, RD
+       came to 58.09 um and the read energy on the extracted layouts to
+       2.25 pJ at tt, but the windows fell by 1.4 to 7.7 mV (most at ff_cold),
+       so V_IN was no longer settled to the sizing's 2 mV and the change was
+       not kept (F16).
      - Row ``energy``, open in ``signoff/pending`` with this figure.
    * - F16
      - The SAE delay grew from 9.4 to 12.1 ns at tt after extraction, and
@@ -667,8 +672,11 @@ edited decks are not kept.
      - Left for now. The rows hold with 2.3 ns to spare, and V_IN's own
        wiring (7.7 fF on VIN and 17.7 fF on each sampled input) slows its
        settling in the same direction, so a delay sized with ND's wiring
-       alone would open the switches early. Both allowances belong in the
-       sizing together, which moves RL and the window too. RD drawn in seven segments has the same delay as one
+       alone would open the switches early, as the trial in F15 showed. With
+       both allowances from this extraction (25 fF on V_IN and 10 fF on ND)
+       the sizing refuses the design, because enable to valid output comes to
+       18.5 ns at ss_hot against its own 16 ns budget, so RL and C_IN must be
+       balanced again before the delay can shrink. RD drawn in seven segments has the same delay as one
        device of the same length in a bench of RD alone with 40 fF (17.1 and
        17.2 ns to half VDD), so the segments are not the cause.
      - Rows ``t_valid``, ``t_valid_corners`` and ``t_valid_mc``.
