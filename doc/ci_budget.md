@@ -1,41 +1,46 @@
 # CI budget
 
-CI runs `bash .ci/run` on a clean clone with an empty HOME. It makes the venv, builds the SKY130 design (`make build`), runs `signoff run signoff/sense_sky130.toml` and then `make test`. The budget is 60 minutes on a 2-core machine.
+CI runs `bash .ci/run` on a clean clone with an empty HOME. It makes the venv, builds the SKY130 design (`make build`), runs the layout rule check (`make check-layout`), runs `signoff run signoff/sense_sky130.toml` and then `make test`. The budget is 60 minutes on a 2-core machine.
 
 ## Measured runs
 
-Both runs below were made from clean clones of commit d4a5a86 on an 8-core machine (x86-64, 24 GB), with HOME pointing at an empty folder. The 2-core run was pinned to two processors with `taskset -c 0,1`. Times are seconds, as printed by the `time` lines of `.ci/run` and by `signoff`. Processor time is the user time that `time` reports.
+Both runs below were made at the same time from clean clones of commit 24b2d9c on an 8-core machine (x86-64, 24 GB), each with HOME pointing at an empty folder. One was pinned to six processors with `taskset -c 2-7` and the other to two with `taskset -c 0,1`. Times are seconds, as printed by the `time` lines of `.ci/run` and by `signoff`. Processor time is the user time that `time` reports.
 
-| step | wall, 8 cores | processor time, 8 cores | wall, 2 cores |
-|---|---|---|---|
-| `make build` (venv, gm/ID tables, sizing with its ngspice runs, schematics, layout) | 115 | 459 | 218 |
-| signoff drc, lvs, pex | 5 | | 6 |
-| signoff spec (offset benches extracted; read benches on the schematic) | 288 | | 881 |
-| signoff faults, all three in parallel | 378 | | 1089 |
-| signoff run, whole | 666 | 4727 | 1970 |
-| `make test` (172 tests) | 79 | 259 | 152 |
-| `bash .ci/run`, whole | 860 | 5445 | 2341 |
+| step | wall, 6 cores | processor time, 6 cores | wall, 2 cores | processor time, 2 cores |
+|---|---|---|---|---|
+| `make build` (venv, gm/ID tables, sizing with its ngspice runs, schematics, four layouts) | 123 | 453 | 222 | 391 |
+| `make check-layout` (sa_latch and sense_amp) | 12 | 13 | 8 | 8 |
+| signoff drc, lvs, pex (three cells) | 7 | | 8 | |
+| signoff spec (every bench on the extracted cells) | 430 | | 1154 | |
+| signoff faults, all five | 551 | | 1164 | |
+| signoff run, whole | 982 | 4785 | 2319 | 4440 |
+| `make test` (241 tests) | 109 | 266 | 187 | 295 |
+| `bash .ci/run`, whole | 1226 | 5518 | 2736 | 5134 |
+
+The 6-core run ended in 20 min 26 s, and the 2-core run in 45 min 36 s.
 
 ## Cost of one sample
 
-Each bench sample was timed three times on one processor with `taskset -c 7 signoff sim signoff/sense_sky130.toml BENCH --corner tt --samples 0`, at commit d4a5a86. The median is given, with the number of samples that one CI run simulates.
+Each bench sample was timed three times with `signoff sim signoff/sense_sky130.toml BENCH --corner tt --samples 0` at commit 24b2d9c, each run pinned to its own processor. Six runs went at once on processors 2 to 7 while a 2-core CI run used processors 0 and 1, so the figures include that load. The median is given, with the number of samples that one CI run simulates.
 
 | bench | netlist | one sample | samples in the spec check | processor time |
 |---|---|---|---|---|
-| offset | sa_latch extracted | 2.9 s | 200 (40 at each corner) | 590 s |
-| offset_low | sa_latch extracted | 2.9 s | 200 | 580 s |
-| read | sense_amp and bitline16, schematic | 13.3 s | 45 (40 at tt, one at each corner) | 600 s |
-| read_mc | sense_amp and bitline16, schematic | 1.7 s | 200 (40 at each corner) | 350 s |
+| offset | sa_latch extracted | 3.3 s | 200 (40 at each corner) | 660 s |
+| offset_low | sa_latch extracted | 3.5 s | 200 | 700 s |
+| read | sense_amp and bitline16 extracted | 23.6 s | 45 (40 at tt, one at each corner) | 1060 s |
+| read_mc | sense_amp and bitline16 extracted | 3.6 s | 200 (40 at each corner) | 720 s |
 
-The two quarter-width faults each rebuild the design (about 460 processor-seconds) and re-run one offset row (about 590 s). The dropped_sqrt fault runs `make check-prediction` on the clean copy and on the patched one: 160 latch samples, 800 pair samples and the two-read bench at five corners each.
+On the schematics the read bench took 13.3 s and the two-read bench 1.7 s (commit d4a5a86), so the extracted cells make a read sample 1.8 times and a two-read sample 2.1 times dearer. The extracted sense_amp carries 229 fF of wiring.
 
-The read bench simulates a 1.83 us wake-up ramp with 12 reads and then 33 reads of 30 ns. Its step cap is 100 ps in the reads and 400 ps in the ramp. Against 50 ps and 200 ps this moved the window by 1 mV, t_valid by 0.04 ns and the energy by 0.1% at tt, in half the time (review finding F12). The offset benches read the decision 7.8 ns after SAE (F10), so an offset sample simulates 10.5 ns.
+The two quarter-width faults re-run one offset row each (about 660 s and 700 s). quarter_width_pair rebuilds the design, and quarter_width_pmos_pair rebuilds the views and the latch alone (review finding F17). bitline_wordline_bridge rebuilds the design, and its pattern runs end at once because signoff cannot extract the bridged column (F18). open_guard_ring runs `make check-layout` on the clean copy and on the patched one, and dropped_sqrt runs `make check-prediction` twice: 160 latch samples, 800 pair samples and the two-read bench at five corners each.
+
+The read bench simulates a 1.83 us wake-up ramp with 12 reads and then 33 reads of 30 ns. Its step cap is 100 ps in the reads and 400 ps in the ramp. Against 50 ps and 200 ps this moved the window by 1 mV, t_valid by 0.04 ns and the energy by 0.1% at tt on the schematic, in half the time (review finding F12). The offset benches read the decision 7.8 ns after SAE (F10), so an offset sample simulates 10.5 ns.
 
 ## 2-core projection
 
-The 2-core run of commit d4a5a86 took 39 min 1 s, inside the 60-minute budget with 21 minutes to spare. On two processors the whole run used 4378 processor-seconds against 5445 on eight, because fewer ngspice runs and tools compete for memory and cache. The faults take the largest share (18 minutes), since each quarter-width fault rebuilds the design and re-runs an offset row, and the dropped_sqrt fault runs the prediction check twice.
+The 2-core run of commit 24b2d9c took 45 min 36 s, inside the 60-minute budget with 14 minutes to spare. The spec check and the faults take 19 minutes each. Against the 39 minutes of commit d4a5a86 the run grew by 7 minutes. Most of it is the read rows on the extracted cells, and the two new faults add little, since one stops at the extraction and the other only draws and checks the layout.
 
-Each further mismatch row at five corners with 40 samples adds about 5 minutes on 2 cores at the offset bench's cost per sample, and each fault that re-runs such a row as much again. A read bench sample costs 4.5 offset samples, so the full pattern keeps its mismatch samples at tt, and the two-read bench carries mismatch at every corner.
+A further mismatch row on the two-read bench at five corners adds about 6 minutes on 2 cores, and one on the offset bench about as much. A read sample now costs 7 offset samples. If the self-test rows do not fit in the 14 minutes left, the read bench can drop its wake-up ramp to a bench of its own, which is about a third of its simulated steps, before any row is touched.
 
 ## Hazard found while measuring
 
