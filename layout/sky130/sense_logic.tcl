@@ -508,7 +508,8 @@ proc pad {row device {index 0}} {
 }
 
 # MOS CAPACITOR
-# Drawn by hand, because a gate this long would need a pad as long as itself in the gate row.
+# MCD is drawn apart from the island procedure, because a gate this long would need a pad as
+# long as itself in the gate row.
 # MTRN's poly runs on down into it instead, and its two ends go to the tap strip.
 set pair [dict get $pairs $capacitor_row]
 set dir [expr {[dict get $pair orient] > 0 ? -1 : 1}]
