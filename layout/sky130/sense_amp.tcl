@@ -195,19 +195,6 @@ proc via1_on_strip {x y} {
     shape m2 [expr {$x - $via1_half - $extra}] [expr {$y - $via1_half}] [expr {$x + $via1_half + $extra}] [expr {$y + $via1_half}]
 }
 
-
-# via3 with a metal3 pad long enough in y for the minimum area
-proc via3_at {x y} {
-    variable via3_half
-    variable m3_half
-    variable via3_pad_half
-    variable m4_half
-    set half $via3_half
-    shape via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    shape m3 [expr {$x - $m3_half}] [expr {$y - $via3_pad_half}] [expr {$x + $m3_half}] [expr {$y + $via3_pad_half}]
-    shape m4 [expr {$x - $m4_half}] [expr {$y - $m4_half}] [expr {$x + $m4_half}] [expr {$y + $m4_half}]
-}
-
 # A pin on the block's far (left) edge is lifted to metal4 right at the edge, with every pad
 # kept inside the block: the via stands off the edge by the full metal2 end enclosure, and the
 # pads take their wider enclosure on the inner side.
@@ -536,6 +523,7 @@ proc via2_shapes {x y} {
                  [list m3 {*}[pad_rect $x $y $m3_half $m3_half]]]
 }
 
+# via3 with a metal3 pad long enough in y for the minimum area
 proc via3_shapes {x y} {
     variable via3_half
     variable m3_half
