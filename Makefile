@@ -36,6 +36,17 @@ signoff: build
 check-prediction: views
 	$(PYTHON) -m ambra.cli check-prediction --kit $(KIT) --build $(BUILD)
 
+# the sizing's read energy against the last sign-off run
+.PHONY: check-energy
+check-energy: $(PYTHON)
+	$(PYTHON) -m ambra.cli check-energy --kit $(KIT) --build $(BUILD)
+
+# wiring allowances of the sizing from the last extraction of the drawn amplifier
+.PHONY: allowances
+allowances: layout
+	$(SIGNOFF) extract signoff/sense_$(KIT).toml sense_amp
+	$(PYTHON) -m ambra.cli allowances --kit $(KIT) --netlist build/extracted/sense_amp.spice
+
 .PHONY: check-layout
 check-layout: layout
 	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD) --cell sa_latch

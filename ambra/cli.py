@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import (benches, design, gmid, inputrange, kits, latch, layout, layoutcheck, prediction, readpath, sense, spice,
+from . import (allowances, benches, design, gmid, inputrange, kits, latch, layout, layoutcheck, prediction, readpath, sense, spice,
                views)
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
@@ -14,6 +14,7 @@ OFFSET_BENCHES = tuple(latch.TERMS)
 LATCH_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "OUTP": "opin", "OUTN": "opin"}
 SENSE_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "BL": "iopin", "OUT": "opin", "DONE": "opin"}
 READ_BENCHES = ("read", "read_mc")
+WIRED_NETS = ("vin", "x1_inp", "nd", "track", "sae")  # the allowance file must hold these
 
 
 def locked_corner_table(root, kit):
@@ -67,11 +68,16 @@ def size(kit_name, design_path, build_root, root="."):
                                                 f"not {kit.name!r}")
     design.require("sense" in spec, f"design file {design_path} has no [sense] section")
     tables = gmid.load(kit.name, build_root=build_root)
+    wiring = allowances.load(allowances.path_for(design_path), "sense_amp", WIRED_NETS)
     table = locked_corner_table(root, kit.name)
     corners = {name: corner["vdd"] for name, corner in table.items()}
     work = Path(build_root) / kit.name / "sense"
     work.mkdir(parents=True, exist_ok=True)
     sense_spec, segments = spec["sense"], spec["ladder"]["segments"]
+
+    # ladder resistance from its energy share; every tap source and bench below reads it
+    r_ladder = sense.ladder_resistance(spec["vdd"], spec["ladder"]["energy_share_pj"])
+    spec = dict(spec, ladder=dict(spec["ladder"], r_total=r_ladder))
 
     # currents through the clamp with the switches as simulated at each corner
     parts = sense.measure_parts(kit, sense_spec, table, spec["read"]["v_read"], work)
@@ -105,7 +111,7 @@ def size(kit_name, design_path, build_root, root="."):
             kit, table[name], subcircuit, devices["MCL"], devices["MPRE"],
             {"v_in": level[name]["v_on"], "v_ref": trim * corners[name] / segments,
              "v_clamp": read_path["corners"][name]["v_clamp"], "v_source": spec["read"]["v_read"]}, work)
-            for name in table}
+            + sum(wiring[net] for net in sense.INPUT_NETS) for name in table}
         settled = sense.settle_bound(parts, read_path, r_load, c_in, budget)
         if settled >= r_load:
             break
@@ -120,13 +126,16 @@ def size(kit_name, design_path, build_root, root="."):
     margin = spec["latch"]["range_margin"]
     worst = inputrange.check(cells, pairs, margin)
     timing = sense.size_timing(kit, sense_spec, table, parts, read_path, level, c_in, clamp, r_load,
-                                subcircuit, work)
-    energy = sense.energy(kit, spec, read_path, level, c_in, timing, subcircuit, sources["offset"]["v_cm"], work)
+                                subcircuit, work, wiring)
+    energy = sense.energy(kit, spec, table["tt"], read_path, level, c_in, timing, subcircuit,
+                          trim * corners["tt"] / segments, work, wiring)
     trim_check = sense.check_trim(kit, level, trim, segments, cell["predictions"]["offset"], clamp, read_path,
                                   spec["cells"]["r_on"], tables)
     return {
         "kit": kit.name,
         "vdd": spec["vdd"],
+        "ladder": {"r_total": r_ladder, "energy_share_pj": spec["ladder"]["energy_share_pj"],
+                   "segments": segments},
         "read": dict(read_path, r_load=r_load, windows_mv=windows, trim_tap=trim, levels=level,
                      load_bounds={f"{kind} {corner}": value for (kind, corner), value in {**upper, **lower}.items()},
                      c_in_f=c_in, kickback_v=kicks,
@@ -236,6 +245,40 @@ def check_prediction(kit_name, build_root):
     return 0 if passed else 1
 
 
+def check_energy(kit_name, build_root, report):
+    try:
+        kit = kits.get(kit_name)
+        sizes = read_sizes(build_root, kit.name)
+        report = Path(report or f"{build_root}/signoff/sense_{kit.name}/report.json")
+        design.require(report.exists(), f"the sign-off report {report} is missing: run signoff first")
+        try:
+            data = json.loads(report.read_text())
+        except json.JSONDecodeError as error:
+            raise design.DesignError(f"the sign-off report {report} is not JSON: {error}") from None
+        passed, text = prediction.check_energy(sizes, data)
+    except (design.DesignError, kits.KitError, prediction.PredictionError) as error:
+        print(f"ambra: energy check could not run: {error}", file=sys.stderr)
+        return 2
+    print(text, end="")
+    return 0 if passed else 1
+
+
+def write_allowances(kit_name, netlist, design_path, cell="sense_amp"):
+    try:
+        kit = kits.get(kit_name)
+        netlist = Path(netlist)
+        design.require(netlist.exists(), f"the extracted netlist {netlist} is missing: run signoff extract first")
+        nets = allowances.wiring_by_net(netlist.read_text(), cell)
+        target = allowances.path_for(design_path or f"designs/{kit.name}.toml")
+        target.write_text(allowances.render(nets, cell, netlist.as_posix()))
+    except (design.DesignError, kits.KitError) as error:
+        print(f"ambra: allowances could not be written: {error}", file=sys.stderr)
+        return 2
+    widest = ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in allowances.largest(nets))
+    print(f"wrote {target}: {len(nets)} nets, {sum(nets.values()) * 1e15 / 2:.1f} fF of wiring; most on {widest}")
+    return 0
+
+
 def check_layout(kit_name, build_root, cell_name):
     try:
         kit = kits.get(kit_name)
@@ -268,6 +311,14 @@ def main(argv=None):
     check = commands.add_parser("check-prediction")
     check.add_argument("--kit", default="sky130")
     check.add_argument("--build", default="build")
+    energy = commands.add_parser("check-energy")
+    energy.add_argument("--kit", default="sky130")
+    energy.add_argument("--build", default="build")
+    energy.add_argument("--report", default=None)
+    wires = commands.add_parser("allowances")
+    wires.add_argument("--kit", default="sky130")
+    wires.add_argument("--design", default=None)
+    wires.add_argument("--netlist", default="build/extracted/sense_amp.spice")
     rules = commands.add_parser("check-layout")
     rules.add_argument("--kit", default="sky130")
     rules.add_argument("--build", default="build")
@@ -277,6 +328,10 @@ def main(argv=None):
         return check_prediction(args.kit, args.build)
     if args.command == "check-layout":
         return check_layout(args.kit, args.build, args.cell)
+    if args.command == "check-energy":
+        return check_energy(args.kit, args.build, args.report)
+    if args.command == "allowances":
+        return write_allowances(args.kit, args.netlist, args.design)
 
     design_path = args.design or f"designs/{args.kit}.toml"
     try:
@@ -290,6 +345,7 @@ def main(argv=None):
             predictions = sizes["sa_latch"]["predictions"]
             sigmas = ", ".join(f"{bench} {predictions[bench]['sigma_mv']:.2f} mV" for bench in OFFSET_BENCHES)
             print(f"wrote {target}: predicted latch offset sigma {sigmas}, RL {sizes['read']['r_load']:g} ohm, "
+                  f"R_LAD {sizes['ladder']['r_total'] / 1e3:g} kOhm, "
                   f"trim tap {sizes['read']['trim_tap']}, "
                   f"PMOS-only bench at tap {sizes['offset_sources']['offset_low']['tap']}")
         elif args.command == "views":

@@ -11,6 +11,8 @@ from . import benches, spice
 SIGMA_TOLERANCE = 0.25
 RATIO_TOLERANCE = 0.20
 WINDOW_TOLERANCE = 0.25
+ENERGY_TOLERANCE = 0.10
+ENERGY_FIGURE = "spec.energy"
 # the multi-finger schematic devices fall in bins whose parameter checks fail at some corners
 READ_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
 CORNER = "tt"
@@ -67,6 +69,26 @@ def worst(comparisons):
     if not comparisons:
         raise PredictionError("no comparison to judge")
     return max(comparisons, key=lambda comparison: comparison.error)
+
+
+# READ ENERGY AGAINST THE EXTRACTED BENCH
+
+def check_energy(sizes, report):
+    """The sizing's read energy at tt against the figure that signoff measured on the extracted
+    amplifier and column, from its report.json."""
+    predicted = _lookup(sizes, ("sense_amp", "energy", "energy_pj"))
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict):
+        raise PredictionError("the sign-off report has no figures")
+    if ENERGY_FIGURE not in figures:
+        raise PredictionError(f"the sign-off report has no {ENERGY_FIGURE} figure")
+    comparison = compare(predicted, figures[ENERGY_FIGURE], ENERGY_TOLERANCE)
+    terms = _lookup(sizes, ("sense_amp", "energy", "terms_pj"))
+    lines = [f"read energy at tt: predicted {comparison.predicted:.3f} pJ, extracted {comparison.simulated:.3f} pJ, "
+             f"{comparison.error:.1%} apart, {comparison.tolerance:.0%} allowed",
+             "terms: " + ", ".join(f"{name} {value:.3f}" for name, value in terms.items()),
+             f"ENERGY PREDICTION {'PASS' if comparison.passed else 'FAIL'}"]
+    return comparison.passed, "\n".join(lines) + "\n"
 
 
 # SIZES.JSON INPUTS

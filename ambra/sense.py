@@ -23,8 +23,15 @@ RESISTOR_LENGTHS = (10.0, 40.0)
 LOAD_RESISTOR = "res_high_po_0p35"
 DELAY_RESISTOR = "res_xhigh_po_0p35"
 SNAP = 0.01
+LADDER_STEP_OHM = 10e3
 PORTS = ["VDD", "VSS", "EN", "BL", "VREF", "VCLAMP", "OUT", "DONE"]
 BITLINE_ROWS = 16
+LATCH_PREFIX = "x1_"
+LATCH_OUTPUTS = ("outp", "outn")
+# one of each pair rises in a read, which the energy row's worst read takes as half of both
+ALTERNATE_NETS = ("q", "qb", "sb", "rb", "out", "qm", "qbm", "xa", "xb", "xa2", "xb2")
+QUIET_NETS = ("vdd", "vss", "vclamp", "vref", "bl", "cs", "en", "x1_inn")
+INPUT_NETS = ("vin", "x1_inp")
 
 
 def _cached(deck, folder, name):
@@ -176,27 +183,55 @@ def input_capacitance(kit, corner, latch_subcircuit, clamp, precharge, levels, f
     return spice.single(_cached(deck, folder, f"cin_{corner['name']}"), "c_in")
 
 
+DELAY_NETS = ("ENB", "END", "ND", "NB", "NBB", "TRACK", "SAE", "SAEM")
 DELAY_PATH = ("MENBN", "MENBP", "MEDN", "MEDP", "MDR", "MCD", "MTRN", "MTRP", "MTKN", "MTKP", "MTTN", "MTTP",
               "MSAN1", "MSAN2", "MSAP1", "MSAP2")
 
 
-def sae_delays(kit, corner, devices, lengths, latch_subcircuit, folder):
-    """Enable to TRACK falling and to SAE rising, with the latch as their load, for each length of RD."""
+def delay_wiring(wiring):
+    """Wiring of the nets that the SAE delay deck holds. The joints of the drawn resistors lie along
+    RD, so half of their wiring is put on ND, as the Elmore delay of an even line weighs it."""
+    nets = {net: wiring.get(net.lower(), 0.0) for net in DELAY_NETS}
+    nets["ND"] += 0.5 * sum(value for net, value in wiring.items() if net.startswith("net_"))
+    return nets
+
+
+def sae_delays(kit, corner, devices, lengths, latch_subcircuit, folder, wiring=None):
+    """Enable to TRACK falling and to SAE rising, with the latch and each net's wiring as their load,
+    for each length of RD."""
     resistor = devices["RD"]
     lines = [spice.device_line(name, devices[name]) for name in DELAY_PATH]
     deck = TEMPLATES.get_template("sae_delay.spice.j2").render(
         header=spice.corner_header(kit, corner), subcircuit=latch_subcircuit, lines=lines, resistor=resistor,
-        lengths=lengths, t_stop=EN_HIGH_NS + 20, half=corner["vdd"] / 2)
+        lengths=lengths, t_stop=EN_HIGH_NS + 20, half=corner["vdd"] / 2, wiring=delay_wiring(wiring or {}))
     output = _cached(deck, folder, f"delay_{corner['name']}")
     return [(spice.single(output, f"delay{index}") * 1e9, spice.single(output, f"strobe{index}") * 1e9)
             for index in range(len(lengths))]
 
 
-def latch_charge(kit, latch_subcircuit, v_cm, strobe_ns, folder):
+def latch_charge(kit, corner, latch_subcircuit, v_in, v_ref, strobe_ns, folder):
+    """Charge that the latch draws from VDD over one strobe that DONE ends, with V_IN and V_REF of
+    the read held on its inputs."""
     deck = TEMPLATES.get_template("latch_energy.spice.j2").render(
-        header=spice.header(kit, vdd=kit.vdd), subcircuit=latch_subcircuit, v_cm=v_cm, timing=STROBE,
-        cycle_ns=CYCLE_NS, high_ns=EN_HIGH_NS, strobe_ns=strobe_ns)
+        header=spice.corner_header(kit, corner), subcircuit=latch_subcircuit, v_in=v_in, v_ref=v_ref,
+        timing=STROBE, cycle_ns=CYCLE_NS, high_ns=EN_HIGH_NS, strobe_ns=strobe_ns)
     return spice.single(_cached(deck, folder, "latch_energy"), "q_latch")
+
+
+def with_wiring(subcircuit, wiring):
+    """A subcircuit with a capacitor to VSS on each named net, for the wiring of its last extraction."""
+    lines = [f"CW{net} {net} VSS {value:.4g}" for net, value in sorted(wiring.items()) if value > 0]
+    head, tail = subcircuit.rsplit(".ends", 1)
+    return head + "".join(f"{line}\n" for line in lines) + ".ends" + tail
+
+
+def latch_wiring(wiring):
+    """Wiring of the latch's own nets and of the outputs that its inverters drive, by the latch's
+    net names. The sampled inputs are counted with C_IN."""
+    nets = {net[len(LATCH_PREFIX):].upper(): value for net, value in wiring.items()
+            if net.startswith(LATCH_PREFIX) and net not in INPUT_NETS + QUIET_NETS}
+    nets.update({net.upper(): wiring.get(net, 0.0) for net in LATCH_OUTPUTS})
+    return nets
 
 
 def logic_capacitance(kit, devices):
@@ -204,6 +239,16 @@ def logic_capacitance(kit, devices):
     gates = [device for name, device in devices.items()
              if "w" in device and name not in ("MCD", "MCL", "MPEN", "MEN", "MPRE")]
     return sum(device["w"] * device["l"] for device in gates) * kit.cox_f_um2
+
+
+# LADDER
+
+def ladder_resistance(vdd, share_pj, step_ohm=LADDER_STEP_OHM):
+    """Smallest total ladder resistance, on a step of 10 kOhm, whose current over one read cycle
+    stays within the ladder's energy share."""
+    require(share_pj > 0, f"the ladder's energy share must be positive, not {share_pj!r}")
+    least = vdd ** 2 * CYCLE_NS * 1e-9 / (share_pj * 1e-12)
+    return math.ceil(least / step_ohm - 1e-9) * step_ohm
 
 
 # TRIM CODE
@@ -308,14 +353,15 @@ def levels(read_path, parts, r_load):
 
 # TIMING, ENERGY AND THE TRIM MARGIN
 
-def size_timing(kit, spec, corners, parts, read_path, level, c_in, clamp, r_load, latch_subcircuit, folder):
+def size_timing(kit, spec, corners, parts, read_path, level, c_in, clamp, r_load, latch_subcircuit, folder,
+                wiring=None):
     """RL's length, and the delay resistor that holds SAE until V_IN has settled at every corner."""
     load_length = length_for(parts["tt"]["load"], r_load)
     settle = {name: settle_time_ns(parts, name, read_path["corners"][name], r_load, c_in[name]) for name in corners}
     trial = devices_for(kit, spec, dict(clamp, model=kit.nmos), load_length, 1.0)
     lengths = (20.0, 60.0)
-    delays = in_parallel(lambda name: sae_delays(kit, corners[name], trial, lengths, latch_subcircuit, folder),
-                       list(corners))
+    delays = in_parallel(lambda name: sae_delays(kit, corners[name], trial, lengths, latch_subcircuit, folder,
+                                                 wiring), list(corners))
     needed = []
     for name, runs in delays.items():
         short, long = (run[0] for run in runs)
@@ -325,7 +371,7 @@ def size_timing(kit, spec, corners, parts, read_path, level, c_in, clamp, r_load
     delay_length = max(1.0, math.ceil(max(needed) / SNAP - 1e-9) * SNAP)
     devices = devices_for(kit, spec, dict(clamp, model=kit.nmos), load_length, delay_length)
     final = in_parallel(lambda name: sae_delays(kit, corners[name], devices, (delay_length,), latch_subcircuit,
-                                              folder)[0], list(corners))
+                                              folder, wiring)[0], list(corners))
 
     timing = {}
     for name in corners:
@@ -344,26 +390,50 @@ def size_timing(kit, spec, corners, parts, read_path, level, c_in, clamp, r_load
     return {"devices": devices, "corners": timing, "load_length": load_length, "delay_length": delay_length}
 
 
-def energy(kit, design, read_path, level, c_in, timing, latch_subcircuit, v_cm, folder):
-    """Read energy at tt from the energy equation: cell current until DONE, the ladder over the cycle and
-    the switched charge of the latch, V_IN, the SAE delay and the logic."""
+def energy(kit, design, corner, read_path, level, c_in, timing, latch_subcircuit, v_ref, folder, wiring=None):
+    """Read energy of the R_ON read at tt from the energy equation: VDD times the cell current until
+    DONE, the ladder's current over the cycle, and the switched charge of every node. The charge that
+    recharges V_IN is the part of the cell's charge that C_IN gave, so it has no term of its own. The latch's
+    charge comes from its own strobe deck with its wiring, and the rest from gate capacitance and
+    the wiring of the last extraction, each net rising once a read or, for the nets of the SR latch
+    and the output, once in two reads."""
     spec = design["sense"]
     vdd = level["tt"]["vdd"]
+    wiring = wiring or {}
     devices = timing["devices"]
     t_done = timing["corners"]["tt"]["t_valid_ns"] * 1e-9
     delay_cap = devices["MCD"]["w"] * devices["MCD"]["l"] * kit.cox_f_um2
+    switched = switched_wiring(wiring)
+    wired_latch = with_wiring(latch_subcircuit, latch_wiring(wiring))
     charges = {
         "cell": read_path["corners"]["tt"]["i_on"] * t_done,
         "ladder": vdd / design["ladder"]["r_total"] * CYCLE_NS * 1e-9,
-        "latch": latch_charge(kit, latch_subcircuit, v_cm, spec["latch_logic_ns"], folder),
-        "v_in": c_in["tt"] * (vdd - level["tt"]["v_on"]),
+        "latch": latch_charge(kit, corner, wired_latch, level["tt"]["v_on"], v_ref, spec["latch_logic_ns"], folder),
         "delay": delay_cap * vdd,
         "logic": logic_capacitance(kit, devices) * vdd,
+        "wiring": sum(switched.values()) * vdd,
     }
     terms = {name: charge * vdd * 1e12 for name, charge in charges.items()}
     total = sum(terms.values())
-    ceiling = ENERGY_LIMIT_PJ / spec["energy_margin"]
-    return {"terms_pj": terms, "energy_pj": total, "ceiling_pj": ceiling, "margin_met": total <= ceiling}
+    budget = ENERGY_LIMIT_PJ * (1 - spec["energy_margin"])
+    node = largest_node(switched) if switched else None
+    return {"terms_pj": terms, "energy_pj": total, "ceiling_pj": budget, "margin_met": total <= budget,
+            "largest_wiring": {"net": node[0], "pj": node[1] * vdd * vdd * 1e12} if node else None}
+
+
+def switched_wiring(wiring):
+    """Switched wiring of the nets outside the latch, each weighed by how often it rises in the worst
+    read. V_IN and the sampled input are counted with C_IN, the latch's nets in its strobe deck, and
+    the supplies, the bias, the reference and EN (charged by its own driver) with nothing."""
+    skipped = QUIET_NETS + INPUT_NETS + LATCH_OUTPUTS
+    return {net: value * (0.5 if net in ALTERNATE_NETS else 1.0) for net, value in wiring.items()
+            if net not in skipped and not net.startswith(LATCH_PREFIX)}
+
+
+def largest_node(switched):
+    """Net with the most switched wiring; a tie goes to the first name."""
+    require(switched, "no switched net to pick the largest from")
+    return min(switched.items(), key=lambda item: (-item[1], item[0]))
 
 
 def _clamp_gm(table, clamp, current, vsb):
@@ -412,8 +482,11 @@ def table(timing, trim, energy_figures):
                      f"{row['t_valid_ns']:>6.2f} ns{margin['margin_mv']:>9.1f} mV{margin['needed_mv']:>10.1f} mV")
     terms = ", ".join(f"{name} {value:.2f}" for name, value in energy_figures["terms_pj"].items())
     lines.append(f"read energy at tt {energy_figures['energy_pj']:.2f} pJ ({terms}); "
-                 f"{energy_figures['ceiling_pj']:.2f} pJ keeps the 25% margin: "
+                 f"the {energy_figures['ceiling_pj']:.2f} pJ budget is "
                  f"{'met' if energy_figures['margin_met'] else 'NOT MET'}")
+    node = energy_figures.get("largest_wiring")
+    if node:
+        lines.append(f"most switched wiring on {node['net']} ({node['pj']:.3f} pJ)")
     return "\n".join(lines)
 
 

@@ -177,3 +177,24 @@ def test_kick_worst_corner_does_not_depend_on_order(order):
 def test_missing_or_garbled_kicks_fail(kicks):
     with pytest.raises(design.DesignError):
         sense.kick_shortfalls(kicks, PAIRS, 0.1)
+
+
+# LADDER
+
+def test_ladder_resistance_meets_its_share_at_1v8():
+    # 1.8 V squared over 30 ns within 0.15 pJ needs 648 kOhm, taken up to the next 10 kOhm
+    assert sense.ladder_resistance(1.8, 0.15) == pytest.approx(650e3)
+    assert 1.8 ** 2 / sense.ladder_resistance(1.8, 0.15) * 30e-9 <= 0.15e-12
+
+
+def test_ladder_resistance_just_past_a_step_goes_up():
+    exact = 1.2 ** 2 * 30e-9 / 0.15e-12
+    assert exact == pytest.approx(288e3)
+    assert sense.ladder_resistance(1.2, 0.15) == pytest.approx(290e3)
+    assert sense.ladder_resistance(1.2, 0.15 * 288 / 290.01) == pytest.approx(300e3)
+
+
+@pytest.mark.parametrize("share", [0.0, -0.1])
+def test_ladder_resistance_refuses_a_share_that_is_not_positive(share):
+    with pytest.raises(design.DesignError):
+        sense.ladder_resistance(1.8, share)

@@ -3,8 +3,8 @@
 {{ header }}
 {{ subcircuit }}
 VDD VDD 0 {vdd}
-VIN VIN 0 {{ '%.4f' % (v_cm + 0.05) }}
-VREF VREF 0 {{ '%.4f' % v_cm }}
+VIN VIN 0 {{ '%.4f' % v_in }}
+VREF VREF 0 {{ '%.4f' % v_ref }}
 VTRACK TRACK 0 PULSE({vdd} 0 {{ timing.t_open }}n 50p 50p {{ high_ns - timing.t_open }}n {{ cycle_ns }}n)
 VSAE SAE 0 PULSE(0 {vdd} {{ timing.t_strobe }}n 50p 50p {{ strobe_ns }}n {{ cycle_ns }}n)
 X1 VDD 0 VIN VREF TRACK SAE OUTP OUTN sa_latch

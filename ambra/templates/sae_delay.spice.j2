@@ -11,6 +11,9 @@ ERUNB RUNB 0 ENB 0 1
 {%- for line in lines %}
 {{ line }}
 {%- endfor %}
+{%- for net, value in wiring.items() if value > 0 %}
+CW{{ net }} {{ net }} 0 {{ '%.4g' % value }}
+{%- endfor %}
 XRD {{ resistor.p }} {{ resistor.m }} VSS sky130_fd_pr__{{ resistor.model }} L={length} mult=1
 X1 VDD VSS LEVEL LEVEL TRACK SAE OUTP OUTN sa_latch
 .control
