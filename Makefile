@@ -41,5 +41,12 @@ check-layout: layout
 	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD) --cell sa_latch
 	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD) --cell sense_amp
 
+# signoff keeps its runs under build/ whatever BUILD is
+.PHONY: energy-split
+energy-split: build
+	$(SIGNOFF) sim signoff/sense_$(KIT).toml read --corner tt --samples 0
+	$(PYTHON) -m ambra.cli energy-split --kit $(KIT) --build $(BUILD) \
+		--run build/signoff/sense_$(KIT).sim.read/spec/read/tt
+
 clean:
 	rm -rf $(BUILD)

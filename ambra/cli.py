@@ -5,8 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import (benches, design, gmid, inputrange, kits, latch, layout, layoutcheck, prediction, readpath, sense, spice,
-               views)
+from . import (benches, design, energysplit, gmid, inputrange, kits, latch, layout, layoutcheck, prediction, readpath,
+               sense, spice, views)
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
 C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
@@ -249,6 +249,17 @@ def check_layout(kit_name, build_root, cell_name):
     return 0 if passed else 1
 
 
+def energy_split(kit_name, build_root, run_folder):
+    try:
+        text, out, moved = energysplit.split(kit_name, build_root, run_folder)
+    except (energysplit.SplitError, kits.KitError, spice.SpiceError, OSError, ValueError) as error:
+        print(f"ambra: energy split could not run: {error}", file=sys.stderr)
+        return 2
+    print(text, end="")
+    print(f"moved {moved} extracted devices onto their parts' supplies; wrote {out / 'energy_split.txt'}")
+    return 0
+
+
 # cell and the device table that it draws; sense_amp reads the GDS of the cells above it
 LAYOUT_CELLS = (("sa_latch", "sa_latch"), ("sense_logic", "sense_amp"), ("sense_amp", "sense_amp"),
                 ("bitline16", "bitline16"))
@@ -272,11 +283,17 @@ def main(argv=None):
     rules.add_argument("--kit", default="sky130")
     rules.add_argument("--build", default="build")
     rules.add_argument("--cell", default="sa_latch")
+    split = commands.add_parser("energy-split")
+    split.add_argument("--kit", default="sky130")
+    split.add_argument("--build", default="build")
+    split.add_argument("--run", required=True, help="signoff's run folder of the read bench at tt")
     args = parser.parse_args(argv)
     if args.command == "check-prediction":
         return check_prediction(args.kit, args.build)
     if args.command == "check-layout":
         return check_layout(args.kit, args.build, args.cell)
+    if args.command == "energy-split":
+        return energy_split(args.kit, args.build, args.run)
 
     design_path = args.design or f"designs/{args.kit}.toml"
     try:

@@ -178,6 +178,21 @@ def input_capacitance(kit, corner, latch_subcircuit, clamp, precharge, levels, f
 
 DELAY_PATH = ("MENBN", "MENBP", "MEDN", "MEDP", "MDR", "MCD", "MTRN", "MTRP", "MTKN", "MTKP", "MTTN", "MTTP",
               "MSAN1", "MSAN2", "MSAP1", "MSAP2")
+READ_PATH = ("MPRE", "MPEN", "MCL", "MEN", "RL")
+
+# supply parts of the energy split, keyed by the name of each part's own supply net and source
+ENERGY_PARTS = {"read": "cell and clamp", "delay": "SAE delay", "latch": "latch", "logic": "logic and buffers",
+                "ladder": "ladder"}
+CROSSINGS = ("SAE", "TRACK", "OUTP", "OUTN", "RUNB")  # cross the logic block in metal4
+
+
+def energy_part(device):
+    """The supply part of a sense_amp device; the latch and the ladder are parts of their own."""
+    if device in READ_PATH:
+        return "read"
+    if device in DELAY_PATH:
+        return "delay"
+    return "logic"
 
 
 def sae_delays(kit, corner, devices, lengths, latch_subcircuit, folder):

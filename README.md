@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 | `make build` | makes the venv, sizes the default SKY130 design, and writes its schematics, symbol, bench, netlists and layout under build/sky130/ |
 | `make test` | makes the venv and runs the tests with pytest |
 
-`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `make check-layout` runs the layout rule check on the drawn latch and amplifier. `bash .ci/run` builds, checks the layout, signs off and tests as CI does, and doc/ci_budget.md gives the time of each step.
+`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `make check-layout` runs the layout rule check on the drawn latch and amplifier. `make energy-split` splits the read energy at tt by block on the extracted bench (below). `bash .ci/run` builds, checks the layout, signs off and tests as CI does, and doc/ci_budget.md gives the time of each step.
 
 `make size` prints, for every locked corner, the V_IN range of the self-test cells (R_ON * exp(-0.9) to R_OFF * exp(0.9)) beside the common modes where each input pair decides, and stops when the cells reach a band that neither pair covers with the design's range margin. It then prints the amplifier's timing and trim margin at every corner and the read energy at tt:
 
@@ -103,6 +103,23 @@ layout/sky130/bitline16.tcl draws the column as one column of a 1T1R array. Neig
 No SKY130 rule bounds the spacing of contacts along a tap, so the 1 um limit is taken from the drawn rings with margin. Their longest bare stretch is 0.255 um around the NMOS pair and 0.17 um around the PMOS pair (`make check-layout` on commit c37251e), and at the 0.34 um contact pitch 1 um lets two neighbouring contacts be left out but not three.
 
 The check prints one line per item and pair and ends with LAYOUT RULES PASS, or LAYOUT RULES FAIL with exit status 1. It stops with exit status 2 and never passes when the GDS is missing or unreadable, the cell is missing, one of nwell, diff, tap, poly, licon and li is empty, or the rings are not one of each kind. The fault open_guard_ring cuts 0.3 um out of the left side of the NMOS pair's ring. That layout still passes drc and lvs, and only this check catches it.
+
+## Energy split
+
+The read bench counts one figure, energy_pj, for the whole supply. `make energy-split` runs the read bench at tt with `signoff sim signoff/sense_sky130.toml read --corner tt --samples 0` and then `ambra energy-split --kit sky130 --build build --run RUNFOLDER` on that run's folder. The command copies the folder to build/sky130/energy_split/ and changes only the copy. There every part gets a supply net on sense_amp and a 0 V source from VDD, and each read's charge is measured through every source over the read's window. ngspice then runs the copy with one thread.
+
+The parts come from the design. Each device of sizes.json that drives a net from VDD gives that net its part, and the latch's inner nets are found under the instance prefix x1_. An extracted device of sense_amp with its drain or source on VDD has its VDD end moved onto the part of the net at its other end, and the command stops with exit status 2 if that net has no part.
+
+| part | devices |
+|---|---|
+| cell and clamp | MPRE, MPEN, MCL, MEN and RL (READ_PATH in ambra/sense.py) |
+| SAE delay | DELAY_PATH |
+| latch | every device of sa_latch |
+| logic and buffers | every other device of sense_amp |
+| ladder | RLADC, the ladder stand-in from the trim tap to VDD |
+| wells and wiring to VDD | the rest of the total, drawn by bulk terminals and wiring capacitance that stay on VDD |
+
+The report is for the read with the largest total, the one that sets energy_pj, and it prints energy_pj beside the total. It also gives the wiring capacitance of SAE, TRACK, OUTP, OUTN and RUNB, which cross the logic block in metal4, and its C * VDD^2. That energy is already inside the parts and is given as a share of the total. The table goes to build/sky130/energy_split/energy_split.txt. A missing folder, file, figure or tool, or a figure that is not a number, stops the command with exit status 2.
 
 ## Status
 
