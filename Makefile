@@ -41,10 +41,11 @@ check-layout: layout
 	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD) --cell sa_latch
 	$(PYTHON) -m ambra.cli check-layout --kit $(KIT) --build $(BUILD) --cell sense_amp
 
-# signoff keeps its runs under build/ whatever BUILD is
+# signoff keeps its runs under build/ whatever BUILD is. signoff sim exits 1 when a row is missed, as the
+# energy row is, and the split still needs that run's deck, so only a higher status stops here.
 .PHONY: energy-split
 energy-split: build
-	$(SIGNOFF) sim signoff/sense_$(KIT).toml read --corner tt --samples 0
+	$(SIGNOFF) sim signoff/sense_$(KIT).toml read --corner tt --samples 0 || [ $$? -eq 1 ]
 	$(PYTHON) -m ambra.cli energy-split --kit $(KIT) --build $(BUILD) \
 		--run build/signoff/sense_$(KIT).sim.read/spec/read/tt
 
