@@ -121,6 +121,20 @@ The parts come from the design. Each device of sizes.json that drives a net from
 
 The report is for the read with the largest total, the one that sets energy_pj, and it prints energy_pj beside the total. It also gives the wiring capacitance of SAE, TRACK, OUTP, OUTN and RUNB, which cross the logic block in metal4, and its C * VDD^2. That energy is already inside the parts and is given as a share of the total. The table goes to build/sky130/energy_split/energy_split.txt. A missing folder, file, figure or tool, or a figure that is not a number, stops the command with exit status 2.
 
+On the extracted bench the largest read is read 14, an R_ON read (`make energy-split` on commit b8ed54b).
+
+| part | pJ | share |
+|---|---|---|
+| cell and clamp | 0.795 | 32.7% |
+| SAE delay | 0.360 | 14.8% |
+| latch | 0.570 | 23.5% |
+| logic and buffers | 0.335 | 13.8% |
+| ladder | 0.305 | 12.6% |
+| wells and wiring to VDD | 0.066 | 2.7% |
+| total (energy_pj 2.431) | 2.431 | 100% |
+
+The five crossings carry 46.6 fF, or 0.151 pJ a read (6.2%).
+
 ## Status
 
 sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column (CI run of commit 24b2d9c).
