@@ -68,7 +68,6 @@ def size(kit_name, design_path, build_root, root="."):
                                                 f"not {kit.name!r}")
     design.require("sense" in spec, f"design file {design_path} has no [sense] section")
     tables = gmid.load(kit.name, build_root=build_root)
-    wiring = allowances.load(allowances.path_for(design_path), "sense_amp", WIRED_NETS)
     table = locked_corner_table(root, kit.name)
     corners = {name: corner["vdd"] for name, corner in table.items()}
     work = Path(build_root) / kit.name / "sense"
@@ -84,6 +83,7 @@ def size(kit_name, design_path, build_root, root="."):
     switches = {name: parts[name]["r_men"] + parts[name]["r_msel"] for name in table}
     read_path = readpath.size_read_path(spec, tables, kit, corners, switches)
     pairs = inputrange.pair_ranges(tables, kit, spec["latch"], corners)
+    wiring = allowances.load(allowances.path_for(design_path), "sense_amp", WIRED_NETS)
 
     # load: range, saturation and window first, then the settling bound with the latch's C_IN
     reach = math.exp(inputrange.SPREAD_SIGMAS * inputrange.WIDE_SIGMA_LN_R)
