@@ -34,9 +34,10 @@ def offset_control(source):
     return render("offset.spice.j2", source=source, outputs=lambda i: ("OUTP", "OUTN"))
 
 
-def gain_deck(header, subcircuit, source):
-    return render("offset_gain.spice.j2", header=header, subcircuit=subcircuit, source=source,
-                  outputs=lambda i: (f"OUTP{i}", f"OUTN{i}"))
+def gain_deck(header, subcircuits, source, v_cm):
+    """One latch copy per subcircuit, all bisected together, the subcircuit `latchN` in copy N."""
+    return render("offset_gain.spice.j2", header=header, subcircuits=subcircuits, count=len(subcircuits),
+                  source=source, v_cm=v_cm, outputs=lambda i: (f"OUTP{i}", f"OUTN{i}"))
 
 
 def monte_carlo_deck(header, subcircuit, source, count, seed, v_cm, nets):

@@ -45,7 +45,7 @@ def _latch_within_kick(kit, spec, tables, sources, table, pairs, build_root, wor
     latch_spec = dict(spec["latch"])
     margin = latch_spec["range_margin"]
     for attempt in range(4):
-        cell = latch.size(kit, dict(spec, latch=latch_spec), tables, sources, Path(build_root) / kit.name)
+        cell = latch.size(kit, dict(spec, latch=latch_spec), tables, sources, table, Path(build_root) / kit.name)
         subcircuit = spice.subcircuit("sa_latch", cell["ports"], spice.as_drawn(cell["devices"]))
         jobs = [(bench, name) for bench in OFFSET_BENCHES for name in table]
         kicks = sense.in_parallel(lambda job: sense.kickback(kit, table[job[1]], subcircuit, sources[job[0]], work,
@@ -288,7 +288,9 @@ def main(argv=None):
             amplifier = sizes["sense_amp"]
             print(sense.table({"corners": amplifier["timing"]}, amplifier["trim"], amplifier["energy"]))
             predictions = sizes["sa_latch"]["predictions"]
-            sigmas = ", ".join(f"{bench} {predictions[bench]['sigma_mv']:.2f} mV" for bench in OFFSET_BENCHES)
+            print(latch.table(predictions, ranges))
+            sigmas = ", ".join(f"{bench} {predictions[bench]['sigma_mv']:.2f} mV at "
+                               f"{predictions[bench]['worst_corner']}" for bench in OFFSET_BENCHES)
             print(f"wrote {target}: predicted latch offset sigma {sigmas}, RL {sizes['read']['r_load']:g} ohm, "
                   f"trim tap {sizes['read']['trim_tap']}, "
                   f"PMOS-only bench at tap {sizes['offset_sources']['offset_low']['tap']}")

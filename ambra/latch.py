@@ -6,13 +6,17 @@ import math
 from pathlib import Path
 
 from . import offset_model
-from .design import require
+from .design import DesignError, require
 
-# a 40-sample sigma scatters by about 11%, so 4.2 mV keeps the estimate under the 5 mV limit
-OFFSET_CEILING_MV = 4.2
+# a 40-sample sigma scatters by about 11%, so 4.2 mV at the worst locked corner keeps the estimate
+# under the 5 mV limit
+OFFSET_TARGET_MV = 4.2
 CROSS_P_MIN_LENGTH = 0.5
 LATCH_GATE_AREA_UM2 = 130.0      # leaves room for wiring in the 280 um2 that the amplifier gives the latch
 MAX_FINGER_UM = 4.0
+STEP_LIMIT = 1.25                # widest change of a pair finger in one sizing pass
+SETTLED = 0.02                   # largest change of a size that ends the sizing once the target is met
+PASSES = 10
 SNAP = 0.01
 PORTS = offset_model.PORTS
 
@@ -107,19 +111,76 @@ def devices_for(kit, spec, pair_finger, cross_n_width, cap_width, pmos_finger):
     }
 
 
-def cached_gains(kit, devices, source, terms, build_dir):
-    # the deck's own text is in the key, so a changed bench never reads gains of the old one
-    deck = offset_model.gain_deck(kit, source, devices, {})
-    key = hashlib.sha256(json.dumps([deck, devices, source, terms], sort_keys=True).encode()).hexdigest()[:16]
-    cache = Path(build_dir) / "gains" / f"{key}.json"
-    if cache.exists():
-        try:
-            return json.loads(cache.read_text())
-        except json.JSONDecodeError:
-            cache.unlink()
-    result = offset_model.gains(kit, [devices], source, terms, Path(build_dir) / "gains" / key)[0]
-    cache.write_text(json.dumps(result))
-    return result
+def check_gains(gains, terms, corner):
+    """DesignError unless `gains` holds a finite, non-negative gain for every term and a finite
+    systematic offset."""
+    require(isinstance(gains, dict), f"the offset gains at {corner} are not a table: {gains!r}")
+    for key in (*terms, "systematic_mv"):
+        value = gains.get(key)
+        require(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value),
+                f"the {key} gain at {corner} is not a number: {value!r}")
+        require(key == "systematic_mv" or value >= 0, f"the {key} gain at {corner} is negative: {value!r}")
+
+
+def _read_cache(path, terms):
+    if not path.exists():
+        return None
+    try:
+        gains = json.loads(path.read_text())
+        check_gains(gains, terms, path.name)
+        return gains
+    except (json.JSONDecodeError, DesignError):
+        path.unlink()
+        return None
+
+
+def cached_gains(kit, devices, sources, corners, build_dir):
+    """Gains of every bench in TERMS at every corner, as {bench: {corner: gains}}. Each deck is kept
+    under its own text, so a changed deck never reuses gains of the old one."""
+    folder = Path(build_dir) / "gains"
+    folder.mkdir(parents=True, exist_ok=True)
+    found, decks, keys = {}, {}, {}
+    for bench, terms in TERMS.items():
+        for name, corner in corners.items():
+            deck = offset_model.gain_deck(kit, corner, sources[bench], devices, terms)
+            key = hashlib.sha256(json.dumps([deck, terms], sort_keys=True).encode()).hexdigest()[:16]
+            keys[(bench, name)] = key
+            cached = _read_cache(folder / f"{key}.json", terms)
+            if cached is None:
+                decks[key] = (deck, terms)
+            else:
+                found[key] = cached
+
+    for key, gains in offset_model.gains(decks, folder).items():
+        (folder / f"{key}.json").write_text(json.dumps(gains))
+        found[key] = gains
+    return {bench: {name: found[keys[(bench, name)]] for name in corners} for bench in TERMS}
+
+
+def worst_corner(sigmas, corners):
+    """Corner of the largest predicted sigma, the first in name order on a tie. Every corner in
+    `corners` must have a positive, finite sigma."""
+    require(corners, "no corner to predict the latch offset at")
+    for name in corners:
+        require(name in sigmas, f"no predicted offset sigma at {name}")
+        value = sigmas[name]
+        require(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                and value > 0, f"the predicted offset sigma at {name} is not a positive number: {value!r}")
+    return max(sorted(corners), key=lambda name: sigmas[name])
+
+
+def corner_predictions(kit, devices, gains, terms, corners):
+    """One bench's prediction at every corner in `corners`, with the worst corner's figures also at the
+    top level, where the trim check reads them."""
+    per_corner = {}
+    for name in corners:
+        require(name in gains, f"no offset gains at {name}")
+        check_gains(gains[name], terms, name)
+        per_corner[name] = offset_model.predict(kit, devices, gains[name], terms)
+    worst = worst_corner({name: value["sigma_mv"] for name, value in per_corner.items()}, corners)
+    summary = {name: {key: value[key] for key in ("sigma_mv", "terms_mv", "gains")}
+               for name, value in per_corner.items()}
+    return dict(per_corner[worst], worst_corner=worst, corners=summary)
 
 
 def _finger_for(sigma, budget, min_finger):
@@ -138,108 +199,124 @@ def _finger_for(sigma, budget, min_finger):
     return _snap_up(high)
 
 
-def _term(kit, gains, devices, term, terms):
-    device = devices[terms[term][0]]
-    return gains[term] * offset_model.pair_sigma_mv(kit, device["model"], device["w"], device["l"], device["nf"])
+def _worst_sigma(kit, devices, gains, terms):
+    return max(offset_model.predict(kit, devices, corner_gains, terms)["sigma_mv"]
+               for corner_gains in gains.values())
 
 
 def _optimise_nmos(kit, spec, gains, devices, target, min_finger):
-    """Smallest gate area of NMOS pair and cross-coupled NMOS that meets the target with these gains."""
+    """Pair finger and cross-coupled NMOS width of the smallest gate area that meets the target at every
+    corner with these gains, or None."""
     best = None
     fingers, length = spec["pair_fingers"], spec["pair_length"]
-    fixed_sq = sum(_term(kit, gains, devices, term, TERMS["offset"]) ** 2
-                   for term in ("other_pair", "transfer", "cross_p"))
     # the layout draws the cross-coupled NMOS as one finger
     for step in range(1, int(MAX_FINGER_UM / 0.5) + 1):
         cross_width = 0.5 * step
-        cross_fingers = _folded(cross_width)[0]
-        n_term = gains["cross_n"] * offset_model.pair_sigma_mv(kit, kit.nmos, cross_width,
-                                                               spec["cross_n_length"], cross_fingers)
-        budget_sq = target ** 2 - n_term ** 2 - fixed_sq
-        if budget_sq <= 0:
-            continue
+        cross = dict(devices["MNP"], w=cross_width, nf=_folded(cross_width)[0])
 
         def sigma(finger):
-            return gains["pair"] * offset_model.pair_sigma_mv(kit, kit.nmos, fingers * finger, length, fingers)
-        finger = _finger_for(sigma, math.sqrt(budget_sq), min_finger)
+            trial = dict(devices, MIP=dict(devices["MIP"], w=fingers * finger), MNP=cross)
+            return _worst_sigma(kit, trial, gains, TERMS["offset"])
+        finger = _finger_for(sigma, target, min_finger)
         if finger is None:
             continue
         area = 2 * (fingers * finger * length + cross_width * spec["cross_n_length"])
         if best is None or area < best[0]:
             best = (area, finger, cross_width)
-    require(best is not None, f"no NMOS pair and cross-coupled NMOS up to {MAX_FINGER_UM:g} um meet the "
-                              f"{target:g} mV offset target at the read window's common mode")
-    return best[1], best[2]
+    return None if best is None else best[1:]
 
 
 def _optimise_pmos(kit, spec, gains, devices, target, min_finger):
-    """Narrowest PMOS pair finger that meets the target in the PMOS-only range with these gains."""
-    others = [_term(kit, gains, devices, term, TERMS["offset_low"])
-              for term in ("other_pair", "transfer", "cross_n", "cross_p")]
-    budget_sq = target ** 2 - sum(value ** 2 for value in others)
-    require(budget_sq > 0, f"the devices beside the PMOS pair alone exceed the {target:g} mV offset "
-                           f"target in the PMOS-only range")
-    fingers, length = spec["pmos_pair_fingers"], spec["pmos_pair_length"]
+    """Narrowest PMOS pair finger that meets the target in the PMOS-only range at every corner with
+    these gains, or None."""
+    fingers = spec["pmos_pair_fingers"]
 
     def sigma(finger):
-        return gains["pair"] * offset_model.pair_sigma_mv(kit, kit.pmos_input, fingers * finger, length, fingers)
-    finger = _finger_for(sigma, math.sqrt(budget_sq), min_finger)
-    require(finger is not None, f"no PMOS pair finger up to 100 um meets the {target:g} mV offset target "
-                                f"in the PMOS-only range")
-    return finger
+        trial = dict(devices, MQP=dict(devices["MQP"], w=fingers * finger))
+        return _worst_sigma(kit, trial, gains, TERMS["offset_low"])
+    return _finger_for(sigma, target, min_finger)
 
 
-def size(kit, design, tables, sources, build_dir):
-    """Size both pairs for the offset target, each at the common mode where it alone decides.
+def _next_finger(finger, optimum):
+    """Half way to the optimum, by at most STEP_LIMIT either way, or STEP_LIMIT wider where no finger
+    meets the target at these gains (a wider pair lowers the gains of the devices beside it)."""
+    if optimum is None:
+        return _snap_up(finger * STEP_LIMIT)
+    return _snap_up(min(max(0.5 * (finger + optimum), finger / STEP_LIMIT), finger * STEP_LIMIT))
 
-    `sources` holds the offset bench's source for each bench name in TERMS.
+
+def size(kit, design, tables, sources, corners, build_dir):
+    """Size both pairs for the offset target at the worst corner, each at the common mode where it
+    alone decides.
+
+    `sources` holds the offset bench's source for each bench name in TERMS, and `corners` the locked
+    corner table.
     """
     spec = design["latch"]
     target = spec["offset_target_mv"]
-    require(0 < target <= OFFSET_CEILING_MV,
-            f"offset target {target:g} mV is above the {OFFSET_CEILING_MV} mV ceiling that keeps a "
-            f"40-sample sigma under the 5 mV limit")
+    require(0 < target <= OFFSET_TARGET_MV,
+            f"offset target {target:g} mV is above the {OFFSET_TARGET_MV} mV that keeps a 40-sample sigma "
+            f"under the 5 mV limit at every corner")
     require(spec["cross_p_length"] >= CROSS_P_MIN_LENGTH,
             f"cross-coupled PMOS length {spec['cross_p_length']:g} um is below {CROSS_P_MIN_LENGTH} um")
     for key in ("pair_fingers", "pmos_pair_fingers"):
         require(spec[key] % 4 == 0, f"{key} is {spec[key]}, and it must be a multiple of 4 for the "
                                     f"common centroid")
+    require(corners, "no locked corner to size the latch at")
 
     # narrow fingers raise the kit's mismatch geometry factor, so keep them at 4 x minimum width
     min_finger = 4 * kit.wmin
     point = tables[kit.nmos]["tt"].at_vgs(spec["pair_length"], 0.0, sources["offset"]["v_cm"])
 
-    # gains from a first guess, then sizes for the target, then gains again at those sizes
-    finger, cross_width, pmos_finger = 2 * min_finger, spec["cross_n_width"], 4 * min_finger
-    for attempt in range(10):
+    # gains at a first guess, then sizes for the target and gains again at those sizes, until the target
+    # is met and no size moves by more than SETTLED
+    sizes = (2 * min_finger, spec["cross_n_width"], 4 * min_finger)
+    for attempt in range(PASSES):
+        finger, cross_width, pmos_finger = sizes
         cap_width = _cap_width(kit, spec, point, finger)
         devices = devices_for(kit, spec, finger, cross_width, cap_width, pmos_finger)
-        predictions = {}
-        for bench, terms in TERMS.items():
-            gains = cached_gains(kit, devices, sources[bench], terms, build_dir)
-            predictions[bench] = offset_model.predict(kit, devices, gains, terms)
-        if attempt > 0 and all(p["sigma_mv"] <= target for p in predictions.values()):
-            break
-        # the gains move a little with the sizes, so aim 1% below the target. Each step goes half way:
-        # the cross-coupled NMOS gain falls as the NMOS pair widens, and full steps swung the sizes
-        # between two states
+        gains = cached_gains(kit, devices, sources, corners, build_dir)
+        predictions = {bench: corner_predictions(kit, devices, gains[bench], terms, corners)
+                       for bench, terms in TERMS.items()}
+
+        # the gains move with the sizes, so aim 1% below the target and step with care. The
+        # cross-coupled NMOS gain falls as the NMOS pair widens and rises as the PMOS pair widens, and
+        # the PMOS pair's gain in its own bench rises as the NMOS pair widens, so full steps swung the
+        # sizes between two states
         aim = 0.99 * target
-        nmos_finger, cross_width = _optimise_nmos(kit, spec, predictions["offset"]["gains"], devices, aim,
-                                                  min_finger)
-        low_finger = _optimise_pmos(kit, spec, predictions["offset_low"]["gains"], devices, aim, min_finger)
-        finger = nmos_finger if attempt == 0 else _snap_up(0.5 * (finger + nmos_finger))
-        pmos_finger = low_finger if attempt == 0 else _snap_up(0.5 * (pmos_finger + low_finger))
+        nmos = _optimise_nmos(kit, spec, gains["offset"], devices, aim, min_finger)
+        low_finger = _optimise_pmos(kit, spec, gains["offset_low"], devices, aim, min_finger)
+        sizes = (_next_finger(finger, nmos[0] if nmos else None), nmos[1] if nmos else MAX_FINGER_UM,
+                 _next_finger(pmos_finger, low_finger))
+        met = all(prediction["sigma_mv"] <= target for prediction in predictions.values())
+        if met and all(abs(new - old) <= SETTLED * old
+                       for new, old in zip(sizes, (finger, cross_width, pmos_finger))):
+            break
 
     gate_area = sum(device["w"] * device["l"] for device in devices.values())
     require(gate_area <= LATCH_GATE_AREA_UM2,
             f"latch gate area {gate_area:.0f} um2 is above the {LATCH_GATE_AREA_UM2:g} um2 that the "
             f"latch's 280 um2 share of the amplifier leaves it")
     for bench, prediction in predictions.items():
-        require(prediction["sigma_mv"] <= OFFSET_CEILING_MV,
-                f"predicted {bench} sigma {prediction['sigma_mv']:.2f} mV is above the "
-                f"{OFFSET_CEILING_MV} mV ceiling")
+        terms = prediction["terms_mv"]
+        largest = max(sorted(terms), key=terms.get)
+        require(prediction["sigma_mv"] <= OFFSET_TARGET_MV,
+                f"predicted {bench} sigma {prediction['sigma_mv']:.2f} mV at {prediction['worst_corner']} is "
+                f"above the {OFFSET_TARGET_MV} mV target after {attempt + 1} passes; its largest term is "
+                f"{largest} ({terms[largest]:.2f} mV)")
     return {"ports": PORTS, "devices": devices, "predictions": predictions, "gate_area_um2": gate_area,
             "offset_target_mv": target}
+
+
+def table(predictions, corners):
+    """Predicted offset sigma of every bench at every corner, the worst corner of each named."""
+    lines = [f"{'corner':<9}" + "".join(f"{bench:>13}" for bench in predictions)]
+    for name in corners:
+        lines.append(f"{name:<9}" + "".join(f"{predictions[bench]['corners'][name]['sigma_mv']:>10.2f} mV"
+                                            for bench in predictions))
+    lines.append("worst corner: " + ", ".join(f"{bench} {prediction['worst_corner']}"
+                                              for bench, prediction in predictions.items()))
+    return "\n".join(lines)
 
 
 def _cap_width(kit, spec, point, finger):

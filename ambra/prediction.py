@@ -81,9 +81,12 @@ def _lookup(tree, path):
 
 
 def predicted_figures(sizes, bench):
+    """The predicted sigma at the Monte Carlo's own corner, which need not be the worst one, and the
+    pair's area-law ratio."""
     path = ("sa_latch", "predictions", bench)
-    return {key: figure(_lookup(sizes, (*path, key)), f"sa_latch.predictions.{bench}.{key}")
-            for key in ("sigma_mv", "area_law_ratio")}
+    sigma, ratio = (*path, "corners", CORNER, "sigma_mv"), (*path, "area_law_ratio")
+    return {"sigma_mv": figure(_lookup(sizes, sigma), ".".join(sigma)),
+            "area_law_ratio": figure(_lookup(sizes, ratio), ".".join(ratio))}
 
 
 def pair_device(sizes, bench):

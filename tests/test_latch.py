@@ -3,8 +3,10 @@ import math
 
 import pytest
 
-from ambra import benches, design, kits, latch, offset_model, views
+from ambra import benches, cli, design, kits, latch, offset_model, spice, views
 from ambra.cli import size as size_design
+
+CORNERS = cli.locked_corner_table(".", "sky130")
 
 
 def test_bisection_reaches_a_tenth_of_a_millivolt():
@@ -41,7 +43,7 @@ def _spec(**latch_changes):
 
 
 @pytest.mark.parametrize("changes, words", [
-    ({"offset_target_mv": 4.21}, "4.2 mV ceiling"),
+    ({"offset_target_mv": 4.201}, "above the 4.2 mV"),
     ({"cross_p_length": 0.49}, "below 0.5 um"),
     ({"pair_fingers": 6}, "multiple of 4"),
     ({"pmos_pair_fingers": 10}, "multiple of 4"),
@@ -49,7 +51,7 @@ def _spec(**latch_changes):
 def test_latch_inputs_past_a_limit_stop(changes, words):
     with pytest.raises(design.DesignError, match=words):
         latch.size(kits.SKY130, _spec(**changes), tables=None, sources={"offset": {"v_cm": 1.3}},
-                   build_dir="unused")
+                   corners=CORNERS, build_dir="unused")
 
 
 def test_partners_mirror_and_unsplit_devices_split_evenly():
@@ -105,7 +107,106 @@ def test_decks_share_one_bisection():
 def test_gain_deck_shifts_every_finger_of_the_device():
     devices = latch.devices_for(kits.SKY130, _spec()["latch"], 1.83, 3.5, 5.26, 5.83)
     source = {"cm_fraction": 0.28, "r_load": 1e4, "r_reference": 6e4, "c_vin": 2e-14, "c_vref": 2e-13}
-    deck = offset_model.gain_deck(kits.SKY130, source, devices, {"MQP": -0.02})
+    deck = offset_model.gain_deck(kits.SKY130, CORNERS["ff_hot"], source, devices, {"pair": ("MQP", -0.02)})
     fingers = devices["MQP"]["nf"]
     assert deck.count("VSHIFTMQP_") == fingers and "VSHIFTMQN" not in deck
-    assert deck.count("XMQP_") == fingers and " nf=1" in deck and f"nf={fingers}" not in deck
+    assert deck.count("XMQP_") == 2 * fingers and " nf=1" in deck and f"nf={fingers}" not in deck
+    assert "X1 VDD 0 VIN1 VREF1 TRACK SAE OUTP1 OUTN1 latch1" in deck and "X2 " not in deck
+
+
+def test_gain_deck_loads_its_own_corner():
+    devices = latch.devices_for(kits.SKY130, _spec()["latch"], 1.83, 3.5, 5.26, 5.83)
+    source = {"cm_fraction": 0.28, "r_load": 1e4, "r_reference": 6e4, "c_vin": 2e-14, "c_vref": 2e-13}
+    decks = {name: offset_model.gain_deck(kits.SKY130, corner, source, devices, latch.TERMS["offset_low"])
+             for name, corner in CORNERS.items()}
+    assert len(set(decks.values())) == len(CORNERS)
+    assert ".lib" not in decks["ff_hot"] and "corners/ff.spice" in decks["ff_hot"]
+    assert ".temp 125" in decks["ff_hot"] and "DC 0.453600" in decks["ff_hot"]
+    assert decks["ff_hot"].count("let plus") == len(latch.TERMS["offset_low"]) + 1
+
+
+# GAINS AND THE WORST CORNER
+
+TERMS = {"pair": ("MIP", 0.02), "cross_n": ("MNP", 0.02)}
+
+
+def _gain_output(offsets):
+    return "\n".join(f"offset[{index}] = {value}" for index, value in enumerate(offsets)) + "\n"
+
+
+def test_gains_are_read_against_the_unshifted_copy():
+    gains = offset_model.read_gains(_gain_output([0.5, 19.5, -13.5]), TERMS)
+    assert gains == pytest.approx({"pair": 0.95, "cross_n": 0.7, "systematic_mv": 0.5})
+
+
+@pytest.mark.parametrize("output", [
+    _gain_output([0.5, 19.5]),
+    _gain_output([0.5, 19.5, -13.5, 2.0]),
+    _gain_output([0.5, 19.5]) + "offset[2] not bracketed\n",
+])
+def test_gain_output_without_every_copy_fails(output):
+    with pytest.raises(spice.SpiceError):
+        offset_model.read_gains(output, TERMS)
+
+
+def _gains(pair=0.95, cross_n=0.7):
+    return {"pair": pair, "other_pair": 0.04, "transfer": 0.005, "cross_n": cross_n, "cross_p": 0.03,
+            "systematic_mv": 0.5}
+
+
+def test_worst_corner_is_the_largest_in_either_order():
+    assert latch.worst_corner({"tt": 3.61, "ff_cold": 3.79}, ["tt", "ff_cold"]) == "ff_cold"
+    assert latch.worst_corner({"ff_cold": 3.79, "tt": 3.61}, ["ff_cold", "tt"]) == "ff_cold"
+    assert latch.worst_corner({"tt": 3.79, "ff_cold": 3.61}, ["tt", "ff_cold"]) == "tt"
+    assert latch.worst_corner({"ff_cold": 3.61, "tt": 3.79}, ["ff_cold", "tt"]) == "tt"
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_prediction_carries_the_worst_corner_at_the_top(first, second):
+    devices = latch.devices_for(kits.SKY130, _spec()["latch"], 1.83, 4.0, 2.0, 7.1)
+    gains = {name: _gains() for name in CORNERS}
+    gains[first] = _gains(cross_n=0.9)
+    gains[second] = _gains(cross_n=0.8)
+    result = latch.corner_predictions(kits.SKY130, devices, gains, latch.TERMS["offset"], CORNERS)
+    assert result["worst_corner"] == first
+    assert result["sigma_mv"] == result["corners"][first]["sigma_mv"] > result["corners"][second]["sigma_mv"]
+    assert result["gains"]["cross_n"] == 0.9 and result["pair"] == "MIP" and result["area_law_ratio"] > 1
+    assert set(result["corners"]) == set(CORNERS)
+
+
+def test_a_missing_corner_fails():
+    devices = latch.devices_for(kits.SKY130, _spec()["latch"], 1.83, 4.0, 2.0, 7.1)
+    gains = {name: _gains() for name in CORNERS if name != "ss_hot"}
+    with pytest.raises(design.DesignError, match="no offset gains at ss_hot"):
+        latch.corner_predictions(kits.SKY130, devices, gains, latch.TERMS["offset"], CORNERS)
+    with pytest.raises(design.DesignError, match="no predicted offset sigma at ff_hot"):
+        latch.worst_corner({"tt": 3.6}, ["tt", "ff_hot"])
+
+
+@pytest.mark.parametrize("key, value", [
+    ("cross_n", None), ("cross_n", "0.7"), ("pair", float("nan")), ("pair", True), ("transfer", -0.1),
+    ("systematic_mv", float("inf")),
+])
+def test_a_garbled_gain_fails(key, value):
+    devices = latch.devices_for(kits.SKY130, _spec()["latch"], 1.83, 4.0, 2.0, 7.1)
+    gains = {name: _gains() for name in CORNERS}
+    if value is None:
+        del gains["ff_cold"][key]
+    else:
+        gains["ff_cold"][key] = value
+    with pytest.raises(design.DesignError, match=f"{key} gain at ff_cold"):
+        latch.corner_predictions(kits.SKY130, devices, gains, latch.TERMS["offset"], CORNERS)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -3.6, float("nan"), "3.6", None])
+def test_a_garbled_sigma_has_no_worst_corner(sigma):
+    with pytest.raises(design.DesignError, match="at ff_cold"):
+        latch.worst_corner({"tt": 3.6, "ff_cold": sigma}, ["tt", "ff_cold"])
+
+
+@pytest.mark.parametrize("text", ["{not json", '{"pair": "0.9"}', '{"pair": 0.9}'])
+def test_a_garbled_cache_is_dropped(tmp_path, text):
+    cache = tmp_path / "gains.json"
+    cache.write_text(text)
+    assert latch._read_cache(cache, TERMS) is None
+    assert not cache.exists()

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ambra import kits, layout
+from ambra import design, kits, latch, layout
 
 SIZES = Path("build/sky130/sizes.json")
 
@@ -139,13 +139,17 @@ def test_logic_device_missing_from_table_is_refused(tmp_path):
 
 
 def test_logic_rows_taller_than_the_latch_are_refused(tmp_path):
-    """PMOS fingers of 1.3 um instead of 1 um make the four row pairs just taller than the latch."""
+    """PMOS fingers of 1.3 um instead of 1 um make the four row pairs just taller than a latch with a
+    7.1 um PMOS pair finger (17.545 um)."""
+    spec = design.load("designs/sky130.toml")["latch"]
+    layout.draw(kits.SKY130, "sa_latch", latch.devices_for(kits.SKY130, spec, 1.83, 4.0, 2.0, 7.1), tmp_path)
     devices = copy.deepcopy(_amplifier_devices())
+    assert layout.draw(kits.SKY130, "sense_logic", devices, tmp_path)["gds"].exists()
     for device in devices.values():
         if device.get("model") == "pfet_01v8" and device["w"] == 1.0:
             device["w"] = 1.3
-    with pytest.raises(layout.LayoutError, match="the rows need"):
-        _draw_logic(tmp_path, devices)
+    with pytest.raises(layout.LayoutError, match=r"the rows need 17\.6\d+ um, more than the latch.s 17\.545 um"):
+        layout.draw(kits.SKY130, "sense_logic", devices, tmp_path)
 
 
 def test_short_capacitor_still_holds_its_gate(tmp_path):

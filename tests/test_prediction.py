@@ -16,8 +16,11 @@ SIZES = {
                        "offset_low": dict(SOURCE, cm_fraction=0.28125, r_reference=68687.5)},
     "sa_latch": {"ports": ["VDD", "VSS", "VIN", "VREF", "TRACK", "SAE", "OUTP", "OUTN"],
                  "devices": {"MIP": PAIR, "MQP": PMOS_PAIR},
-                 "predictions": {"offset": {"sigma_mv": 3.6, "area_law_ratio": 2.2, "pair": "MIP"},
-                                 "offset_low": {"sigma_mv": 4.1, "area_law_ratio": 2.0, "pair": "MQP"}}},
+                 "predictions": {"offset": {"sigma_mv": 3.7, "area_law_ratio": 2.2, "pair": "MIP",
+                                            "worst_corner": "ff_cold",
+                                            "corners": {"tt": {"sigma_mv": 3.6}, "ff_cold": {"sigma_mv": 3.7}}},
+                                 "offset_low": {"sigma_mv": 4.1, "area_law_ratio": 2.0, "pair": "MQP",
+                                                "worst_corner": "tt", "corners": {"tt": {"sigma_mv": 4.1}}}}},
 }
 
 
@@ -103,6 +106,7 @@ def _read_inputs(sizes, bench="offset"):
 
 
 def test_complete_sizes_are_read():
+    # the Monte Carlo runs at tt, so it is judged against the tt prediction and not the worst corner's
     predicted, device, source = _read_inputs(SIZES)
     assert predicted == {"sigma_mv": 3.6, "area_law_ratio": 2.2}
     assert device["nf"] == 4 and source["r_load"] == 27500.0
@@ -111,7 +115,9 @@ def test_complete_sizes_are_read():
 
 
 @pytest.mark.parametrize("path, value", [
-    (("sa_latch", "predictions", "offset", "sigma_mv"), None),
+    (("sa_latch", "predictions", "offset", "corners", "tt", "sigma_mv"), None),
+    (("sa_latch", "predictions", "offset", "corners", "tt"), None),
+    (("sa_latch", "predictions", "offset", "corners", "tt", "sigma_mv"), "3.6"),
     (("sa_latch", "predictions", "offset", "area_law_ratio"), "2.8"),
     (("sa_latch", "predictions", "offset", "pair"), 3),
     (("sa_latch", "predictions", "offset"), None),
@@ -189,7 +195,7 @@ def test_decks_carry_seed_and_mismatch_corner():
 
 def test_check_without_prediction_exits_non_zero(tmp_path, capsys):
     sizes = copy.deepcopy(SIZES)
-    del sizes["sa_latch"]["predictions"]["offset_low"]["sigma_mv"]
+    del sizes["sa_latch"]["predictions"]["offset_low"]["corners"]["tt"]
     (tmp_path / "sky130").mkdir()
     (tmp_path / "sky130" / "sizes.json").write_text(json.dumps(sizes))
     (tmp_path / "sky130" / "prediction.txt").write_text("PREDICTION PASS\n")

@@ -1,17 +1,22 @@
 {%- import "latch_bench.j2" as bench -%}
 * latch offset gain run
 {{ header }}
-.param vcm={vdd*{{ '%.5f' % source.cm_fraction }}} vd0=0
+{% for subcircuit in subcircuits -%}
 {{ subcircuit }}
-{{ bench.source_block(0, source, "{vcm+vd0/2}", "{vcm-vd0/2}") }}
-X0 VDD 0 VIN0 VREF0 TRACK SAE OUTP0 OUTN0 latch0
+{% endfor -%}
 VDD VDD 0 {vdd}
 {{ bench.strobe(timing) }}
+{%- for i in range(count) %}
+{{ bench.source_block(i, source, "DC %.6f" % v_cm, "DC %.6f" % v_cm) }}
+X{{ i }} VDD 0 VIN{{ i }} VREF{{ i }} TRACK SAE OUTP{{ i }} OUTN{{ i }} latch{{ i }}
+{%- endfor %}
 .control
-{%- call(i) bench.bisect(1, search, timing, outputs) %}
-  let value = vdiff[{{ i }}]
-  alterparam vd{{ i }} = $&value
-  reset
+{#- copy 0 is the unshifted latch, and every other copy carries one threshold shift #}
+{%- call(i) bench.bisect(count, search, timing, outputs) %}
+  let plus = {{ '%.6f' % v_cm }} + vdiff[{{ i }}] / 2
+  let minus = {{ '%.6f' % v_cm }} - vdiff[{{ i }}] / 2
+  alter vsp{{ i }} dc = $&plus
+  alter vsn{{ i }} dc = $&minus
 {%- endcall %}
 {% include "offset_report.j2" %}
 .endc

@@ -539,6 +539,9 @@ proc via3_shapes {x y} {
 proc route_shapes {name x} {
     variable ends
     variable via1_half
+    variable via2_half
+    variable m1_pad_y
+    variable mmetal_spacing
     variable m3_half
     variable via3_pad_half
     variable m4_half
@@ -558,6 +561,8 @@ proc route_shapes {name x} {
         lappend shapes [list mcon {*}[pad_rect $x $to $half $half]] {*}[via1_shapes $x $to]
     }
     set jog [expr {abs($y_pin - $to) >= 0.001}]
+    # two via2 pads nearer than the metal2 spacing leave a notch, so a near pin's short jog stays in metal2
+    set short [expr {$near && $jog && abs($y_pin - $to) < 2 * $via2_half + $mmetal_spacing}]
     if {$near && $kind eq "track" && !$jog} {
         set x $from
     } elseif {$x eq ""} {
@@ -568,14 +573,17 @@ proc route_shapes {name x} {
         set start [expr {$layer eq "m1" ? $lx0 + $via1_half : $lx0}]
         if {$layer eq "m1"} {lappend shapes {*}[via1_shapes $start $y_pin]}
         lappend shapes [list m2 {*}[wire_rect $start $x $y_pin]]
-        if {$jog} {lappend shapes {*}[via2_shapes $x $y_pin]}
+        if {$jog && !$short} {lappend shapes {*}[via2_shapes $x $y_pin]}
     } else {
         lappend shapes {*}[far_stack $lx0 $lx1 $y_pin $layer]
         set start [far_via_x $lx0]
         lappend shapes [list m4 [expr {min($start, $x) - $m4_half}] [expr {$y_pin - $m4_half}] [expr {max($start, $x) + $m4_half}] [expr {$y_pin + $m4_half}]]
         lappend shapes {*}[via3_shapes $x $y_pin]
     }
-    if {$jog} {
+    if {$short} {
+        lappend shapes [list m2 [expr {$x - $m1_pad_y}] [expr {min($y_pin, $to) - $via1_half}] \
+                            [expr {$x + $m1_pad_y}] [expr {max($y_pin, $to) + $via1_half}]]
+    } elseif {$jog} {
         set half_length [expr {max(abs($y_pin - $to) / 2.0 + $m3_half, $via3_pad_half)}]
         lappend shapes [list m3 {*}[pad_rect $x [expr {($y_pin + $to) / 2.0}] $m3_half $half_length]]
         lappend shapes {*}[via2_shapes $x $to]
