@@ -5,7 +5,8 @@ This table keeps the findings R1 to R15 of the design review of the architecture
 plan (revision 1), the cases C1 to C4 of a second review of the plan, the
 findings R16 to R20 of the review of revision 3, the findings F1 to F6 that
 came up while sa_latch was built, F7 to F14 from sense_amp and the read
-benches, and F15 to F21 from the layouts of sense_amp and bitline16. Each row gives the
+benches, F15 to F21 from the layouts of sense_amp and bitline16, and F22 to
+F24 from sizing the latch at every corner. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it now. Where the part is not built yet, the row says so, and the
 item stands in ``signoff/pending``.
@@ -123,8 +124,9 @@ Review of the plan
        pfet_01v8 5.856 mV um, pfet_01v8_lvt 10.89 mV um with no geometry
        factor on the mismatch term). The kit's mismatch term does not change
        with the bin, and the geometry factor is taken per finger (F1). The
-       cross-coupled PMOS is 4 um at L = 0.5 um, and a design target above
-       4.2 mV is refused.
+       cross-coupled PMOS is 4 um at L = 0.5 um. The gains are taken at
+       every locked corner, each pair is sized for the target at its bench's
+       worst corner, and a design target above 4.2 mV is refused (F22).
      - ``tests/test_latch.py``, ``tests/test_prediction.py`` (the Pelgrom
        hand calculation against a pair Monte Carlo for nfet_01v8 and
        pfet_01v8_lvt), both offset rows after extraction and
@@ -215,8 +217,9 @@ Second review of the plan
        six sigma of the read path's offset plus the latch's systematic
        offset, and refuses a tap below it. The read path's sigma adds the
        clamp's threshold, which RL sees through the follower's degeneration
-       (1.6 to 2.0 mV), to the latch's 4.1 mV. At tap 25 the worst corner is
-       ss_cold with 28.3 mV against 27.1 mV (``make size``). The two-read
+       (1.6 to 2.0 mV), to the latch's 4.1 mV at its worst corner. At tap 25
+       the worst corner is ss_cold with 28.3 mV against 27.0 mV (``make
+       size`` on commit 712373b). The two-read
        bench reads the R_ON and R_OFF rows with mismatch at every corner.
      - ``tests/test_sense.py`` (a margin just past the need, the worst corner
        in both orders, missing and garbled rows); row ``pattern_mc``, 0 wrong
@@ -327,20 +330,23 @@ Review of revision 3
      - The area targets left nothing for wiring, and the stretch target was
        applied on paper.
      - high
-     - Each pair is sized for the 4.2 mV target on its own, and the stretch
-       target is not used. The latch's gate area is 77 um2. The drawn
-       sa_latch is 281.2 um2 against its 280 um2 share, printed as the
-       project's stretch row ``sa_latch_area``; it was 274.8 um2 before the
-       sampling capacitors shrank and the PMOS pair grew from 45.0 um to
-       56.8 um (F8). The
+     - Each pair is sized for the 4.2 mV target at its own bench's worst
+       corner, and the stretch target is not used. The latch's gate area is
+       79 um2, and the drawn sa_latch is 283.5 um2 against its 280 um2
+       share (``signoff run signoff/sense_sky130.toml --only drc,lvs,pex`` on
+       commit 712373b), printed as the project's stretch row
+       ``sa_latch_area``. Sized at tt it was 281.2 um2 with 77 um2 of gate,
+       and 274.8 um2 before the sampling capacitors shrank and the PMOS pair
+       grew from 45.0 um to 56.8 um (F8). The
        first row layout came to 280.4 um2 because the VSS strip's implant
        stood out past the n-well edge, and the old one-row cell was
        1588 um2.
      - Stretch row ``sa_latch_area`` in every sign-off run, and the binding
-       row ``area``: the drawn sense_amp is 550.8 um2 against 600 um2, with
-       sense_logic at 120.5 um2 and the read path and resistors in a strip of
-       8.2 um, so the 500 um2 target is missed by 51 um2 (CI run of commit
-       24b2d9c, ``ambra:cell:sense_amp``).
+       row ``area``: the drawn sense_amp is 555.2 um2 against 600 um2, with
+       sense_logic at 121.5 um2 and the read path and resistors in a strip of
+       8.2 um, so the 500 um2 target is missed by 55 um2 (same run of commit
+       712373b, ``ambra:cell:sense_amp``). It was 550.8 um2 in the CI run of
+       commit 24b2d9c.
    * - R19
      - A read sample costs at least 14 s, and the read rows at every corner
        would take CI past 60 minutes on 2 cores.
@@ -478,13 +484,12 @@ complementary latch.
      - The transfer devices are 4 um at L = 1 um (4 um at L = 0.5 um
        before), which lowers their mismatch and raises their threshold. The
        same probe now gives 4.03 to 4.21 mV over the five corners, ff_hot
-       the worst. The sizing still predicts at tt only, so a corner whose
-       gains differ this much is found by the offset rows, not by the
-       sizing. The gain deck now draws every finger as its own device: a
+       the worst. The sizing now takes the gains at every corner (F22). The
+       gain deck draws every finger as its own device: a
        two-finger 8 um transfer device at L = 0.5 um hit a model bin whose
        Pclm is negative at tt.
-     - Row ``offset_sigma_low`` at all five corners. Predicting at every
-       corner is open (``ambra:usecase:sizing_sky130``).
+     - Row ``offset_sigma_low`` at all five corners, and the sizing's
+       prediction at every corner (F22).
 
 
 Findings while building sense_amp
@@ -735,3 +740,129 @@ edited decks are not kept.
        first read of the checkerboard, and the lowest R_OFF V_IN falls on
        rows 3 to 9 late in the inverse pass.
      - Rows ``window_mc`` and ``pattern_mc``.
+
+Findings while sizing the latch at every corner
+-----------------------------------------------
+
+F22 to F24 came up when the offset gains moved from tt to every locked corner.
+Figures of the design as it stands are from commit 712373b: ``make size``,
+``signoff run signoff/sense_sky130.toml --only drc,lvs,pex`` and ``signoff sim
+signoff/sense_sky130.toml BENCH --corner CORNER --samples 40`` on the extracted
+sa_latch, all pinned to three processors. F24 quotes the branch latch-3v8
+(commit 63ea909) and probes on uncommitted states, as named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F22
+     - The sizing took its gains at tt, so it predicted 4.14 mV where the
+       offset row read 4.29 mV at ff_cold (CI run of commit d4a5a86). Gains
+       taken at every corner at the sizes of commit c4d9a4d give 3.59 to
+       4.28 mV at the read window's common mode and 3.67 to 4.08 mV in the
+       PMOS-only range, ff_cold the worst of both (probe with the gain deck
+       of commit 712373b).
+     - medium
+     - Built. Each corner's gain deck loads that corner's model files
+       directly (``spice.corner_header``), and one ngspice run bisects the
+       unshifted latch and one copy per threshold shift together, so a
+       sizing pass makes one run per bench and corner, ten in all, no more
+       at a time than the processors. Each deck is cached under its own
+       text. Each pair is sized for the target at its bench's worst corner.
+       Half-way steps alone swung between sizes, because each pair's width
+       moves the other bench's gains: PMOS fingers of 13.4 um instead of
+       6.7 um raised the cross-coupled NMOS gain from about 0.7 to 1.1, and
+       NMOS fingers of 13.4 um instead of 3.4 um took the PMOS pair's own gain
+       at ff_hot from 0.79 to 0.01 (probe). A pass
+       therefore also changes a finger by at most 25%, and the sizing stops
+       once the target is met and no size moves by more than 2%. The NMOS
+       pair is 8.24 um and the PMOS pair 57.92 um. The sizing makes 50 gain
+       runs in 3 min 32 s with the gm/ID tables cached (36 runs in
+       1 min 42 s at tt only, commit c4d9a4d), and takes 7.0 s with the gains
+       cached too. The wider pairs raise C_IN at tt from 59 to 61 fF, and on
+       the extracted layouts the worst t_valid goes from 17.7 to 18.9 ns
+       (ss_hot, two-read bench) and the read energy from 2.43 to 2.47 pJ
+       (``signoff run`` on commit 712373b against the CI run of commit
+       24b2d9c).
+     - ``tests/test_latch.py`` (the worst corner in both orders, a target
+       just past the limit, a missing corner, garbled gains and sigmas, a
+       garbled cache); rows ``offset_sigma`` and ``offset_sigma_low``. The
+       figures are in the table below. In the same run the quarter-width
+       faults read 9.13 mV (NMOS, ff_cold) and 6.49 mV (PMOS, ss_hot).
+   * - F23
+     - With the wider NMOS pair the logic block's END pin came 0.335 um below
+       the reach of RD's head. The route jogged there through two via2 whose
+       pads were 0.055 um apart, which broke m2.2 and via2.2 in sense_amp,
+       and the route check does not compare a net with itself.
+     - medium
+     - A near pin's jog shorter than two via2 pads and the metal2 spacing
+       stays in metal2, as wide as the via1 pad.
+     - Check ``drc`` of sense_amp.
+   * - F24
+     - With the target at 3.8 mV at the worst corner (commit 63ea909 on the
+       branch latch-3v8) the sizing refuses the design: enable to valid
+       output comes to 16.3 ns at ss_hot against its own 16 ns budget. The
+       pairs come to 11.24 um (NMOS) and 69.84 um (PMOS), and C_IN grows to
+       72 fF. From 59.5 fF at the sizes of commit c4d9a4d, the PMOS pair adds
+       8.0 fF and the NMOS pair 4.5 fF (the sizing's AC deck at tt, probe).
+       A probe with the budget at 17 ns in a copy of the design file drew
+       sa_latch at 331.4 um2 (16.91 x 19.60 um) and sense_amp at 645.7 um2,
+       above the 600 um2 row, with drc errors in both cells and an lvs short
+       from VDD to DONE in sense_amp. Its extracted latch read 2.81 to
+       3.56 mV and 2.78 to 3.27 mV over the five corners against 2.98 to
+       3.77 mV and 3.16 to 3.78 mV predicted.
+     - high
+     - Not fixed; the target stays at 4.2 mV at the worst corner. A longer
+       cross-coupled NMOS does not help, because its gain rises faster than
+       its mismatch falls: at 3.0 um NMOS and 8.5 um PMOS fingers the offset
+       bench's worst corner (ff_cold) goes from 3.64 mV at L = 0.5 um to
+       3.90 mV at 0.75 um and 4.35 mV at 1 um (gain 0.72, 1.01 and 1.28,
+       probe). The PMOS pair is what sets the height: each um of its finger
+       adds about 1 um to the band, and twelve fingers draw a latch 21.15 um
+       wide and 16.69 um tall, shorter than the logic rows (16.71 um), so the
+       band would stay near 610 um2 (estimate). The transfer devices at 3.8 mV
+       need L = 1.5 um: at L = 1 um the sizing still predicted 4.00 mV at
+       ff_hot after ten passes, of which the transfer term is 3.59 mV.
+     - ``ambra:usecase:sizing_sky130`` in ``signoff/pending``.
+
+The offset sigma of the design at commit 712373b, predicted by ``make size`` and
+measured on the extracted latch with 40 samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset, predicted
+     - offset, measured
+     - offset_low, predicted
+     - offset_low, measured
+   * - tt
+     - 4.02 mV
+     - 3.66 mV
+     - 4.04 mV
+     - 3.23 mV
+   * - ss_hot
+     - 3.65 mV
+     - 3.57 mV
+     - 4.04 mV
+     - 3.15 mV
+   * - ff_cold
+     - 4.09 mV
+     - 3.86 mV
+     - 4.09 mV
+     - 3.24 mV
+   * - ss_cold
+     - 3.38 mV
+     - 3.27 mV
+     - 3.65 mV
+     - 3.22 mV
+   * - ff_hot
+     - 3.93 mV
+     - 3.73 mV
+     - 4.10 mV
+     - 3.17 mV

@@ -26,6 +26,8 @@ On a fresh machine, from the repository root:
 | trim margin | distance of the trim tap to V_IN(R_ON) below it and V_IN(R_OFF) above it |
 | 6 sigma+mean | six sigma of the read path's offset plus the latch's systematic offset, which the margin must exceed |
 
+It ends with the latch's predicted offset sigma for both offset benches at every corner and names the worst corner of each. The offset gains behind the prediction come from a threshold-perturbation run at that corner, and each input pair is sized for the design's offset target at the worst corner of its own bench. The gains are cached under build/sky130/gains, keyed on the text of each deck.
+
 ## Tools
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Python 3.11 with venv, and the kits under $PDK_ROOT. It also needs `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
@@ -106,15 +108,15 @@ The check prints one line per item and pair and ends with LAYOUT RULES PASS, or 
 
 ## Status
 
-sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column (CI run of commit 24b2d9c).
+sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. The figures are from `signoff run signoff/sense_sky130.toml` on commit 712373b, pinned to three processors, after the latch was sized at its worst corner (review finding F22).
 
 | row | figure | limit |
 |---|---|---|
-| area of sense_amp | 550.8 um2 (sa_latch 281.2, sense_logic 120.5 um2 of it) | 600 um2 |
-| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 470.4 / 249.2 / 248.8 mV at least | 150 mV |
-| t_valid, same three | 13.7 / 17.2 / 17.7 ns at most | 20 ns |
-| energy at tt | 2.43 pJ (missed) | 2 pJ |
+| area of sense_amp | 555.2 um2 (sa_latch 283.5, sense_logic 121.5 um2 of it) | 600 um2 |
+| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 471.1 / 250.2 / 246.9 mV at least | 150 mV |
+| t_valid, same three | 14.7 / 18.1 / 18.9 ns at most | 20 ns |
+| energy at tt | 2.47 pJ (missed) | 2 pJ |
 | pattern and pattern_mc | 0 wrong reads | 0 |
-| offset sigma at the trim tap / in the PMOS-only range, 40 samples at each corner | 3.77 to 4.29 / 3.18 to 3.69 mV | 5 mV |
+| offset sigma at the trim tap / in the PMOS-only range, 40 samples at each corner | 3.27 to 3.86 / 3.15 to 3.24 mV | 5 mV |
 
 The read energy misses its row after extraction, because the wiring adds 0.64 pJ to the 1.79 pJ that the same netlist draws without it (review finding F15). The amplifier meets its area row but not the 500 um2 target. The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt and open_guard_ring are caught in the same sign-off run. signoff cannot extract the bridged column of bitline_wordline_bridge, so that fault stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.

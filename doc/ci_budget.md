@@ -42,6 +42,12 @@ The 2-core run of commit 24b2d9c took 45 min 36 s, inside the 60-minute budget w
 
 A further mismatch row on the two-read bench at five corners adds about 6 minutes on 2 cores, and one on the offset bench about as much. A read sample now costs 7 offset samples. If the self-test rows do not fit in the 14 minutes left, the read bench can drop its wake-up ramp to a bench of its own, which is about a third of its simulated steps, before any row is touched.
 
+## Sizing runs
+
+The sizing takes the latch's offset gains at every locked corner. A sizing pass runs one gain deck per offset bench and corner, ten in all, and each deck holds the unshifted latch and one copy per threshold shift. On commit 712373b, pinned to three processors with the gm/ID tables cached, `make size` made 50 gain runs in five passes and took 3 min 32 s (8 min 0 s of processor time). At tt only, commit c4d9a4d made 36 runs in 1 min 42 s (4 min 45 s). With the gains cached as well `make size` takes 7.0 s.
+
+A fault's build gets a copy of the build folder with its gain cache, so only dropped_sqrt, whose patch changes the sizing, runs the gains again (50 runs in 3 min 16 s on three processors). The two sizings add about 6.5 min of processor time to a CI run, which projects to about 3.5 min on two cores and leaves about 10 of the 14 minutes to spare.
+
 ## Hazard found while measuring
 
 ngspice ignores OMP_NUM_THREADS, and with two runs on two processors the idle OpenMP thread of each run spun away the processor that the other needed. Every run that AMBRA starts writes `set num_threads=1` into the run folder's .spiceinit, and no more runs are started at a time than the processors that the process may use. signoff already sets one thread in its own .spiceinit.
