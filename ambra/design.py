@@ -1,3 +1,4 @@
+import math
 import tomllib
 from pathlib import Path
 
@@ -19,6 +20,11 @@ def load(path):
         if section not in design:
             raise DesignError(f"design file {path} has no [{section}] section")
     return design
+
+
+def is_number(value):
+    """A finite int or float, and not a bool."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def require(condition, message):

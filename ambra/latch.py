@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from . import offset_model
-from .design import DesignError, require
+from .design import DesignError, is_number, require
 
 # a 40-sample sigma scatters by about 11%, so 4.2 mV at the worst locked corner keeps the estimate
 # under the 5 mV limit
@@ -117,7 +117,7 @@ def check_gains(gains, terms, corner):
     require(isinstance(gains, dict), f"the offset gains at {corner} are not a table: {gains!r}")
     for key in (*terms, "systematic_mv"):
         value = gains.get(key)
-        require(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value),
+        require(is_number(value),
                 f"the {key} gain at {corner} is not a number: {value!r}")
         require(key == "systematic_mv" or value >= 0, f"the {key} gain at {corner} is negative: {value!r}")
 
@@ -164,7 +164,7 @@ def worst_corner(sigmas, corners):
     for name in corners:
         require(name in sigmas, f"no predicted offset sigma at {name}")
         value = sigmas[name]
-        require(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        require(is_number(value)
                 and value > 0, f"the predicted offset sigma at {name} is not a positive number: {value!r}")
     return max(sorted(corners), key=lambda name: sigmas[name])
 

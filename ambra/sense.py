@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import spice
 from .benches import STROBE
-from .design import require
+from .design import is_number, require
 from .offset_model import pair_sigma_mv
 from .readpath import vgs_at_density
 from .views import TEMPLATES
@@ -479,7 +479,7 @@ def require_trim_margin(rows, tap):
     for corner, row in rows.items():
         for key in ("margin_mv", "needed_mv"):
             value = row.get(key)
-            require(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value),
+            require(is_number(value),
                     f"the trim {key} at {corner} is not a number: {value!r}")
     worst = min(sorted(rows), key=lambda corner: rows[corner]["margin_mv"] - rows[corner]["needed_mv"])
     row = rows[worst]
@@ -525,7 +525,7 @@ def kick_shortfalls(kicks, pairs, margin):
         require(corner in pairs, f"no pair range at {corner}")
         for key in ("held", "kick_down", "kick_up"):
             value = kick.get(key)
-            require(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value),
+            require(is_number(value),
                     f"the kickback figure {key} of {bench} at {corner} is not a number: {value!r}")
         if bench == "offset":
             result[(bench, corner)] = pairs[corner]["nmos_from"] + margin - (kick["held"] - kick["kick_down"])
