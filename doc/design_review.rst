@@ -5,8 +5,10 @@ This table keeps the findings R1 to R15 of the design review of the architecture
 plan (revision 1), the cases C1 to C4 of a second review of the plan, the
 findings R16 to R20 of the review of revision 3, the findings F1 to F6 that
 came up while sa_latch was built, F7 to F14 from sense_amp and the read
-benches, F15 to F21 from the layouts of sense_amp and bitline16, and F22 to
-F24 from sizing the latch at every corner. Each row gives the
+benches, F15 to F21 from the layouts of sense_amp and bitline16, F22 to
+F24 from sizing the latch at every corner, the findings R21 to R25 of the
+review of revision 4, and F25 and F26 from the work on the read energy. Each
+row gives the
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it now. Where the part is not built yet, the row says so, and the
 item stands in ``signoff/pending``.
@@ -652,20 +654,31 @@ edited decks are not kept.
        tail alone carries 35 fF), and about 0.3 pJ from the logic and the
        nets between the blocks.
      - high
-     - Not fixed. The sizing's energy equation has no wiring term, and its
-       prediction (1.83 pJ) already missed the 25% margin. The levers, in
-       the order of their yield: the ladder's total resistance (640 kOhm
-       would save 0.15 pJ but slows VREF and VCLAMP), the SAE delay sized
-       with the extracted load on ND (0.18 pJ at most, less the part that
-       V_IN settling needs once its own wiring is counted), the crossings
-       between sense_logic and sa_latch (SAE, TRACK, OUTP, OUTN and RUNB
-       carry 53 fF and cross the logic block in metal4), and the PMOS pair's
-       width. None reaches 2 pJ alone. One was tried on an uncommitted copy
-       of commit 24b2d9c: with 10 fF on ND in the sizing's delay deck, RD
-       came to 58.09 um and the read energy on the extracted layouts to
-       2.25 pJ at tt, but the windows fell by 1.4 to 7.7 mV (most at ff_cold),
-       so V_IN was no longer settled to the sizing's 2 mV and the change was
-       not kept (F16).
+     - Partly fixed. ``make allowances`` writes the wiring of every net of the
+       extracted sense_amp to designs/sky130.wiring.toml, and the sizing puts
+       it on C_IN, on the SAE delay deck and into the energy equation, where
+       the latch's strobe deck carries its own wiring. The equation predicts
+       2.32 pJ against 2.323 pJ measured (``make check-energy``, CI run of
+       commit b789531). The ladder stand-in went from 320 to 650 kOhm. The
+       split per part at tt from ``make energy-split``, before (commit
+       c4d9a4d) and after (commit b789531), in pJ:
+
+       ================== ======= =======
+       part               before  after
+       ================== ======= =======
+       cell and clamp     0.795   0.838
+       SAE delay          0.360   0.364
+       latch              0.570   0.584
+       logic and buffers  0.335   0.336
+       ladder             0.305   0.150
+       wells and wiring   0.066   0.051
+       total              2.431   2.323
+       ================== ======= =======
+
+       The cell and latch parts grew with the pairs sized at their worst
+       corner (F22). The crossings in metal4 carry 46.9 fF, or 0.152 pJ,
+       inside the parts above. The row is still missed; F26 gives the split
+       by device and the levers that were tried.
      - Row ``energy``, open in ``signoff/pending`` with this figure.
    * - F16
      - The SAE delay grew from 9.4 to 12.1 ns at tt after extraction, and
@@ -674,14 +687,14 @@ edited decks are not kept.
        each of RD's six joints about 0.9 fF, against about 30 fF that the
        sizing's delay deck sees.
      - medium
-     - Left for now. The rows hold with 2.3 ns to spare, and V_IN's own
-       wiring (7.7 fF on VIN and 17.7 fF on each sampled input) slows its
-       settling in the same direction, so a delay sized with ND's wiring
-       alone would open the switches early, as the trial in F15 showed. With
-       both allowances from this extraction (25 fF on V_IN and 10 fF on ND)
-       the sizing refuses the design, because enable to valid output comes to
-       18.5 ns at ss_hot against its own 16 ns budget, so RL and C_IN must be
-       balanced again before the delay can shrink. RD drawn in seven segments has the same delay as one
+     - Built. The delay deck carries the extracted wiring of its nets, with
+       half of the wiring of RD's joints on ND, and C_IN carries the wiring
+       of VIN and the sampled input. The settling budget went from 16 to
+       19.5 ns, because with both allowances the sizing's enable to valid
+       output comes to 19.1 ns at ss_hot. On the extracted cells it reads
+       18.15 ns (ss_hot) and 18.84 ns on the two-read bench with mismatch
+       (CI run of commit b789531), so the sizing is 1 to 2 ns pessimistic.
+       RD drawn in seven segments has the same delay as one
        device of the same length in a bench of RD alone with 40 fF (17.1 and
        17.2 ns to half VDD), so the segments are not the cause.
      - Rows ``t_valid``, ``t_valid_corners`` and ``t_valid_mc``.
@@ -866,3 +879,142 @@ measured on the extracted latch with 40 samples at each corner:
      - 3.73 mV
      - 4.10 mV
      - 3.17 mV
+
+Review of revision 4
+--------------------
+
+R21 to R25 come from the review of plan revision 4, made after the amplifier was
+signed off. Figures of the design as it stands are from the CI run of commit
+b789531 (``signoff run signoff/sense_sky130.toml`` on a clean clone) and from its
+``make size``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R21
+     - With VCLAMP a fixed fraction of VDD, the read voltage carries the
+       supply spread and the whole V_GS spread of the clamp. On SG13G2 no
+       load meets the window at every corner.
+     - high
+     - Not built. The read benches still hold VCLAMP at the ladder tap of
+       the stand-in (1.069 V at tt). On SKY130 the window holds at every
+       corner (249.8 mV at ss_cold), but the R_ON current runs from 19.7 uA
+       at ss_cold to 31.9 uA at tt and 41.1 uA at ff_cold (``make size``),
+       and the read energy at tt follows the current at tt (F26).
+     - ``ambra:cell:ref_ladder`` in ``signoff/pending``.
+   * - R22
+     - AMBRA's own decks load the kit with ``.lib``, 3.6 s a process on
+       SKY130.
+     - high
+     - Built for the sizing's gain, delay, strobe and window decks, which
+       include the corner's model files through ``spice.corner_header``.
+       The gm/ID sweep still loads the kit with ``.lib``; it runs only when
+       the model files' digest changes.
+     - doc/ci_budget.md, sizing runs.
+   * - R23
+     - V_REF settles to 2 mV in 80 to 127 ns at ss_hot through a 648 kOhm
+       ladder, slower than a single pole says.
+     - high
+     - Not built, since the ladder is not drawn. The read benches' stand-in
+       has 200 fF on V_REF behind the tap's Thevenin resistance and a 4 kOhm
+       switch, and holds its tap for the whole run.
+     - ``ambra:cell:ref_ladder`` in ``signoff/pending``.
+   * - R24
+     - A short across segment 16 was listed as a self-test miss, but its
+       error is at least 1.016 steps at zero offset, so the row fails.
+     - medium
+     - Not built. Segment 16 gets an lvs entry and a bist_error entry, as
+       segment 4 does.
+     - ``ambra:fault:shorted_ladder_16`` in ``signoff/pending``.
+   * - R25
+     - A 40-sample sigma scatters by about 11%, so a latch sized for
+       4.2 mV fails a fixed-seed offset row with a probability near 20%.
+     - medium
+     - Partly built. The gains are taken at every corner (F22) and each pair
+       is sized for 4.2 mV at its worst corner. At 3.8 mV the sizing
+       refuses the design on its timing budget, and a probe drew sense_amp
+       above the area row (F24). The built latch reads 3.86 mV (offset) and
+       3.24 mV (offset_low), both at ff_cold, against 4.09 and 4.10 mV
+       predicted.
+     - Rows ``offset_sigma`` and ``offset_sigma_low``; ``make
+       check-prediction``; ``ambra:usecase:sizing_sky130`` in
+       ``signoff/pending``.
+
+Findings while working on the read energy
+-----------------------------------------
+
+F25 and F26 came from probes on the extracted benches of the CI run of commit
+b789531: the read decks of each corner from ``signoff run`` and the tt deck of
+``make energy-split``, copied and edited, one ngspice thread each. The edited
+decks are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F25
+     - V_IN has not settled to the sizing's 2 mV when TRACK falls. In the
+       R_ON read, 0.3 ns before TRACK falls, the sampled input is 12.1 (tt),
+       4.1 (ss_hot), 16.7 (ff_cold), 6.8 (ss_cold) and 8.0 mV (ff_hot) above
+       the value that it reaches when ND is tied to VSS and the latch goes
+       on tracking. There it comes within 2 mV 15.1 to 18.3 ns after EN,
+       against TRACK at 10.1 to 16.5 ns. The sizing's settling is one pole
+       of RL and C_IN. The slow part comes from the PMOS pair, whose tail
+       floats while the latch tracks. PTAIL rests at 1.51 V after the
+       previous decision and falls to 1.26 V during the read at tt as the
+       pair conducts weakly into FN and FP, so the gate charge on V_IN keeps
+       moving for about 5 ns.
+     - medium
+     - Not fixed. The error lowers the R_ON margin only, and the rows are
+       measured at the sampling instant, so the windows (248.1 mV at worst)
+       and the patterns hold. Holding PTAIL low while the latch tracks would
+       stop the drift, but PTAIL would then swing the full supply at every
+       decision, about 0.3 pJ at its present capacitance (estimate from
+       MPTAIL's charge).
+     - Rows ``window_corners`` and ``window_mc``;
+       ``ambra:usecase:sizing_sky130`` in ``signoff/pending``.
+   * - F26
+     - The read energy at tt stays at 2.32 pJ against the 2 pJ row and the
+       1.8 pJ budget. By device, at tt in the largest read: MPEN
+       0.666 pJ (the cell current until DONE), MPRE 0.174 pJ (V_IN, LT and
+       CS back to their rest after the read), the latch's resets of OP, DN
+       and DP 0.141, 0.124 and 0.077 pJ, MPTAIL 0.096 pJ, the SAE driver
+       0.114 pJ, the END driver into RD and ND 0.088 pJ, the TRACK driver
+       0.086 pJ and RUNB 0.081 pJ. The rest is spread over the other
+       devices, none above 0.063 pJ.
+     - high
+     - Not met. The cell part is VDD times the R_ON current times the time
+       to DONE (1.8 V, 31.9 uA and 14.6 ns give 0.84 pJ). RL is set by the
+       window at ss_cold, and V_IN's settling takes the same number of
+       RL C_IN time constants at every corner, so the cell part at tt scales
+       with the current at tt, which the fixed VCLAMP fraction leaves 1.6
+       times that at ss_cold (R21). The latch's resets charge nodes whose
+       devices the offset sets (F24). Attempts, each on the extracted bench
+       at tt:
+
+       - The ladder at 650 kOhm: 0.15 pJ saved, built.
+       - Every logic width halved: 0.02 pJ saved (probe), not kept.
+       - MPEN held on after DONE: 0.02 pJ saved (probe). V_IN falls to
+         0.46 V after DONE because it shares charge with CS through MCL,
+         and a probe that turns MEN off before MPEN (one inverter from RUN
+         to MPEN's gate) drew 2.328 pJ against 2.326 pJ, because that charge
+         would otherwise be drawn by the next read's cell current.
+       - An earlier TRACK at tt: the sizing leaves 1.1 ns between the
+         settling and TRACK at tt, worth 0.06 pJ at most, and F25 shows that
+         the sampled input is already short of 2 mV there.
+
+       The replica-biased clamp is the lever left that is large enough: with
+       the R_ON current at tt near that of ss_cold the cell part would fall
+       by about a third (estimate).
+     - Row ``energy``, open in ``signoff/pending``.

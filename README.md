@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 | `make build` | makes the venv, sizes the default SKY130 design, and writes its schematics, symbol, bench, netlists and layout under build/sky130/ |
 | `make test` | makes the venv and runs the tests with pytest |
 
-`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `make check-layout` runs the layout rule check on the drawn latch and amplifier. `make energy-split` splits the read energy at tt by block on the extracted bench (below). `bash .ci/run` builds, checks the layout, signs off and tests as CI does, and doc/ci_budget.md gives the time of each step.
+`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `make check-layout` runs the layout rule check on the drawn latch and amplifier. `make energy-split` splits the read energy at tt by block on the extracted bench (below), and `make check-energy` holds the sizing's predicted read energy within 10% of the figure of the last sign-off run. `make allowances` extracts the drawn sense_amp and writes the wiring capacitance of each net to designs/sky130.wiring.toml, which the sizing adds to C_IN, to the SAE delay deck and to the energy equation. That file is generated and committed, so it is remade after a layout change. `bash .ci/run` builds, checks the layout, signs off, checks the energy prediction and tests as CI does, and doc/ci_budget.md gives the time of each step.
 
 `make size` prints, for every locked corner, the V_IN range of the self-test cells (R_ON * exp(-0.9) to R_OFF * exp(0.9)) beside the common modes where each input pair decides, and stops when the cells reach a band that neither pair covers with the design's range margin. It then prints the amplifier's timing and trim margin at every corner and the read energy at tt:
 
@@ -50,7 +50,7 @@ sense_amp is the amplifier without the ladder. While EN is low, MPRE holds V_IN 
 
 bitline16 holds 16 nfet_01v8 select devices with their drains on BL_COL, gates on WL0 to WL15 and sources on C0 to C15.
 
-The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell with MPEN's drop counted, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The read energy at tt comes from the energy equation.
+The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell with MPEN's drop counted, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The read energy at tt comes from the energy equation, which sums the cell current until DONE, the ladder's current, the latch's strobe deck with its wiring, the delay capacitor, the logic's gate capacitance and the switched wiring of the allowances. The design is held to 1.8 pJ, 10% below the row. The ladder's total resistance is the smallest multiple of 10 kOhm that keeps VDD^2 * 30 ns / R_LAD within the ladder's share of 0.15 pJ, 650 kOhm at 1.8 V, and `make size` prints it.
 
 ## Benches
 
@@ -63,7 +63,7 @@ Every bench is a jinja2 template in ambra/templates/ and becomes an xschem testb
 | read | sense_amp and bitline16, 16 cells | window_mv, t_valid_ns, energy_pj, errors, idle_ua, wake_ns |
 | read_mc | sense_amp and bitline16, two rows | window_mv, t_valid_ns, errors |
 
-latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The read benches stand in for the ladder with a divider of its planned resistance (320 kOhm) and taps at the clamp and trim codes, a 4 kOhm tap switch, 200 fF on V_REF and 2 pF on VCLAMP. The divider hangs from the same VDD source as the amplifier, so its current is counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
+latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The read benches stand in for the ladder with a divider of the sized R_LAD (650 kOhm) and taps at the clamp and trim codes, a 4 kOhm tap switch, 200 fF on V_REF and 2 pF on VCLAMP. The divider hangs from the same VDD source as the amplifier, so its current is counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
 
 The read bench first ramps VDD from zero in 100 ns and reads rows 0 and 1 in turn every 150 ns; wake_ns is the time from VDD at 90% to the first read of the last unbroken run of right reads. It then reads the checkerboard (R_OFF on even rows) from row 0 up and its inverse from row 15 down, after a preset read of row 1, so that every read changes OUT. Each cycle is 30 ns with EN and the word line high for 20 ns. idle_ua is the supply current over the last 5 ns with EN low, ladder included. The two-read bench reads the R_OFF row, then the R_ON row and the R_OFF row again, and judges the last two. On the schematic every row is alike, so it reads rows 1 and 0.
 
@@ -123,31 +123,31 @@ The parts come from the design. Each device of sizes.json that drives a net from
 
 The report is for the read with the largest total, the one that sets energy_pj, and it prints energy_pj beside the total. It also gives the wiring capacitance of SAE, TRACK, OUTP, OUTN and RUNB, which cross the logic block in metal4, and its C * VDD^2. That energy is already inside the parts and is given as a share of the total. The table goes to build/sky130/energy_split/energy_split.txt. A missing folder, file, figure or tool, or a figure that is not a number, stops the command with exit status 2.
 
-On the extracted bench the largest read is read 14, an R_ON read (`make energy-split` on commit b8ed54b).
+On the extracted bench the largest read is read 30, an R_ON read (`make energy-split` in the CI tree of commit b789531).
 
 | part | pJ | share |
 |---|---|---|
-| cell and clamp | 0.795 | 32.7% |
-| SAE delay | 0.360 | 14.8% |
-| latch | 0.570 | 23.5% |
-| logic and buffers | 0.335 | 13.8% |
-| ladder | 0.305 | 12.6% |
-| wells and wiring to VDD | 0.066 | 2.7% |
-| total (energy_pj 2.431) | 2.431 | 100% |
+| cell and clamp | 0.838 | 36.1% |
+| SAE delay | 0.364 | 15.7% |
+| latch | 0.584 | 25.1% |
+| logic and buffers | 0.336 | 14.4% |
+| ladder | 0.150 | 6.5% |
+| wells and wiring to VDD | 0.051 | 2.2% |
+| total (energy_pj 2.323) | 2.323 | 100% |
 
-The five crossings carry 46.6 fF, or 0.151 pJ a read (6.2%).
+The five crossings carry 46.9 fF, or 0.152 pJ a read (6.5%). Review findings F15 and F26 give the split before the ladder step and by device.
 
 ## Status
 
-sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. The figures are from `signoff run signoff/sense_sky130.toml` on commit 712373b, pinned to three processors, after the latch was sized at its worst corner (review finding F22).
+sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. The figures are from `bash .ci/run` on a clean clone of commit b789531.
 
 | row | figure | limit |
 |---|---|---|
 | area of sense_amp | 555.2 um2 (sa_latch 283.5, sense_logic 121.5 um2 of it) | 600 um2 |
-| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 471.1 / 250.2 / 246.9 mV at least | 150 mV |
-| t_valid, same three | 14.7 / 18.1 / 18.9 ns at most | 20 ns |
-| energy at tt | 2.47 pJ (missed) | 2 pJ |
+| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 473.1 / 249.8 / 248.1 mV at least | 150 mV |
+| t_valid, same three | 14.6 / 18.2 / 18.8 ns at most | 20 ns |
+| energy at tt | 2.32 pJ (missed), 2.32 pJ predicted | 2 pJ |
 | pattern and pattern_mc | 0 wrong reads | 0 |
 | offset sigma at the trim tap / in the PMOS-only range, 40 samples at each corner | 3.27 to 3.86 / 3.15 to 3.24 mV | 5 mV |
 
-The read energy misses its row after extraction, because the wiring adds 0.64 pJ to the 1.79 pJ that the same netlist draws without it (review finding F15). The amplifier meets its area row but not the 500 um2 target. The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt and open_guard_ring are caught in the same sign-off run. signoff cannot extract the bridged column of bitline_wordline_bridge, so that fault stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
+The read energy misses its row. The sizing now counts the extracted wiring and predicts the measured figure, but the cell current until DONE is 0.84 pJ of it, and at tt that current is 1.6 times the one at ss_cold, where the window sets RL, because VCLAMP is still a fixed fraction of VDD (review findings F26 and R21). The latch is sized for 4.2 mV at its worst corner; at 3.8 mV the sizing refuses the design on its timing budget (F24). The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt, open_guard_ring and the lvs entry of the bitline to word line bridge are caught in the same sign-off run. signoff cannot extract the bridged column for the bridge's pattern entry, so that entry stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.

@@ -19,6 +19,19 @@ Both runs below were made at the same time from clean clones of commit 24b2d9c o
 
 The 6-core run ended in 20 min 26 s, and the 2-core run in 45 min 36 s.
 
+The same measurement was repeated on commit b789531, which adds the wiring allowances, the energy check and the latch sized at its worst corner. One clean clone ran pinned to five processors and one to two (`taskset -c 6,7`), at different times.
+
+| step | wall, 5 cores | wall, 2 cores |
+|---|---|---|
+| `make build` | | 292 |
+| signoff spec | 439 | 1085 |
+| signoff faults, all six entries | 541 | 1183 |
+| signoff run, whole | | 2269 |
+| `make test` (334 tests) | 90 | 148 |
+| `bash .ci/run`, whole | 1215 | 2719 |
+
+The 2-core run ended in 45 min 19 s (86 min 28 s of processor time), 17 seconds less than commit 24b2d9c, and the 5-core run in 20 min 15 s.
+
 ## Cost of one sample
 
 Each bench sample was timed three times with `signoff sim signoff/sense_sky130.toml BENCH --corner tt --samples 0` at commit 24b2d9c, each run pinned to its own processor. Six runs went at once on processors 2 to 7 while a 2-core CI run used processors 0 and 1, so the figures include that load. The median is given, with the number of samples that one CI run simulates.
@@ -38,7 +51,7 @@ The read bench simulates a 1.83 us wake-up ramp with 12 reads and then 33 reads 
 
 ## 2-core projection
 
-The 2-core run of commit 24b2d9c took 45 min 36 s, inside the 60-minute budget with 14 minutes to spare. The spec check and the faults take 19 minutes each. Against the 39 minutes of commit d4a5a86 the run grew by 7 minutes. Most of it is the read rows on the extracted cells, and the two new faults add little, since one stops at the extraction and the other only draws and checks the layout.
+The 2-core run of commit b789531 took 45 min 19 s, inside the 60-minute budget with 14 minutes to spare. The run of commit 24b2d9c took 45 min 36 s. The spec check and the faults take 19 minutes each. Against the 39 minutes of commit d4a5a86 the run grew by 7 minutes. Most of it is the read rows on the extracted cells, and the two new faults add little, since one stops at the extraction and the other only draws and checks the layout.
 
 A further mismatch row on the two-read bench at five corners adds about 6 minutes on 2 cores, and one on the offset bench about as much. A read sample now costs 7 offset samples. If the self-test rows do not fit in the 14 minutes left, the read bench can drop its wake-up ramp to a bench of its own, which is about a third of its simulated steps, before any row is touched.
 
