@@ -938,8 +938,11 @@ b789531 (``signoff run signoff/sense_sky130.toml`` on a clean clone) and from it
      - medium
      - Partly built. The gains are taken at every corner (F22) and each pair
        is sized for 4.2 mV at its worst corner. At 3.8 mV the sizing
-       refuses the design on its timing budget, and a probe drew sense_amp
-       above the area row (F24). The built latch reads 3.86 mV (offset) and
+       refused the design on its 16 ns timing budget, and a probe drew
+       sense_amp above the area row (F24). With the budget at 19.5 ns it
+       refuses on area instead: the pairs' gate area grows to 283 um2
+       against the 130 um2 that the latch's 280 um2 share leaves (commit
+       9a7dd8d with the target changed in a copy of the design file). The built latch reads 3.86 mV (offset) and
        3.24 mV (offset_low), both at ff_cold, against 4.09 and 4.10 mV
        predicted.
      - Rows ``offset_sigma`` and ``offset_sigma_low``; ``make

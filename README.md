@@ -150,4 +150,4 @@ sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every rea
 | pattern and pattern_mc | 0 wrong reads | 0 |
 | offset sigma at the trim tap / in the PMOS-only range, 40 samples at each corner | 3.27 to 3.86 / 3.15 to 3.24 mV | 5 mV |
 
-The read energy misses its row. The sizing now counts the extracted wiring and predicts the measured figure, but the cell current until DONE is 0.84 pJ of it, and at tt that current is 1.6 times the one at ss_cold, where the window sets RL, because VCLAMP is still a fixed fraction of VDD (review findings F26 and R21). The latch is sized for 4.2 mV at its worst corner; at 3.8 mV the sizing refuses the design on its timing budget (F24). The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt, open_guard_ring and the lvs entry of the bitline to word line bridge are caught in the same sign-off run. signoff cannot extract the bridged column for the bridge's pattern entry, so that entry stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
+The read energy misses its row. The sizing now counts the extracted wiring and predicts the measured figure, but the cell current until DONE is 0.84 pJ of it, and at tt that current is 1.6 times the one at ss_cold, where the window sets RL, because VCLAMP is still a fixed fraction of VDD (review findings F26 and R21). The latch is sized for 4.2 mV at its worst corner. At 3.8 mV the sizing refuses the design, because the pairs' gate area grows to 283 um2 against the 130 um2 that the latch's share of the area leaves (review findings R25 and F24). The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt, open_guard_ring and the lvs entry of the bitline to word line bridge are caught in the same sign-off run. signoff cannot extract the bridged column for the bridge's pattern entry, so that entry stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
