@@ -65,7 +65,7 @@ def cell_read_deck(header, clamp, v_clamp, r_load, resistances):
 
 READ = {"start_ns": 2.0, "cycle_ns": 30.0, "high_ns": 20.0, "edge_ns": 0.1, "sample_ns": 20.0,
         "ramp_ns": 100.0, "wake_reads": 12, "wake_spacing_ns": 150.0, "idle_ns": 5.0,
-        "step_ps": 100, "wake_step_ps": 400}
+        "step_ps": 100}
 
 
 def read_source(design, clamp_tap, trim_tap):
@@ -123,7 +123,11 @@ def read_control(bench):
     reads, flip = pattern_reads(bench)
     bench = dict(bench, flip_ns=flip)
     return render("read.spice.j2", bench=bench, lines=_pattern_lines(bench["rows"]),
-                  pattern=_schedule(reads, bench["rows"], bench),
+                  pattern=_schedule(reads, bench["rows"], bench))
+
+
+def wake_control(bench):
+    return render("wake.spice.j2", bench=bench, lines=_pattern_lines(bench["rows"]),
                   wake=_schedule(wake_reads(bench), bench["rows"], bench))
 
 

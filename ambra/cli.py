@@ -13,7 +13,7 @@ C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
 OFFSET_BENCHES = tuple(latch.TERMS)
 LATCH_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "OUTP": "opin", "OUTN": "opin"}
 SENSE_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "BL": "iopin", "OUT": "opin", "DONE": "opin"}
-READ_BENCHES = ("read", "read_mc")
+READ_BENCHES = ("read", "read_mc", "wake")
 WIRED_NETS = ("vin", "x1_inp", "nd", "track", "sae")  # the allowance file must hold these
 
 
@@ -196,7 +196,7 @@ def draw_views(sizes, build_root):
     dut = views.subcircuit_instance("XDUT", "sense_amp", amplifier["ports"], amplifier_nets, 0, 0)
     column = views.subcircuit_instance("XBL", "bitline16", column_ports, {port: port for port in column_ports}, 600, 0)
     bench = sizes["read_bench"]
-    codes = {"read": benches.read_control(bench),
+    codes = {"read": benches.read_control(bench), "wake": benches.wake_control(bench),
              "read_mc": benches.read_mc_control(bench, bench["mc_rows"]["on"], bench["mc_rows"]["off"])}
     for name in READ_BENCHES:
         (xschem_dir / f"{name}.sch").write_text(views.render_schematic([], [dut, column], code=codes[name]))

@@ -88,7 +88,7 @@ def test_a_bench_without_track_fails(tmp_path):
         _run(tmp_path, [1.50, 1.20, 1.50], [10.0, 10.0, 10.0], [1.8, 0.0, 1.8], track=False)
 
 
-# FULL READ BENCH: WAKE-UP RAMP, THEN THE PATTERN
+# FULL READ BENCH AND WAKE-UP BENCH
 
 def _waves(starts, levels, delays, outputs):
     vin, track_points, out = [(0, 1.8)], [(0, 1.8)], [(0, 0.0)]
@@ -102,63 +102,88 @@ def _waves(starts, levels, delays, outputs):
     return vin, track_points, out
 
 
-def _run_read(tmp_path, wake_right):
-    """The read bench on a stand-in whose wake-up reads are right where `wake_right` says, and whose
-    pattern reads are all right with V_IN of 1.5 V or 1.2 V and 10 ns to OUT."""
-    wake = benches.wake_reads(BENCH)
-    pattern, _ = benches.pattern_reads(BENCH)
-    outputs = [1.8 if read["expected"] == right else 0.0 for read, right in zip(wake, wake_right)]
-    waves = {
-        "w": _waves([read["start"] for read in wake], [1.5 if read["expected"] else 1.2 for read in wake],
-                    [10.0] * len(wake), outputs),
-        "p": _waves([read["start"] for read in pattern], [1.5 if read["expected"] else 1.2 for read in pattern],
-                    [10.0] * len(pattern), [1.8 if read["expected"] else 0.0 for read in pattern]),
-    }
-    lines = [".subckt sense_amp VDD VSS EN BL VREF VCLAMP OUT DONE"]
-    for phase, (vin, track_points, out) in waves.items():
-        lines += [f"V{phase}VIN vin{phase} VSS {_pwl(vin)}", f"V{phase}TRACK track{phase} VSS {_pwl(track_points)}",
-                  f"V{phase}OUT out{phase} VSS {_pwl(out)}"]
-    for node in ("vin", "track"):
-        lines.append(f"B{node} {node} VSS V=wake*v({node}w)+(1-wake)*v({node}p)")
-    lines += ["BOUT OUT VSS V=wake*v(outw)+(1-wake)*v(outp)", "RLOAD VDD VSS 100k", ".ends",
-              ".subckt bitline16 BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
-              + " ".join(f"C{row}" for row in range(ROWS)) + " VSS", "RCOLUMN BL_COL VSS 1meg", ".ends"]
+def _run_bench(tmp_path, name, control, reads, outputs):
+    """`control` on a stand-in that reads 1.5 V (R_OFF) or 1.2 V (R_ON) with 10 ns to OUT in each of
+    `reads`, and drives OUT to `outputs`."""
+    vin, track_points, out = _waves([read["start"] for read in reads],
+                                    [1.5 if read["expected"] else 1.2 for read in reads],
+                                    [10.0] * len(reads), outputs)
     deck = "\n".join([
-        "* read bench on an ideal stand-in",
+        f"* {name} bench on an ideal stand-in",
         ".param vdd=1.8",
-        *lines,
+        ".subckt sense_amp VDD VSS EN BL VREF VCLAMP OUT DONE",
+        f"VIN vin VSS {_pwl(vin)}",
+        f"VTRACK track VSS {_pwl(track_points)}",
+        f"VOUT OUT VSS {_pwl(out)}",
+        "RLOAD VDD VSS 100k",
+        ".ends",
+        ".subckt bitline16 BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
+        + " ".join(f"C{row}" for row in range(ROWS)) + " VSS",
+        "RCOLUMN BL_COL VSS 1meg",
+        ".ends",
         "XDUT VDD VSS EN BL VREF VCLAMP OUT DONE sense_amp",
         "XBL BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
         + " ".join(f"C{row}" for row in range(ROWS)) + " VSS bitline16",
-        benches.read_control(BENCH),
+        control,
         ".end",
     ])
-    output = spice.run(deck, tmp_path, "read")
-    names = ("window_mv", "t_valid_ns", "energy_pj", "errors", "idle_ua", "wake_ns")
-    return {name: spice.single(output, name) for name in names}, wake
+    return spice.run(deck, tmp_path, name)
 
 
 def test_read_bench_figures_on_a_right_pattern(tmp_path):
-    figures, wake = _run_read(tmp_path, [True] * BENCH["wake_reads"])
+    pattern, _ = benches.pattern_reads(BENCH)
+    output = _run_bench(tmp_path, "read", benches.read_control(BENCH), pattern,
+                        [1.8 if read["expected"] else 0.0 for read in pattern])
+    figures = {name: spice.single(output, name) for name in ("window_mv", "t_valid_ns", "energy_pj", "errors")}
     assert figures["window_mv"] == pytest.approx(300.0, abs=0.5)
     assert figures["t_valid_ns"] == pytest.approx(10.0, abs=0.02)
     assert figures["errors"] == 0
     # 1.8 V across 100 kOhm and the 320 kOhm ladder stand-in
-    assert figures["idle_ua"] == pytest.approx(1.8 / 100e3 * 1e6 + 1.8 / 320e3 * 1e6, rel=0.01)
     assert figures["energy_pj"] == pytest.approx((1.8 ** 2 / 100e3 + 1.8 ** 2 / 320e3) * 30e-9 * 1e12, rel=0.02)
-    # every wake-up read right: from VDD at 90% of the 100 ns ramp to the first read
+
+
+def test_read_bench_counts_a_wrong_pattern_read(tmp_path):
+    pattern, _ = benches.pattern_reads(BENCH)
+    outputs = [1.8 if read["expected"] else 0.0 for read in pattern]
+    outputs[5] = 1.8 - outputs[5]
+    output = _run_bench(tmp_path, "read", benches.read_control(BENCH), pattern, outputs)
+    assert spice.single(output, "errors") >= 1
+
+
+def _run_wake(tmp_path, wake_right):
+    """The wake-up bench on a stand-in whose reads are right where `wake_right` says."""
+    wake = benches.wake_reads(BENCH)
+    outputs = [1.8 if read["expected"] == right else 0.0 for read, right in zip(wake, wake_right)]
+    output = _run_bench(tmp_path, "wake", benches.wake_control(BENCH), wake, outputs)
+    return {name: spice.single(output, name) for name in ("wake_ns", "idle_ua")}, wake
+
+
+def test_wake_up_from_the_first_read_when_every_read_is_right(tmp_path):
+    figures, wake = _run_wake(tmp_path, [True] * BENCH["wake_reads"])
+    # from VDD at 90% of the 100 ns ramp to the first read
     assert figures["wake_ns"] == pytest.approx(wake[0]["start"] - 90.0, abs=0.5)
+    # 1.8 V across 100 kOhm and the 320 kOhm ladder stand-in
+    assert figures["idle_ua"] == pytest.approx(1.8 / 100e3 * 1e6 + 1.8 / 320e3 * 1e6, rel=0.01)
 
 
 @pytest.mark.parametrize("wrong", [[0, 1, 2, 3], [3], [0, 5]])
 def test_wake_up_starts_after_the_last_wrong_read(tmp_path, wrong):
     right = [index not in wrong for index in range(BENCH["wake_reads"])]
-    figures, wake = _run_read(tmp_path, right)
+    figures, wake = _run_wake(tmp_path, right)
     last = max(wrong)
     assert figures["wake_ns"] == pytest.approx(wake[last + 1]["start"] - 90.0, abs=0.5)
 
 
 def test_a_wrong_last_wake_up_read_gives_the_whole_ramp(tmp_path):
     right = [True] * (BENCH["wake_reads"] - 1) + [False]
-    figures, wake = _run_read(tmp_path, right)
+    figures, wake = _run_wake(tmp_path, right)
     assert figures["wake_ns"] == pytest.approx(wake[-1]["start"] + BENCH["cycle_ns"] - 90.0, abs=0.5)
+
+
+def test_the_read_bench_holds_no_ramp_and_the_wake_bench_no_pattern():
+    read = benches.read_control(BENCH)
+    wake = benches.wake_control(BENCH)
+    assert "print wake_ns" not in read and "print energy_pj" not in wake
+    runs = [[line for line in deck.splitlines() if line.startswith("tran ")] for deck in (read, wake)]
+    assert [len(lines) for lines in runs] == [1, 1]
+    assert all(lines[0].startswith(f"tran {BENCH['step_ps']}p ") for lines in runs)
