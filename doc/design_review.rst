@@ -7,7 +7,8 @@ findings R16 to R20 of the review of revision 3, the findings F1 to F6 that
 came up while sa_latch was built, F7 to F14 from sense_amp and the read
 benches, F15 to F21 from the layouts of sense_amp and bitline16, F22 to
 F24 from sizing the latch at every corner, the findings R21 to R25 of the
-review of revision 4, and F25 and F26 from the work on the read energy. Each
+review of revision 4, and F25 to F27 from the work on the read energy and the
+benches. Each
 row gives the
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it now. Where the part is not built yet, the row says so, and the
@@ -952,7 +953,7 @@ b789531 (``signoff run signoff/sense_sky130.toml`` on a clean clone) and from it
 Findings while working on the read energy
 -----------------------------------------
 
-F25 and F26 came from probes on the extracted benches of the CI run of commit
+F25 to F27 came from probes on the extracted benches of the CI run of commit
 b789531: the read decks of each corner from ``signoff run`` and the tt deck of
 ``make energy-split``, copied and edited, one ngspice thread each. The edited
 decks are not kept.
@@ -1021,3 +1022,21 @@ decks are not kept.
        the R_ON current at tt near that of ss_cold the cell part would fall
        by about a third (estimate).
      - Row ``energy``, open in ``signoff/pending``.
+   * - F27
+     - The wake-up reads of the read bench ran with a 400 ps step cap (F12),
+       and on the extracted cells that step decides some reads wrongly. At
+       tt the R_OFF reads 8 and 10, with V_IN at 1.48 and 1.47 V against
+       V_REF near 1.39 V, were read as 0, so wake_ns came to 1710 ns. The
+       same deck with a 100 ps cap reads both right and gives 660 ns, and at
+       ff_cold the 400 ps cap gave 360 ns against 660 ns. A 200 ps cap in the
+       pattern reads moved the read energy at tt by +1.8% (2.365 against
+       2.323 pJ) and the window at ss_hot by -1.3%, against the 0.15% that
+       was measured on the schematic.
+     - medium
+     - Fixed. The wake-up is a bench of its own (wake), nominal at every
+       corner, at the reads' 100 ps cap, and the read bench keeps the
+       pattern alone. The reads keep 100 ps. wake_ns is 660 ns at tt, ss_hot,
+       ff_cold and ff_hot and 960 ns at ss_cold, and idle_ua is 3.0 to
+       4.5 uA (``signoff sim`` on commit 047dee7).
+     - Stretch rows ``wake`` and ``idle`` at every corner;
+       ``tests/test_read_bench.py``.

@@ -47,7 +47,17 @@ On the schematics the read bench took 13.3 s and the two-read bench 1.7 s (commi
 
 The two quarter-width faults re-run one offset row each (about 660 s and 700 s). quarter_width_pair rebuilds the design, and quarter_width_pmos_pair rebuilds the views and the latch alone (review finding F17). bitline_wordline_bridge rebuilds the design, and its pattern runs end at once because signoff cannot extract the bridged column (F18). open_guard_ring runs `make check-layout` on the clean copy and on the patched one, and dropped_sqrt runs `make check-prediction` twice: 160 latch samples, 800 pair samples and the two-read bench at five corners each.
 
-The read bench simulates a 1.83 us wake-up ramp with 12 reads and then 33 reads of 30 ns. Its step cap is 100 ps in the reads and 400 ps in the ramp. Against 50 ps and 200 ps this moved the window by 1 mV, t_valid by 0.04 ns and the energy by 0.1% at tt on the schematic, in half the time (review finding F12). The offset benches read the decision 7.8 ns after SAE (F10), so an offset sample simulates 10.5 ns.
+Up to commit 614cbee the read bench simulated a 1.83 us wake-up ramp with 12 reads and then 33 reads of 30 ns, with a 100 ps step cap in the reads and 400 ps in the ramp. On the extracted cells the 400 ps cap misread two wake-up reads at tt (review finding F27), so from commit 047dee7 the wake-up is a bench of its own at 100 ps, run once at each corner, and the read bench keeps the 33 reads. A 200 ps cap in the reads moved the read energy at tt by 1.8%, so the reads keep 100 ps. The offset benches read the decision 7.8 ns after SAE (F10), so an offset sample simulates 10.5 ns.
+
+One sample of each read bench at tt on commit 047dee7, timed with `farm-bench -n 3 --pin N` while a CI run used five other processors, so the figures read high:
+
+| bench | one sample, median of 3 | samples in the spec check | processor time |
+|---|---|---|---|
+| read (pattern alone) | 26.1 s | 45 (40 at tt, one at each corner) | 1170 s |
+| read_mc | 4.5 s | 200 | 900 s |
+| wake | 36.6 s | 5 (one at each corner) | 180 s |
+
+The wake bench costs about what the read bench saved by dropping its ramp, since the ramp now runs at a quarter of the old step. The split fixes a wrong figure and makes no run cheaper.
 
 ## 2-core projection
 
