@@ -8,6 +8,7 @@ from .views import TEMPLATES
 STROBE = {"t_open": 2.0, "t_open_end": 2.05, "t_strobe": 2.2, "t_strobe_end": 2.25,
           "t_sample": 10.0, "t_stop": 10.5}
 SPAN_V = 0.1
+NARROW_SPAN_V = 0.025  # the offset bench's first bracket, widened to SPAN_V only when it misses
 RESOLUTION_V = 1e-4
 
 
@@ -24,6 +25,12 @@ def _search():
     return {"span": SPAN_V, "span_mv": f"{SPAN_V * 1e3:g}", "steps": bisection_steps()}
 
 
+def narrow_search():
+    """A bracket of NARROW_SPAN_V first, and the whole search again at SPAN_V where it misses."""
+    return dict(_search(), span=NARROW_SPAN_V, steps=bisection_steps(NARROW_SPAN_V), wide=SPAN_V,
+                wide_steps=bisection_steps())
+
+
 def render(name, **values):
     return TEMPLATES.get_template(name).render(timing=STROBE, search=_search(), **values)
 
@@ -31,7 +38,8 @@ def render(name, **values):
 def offset_control(source):
     """Sources and control script of the xschem offset bench around one sa_latch."""
     # xschem cuts a code block at its first double quote, so this script uses none
-    return render("offset.spice.j2", source=source, outputs=lambda i: ("OUTP", "OUTN"))
+    return TEMPLATES.get_template("offset.spice.j2").render(timing=STROBE, search=narrow_search(), source=source,
+                                                             outputs=lambda i: ("OUTP", "OUTN"))
 
 
 def gain_deck(header, subcircuits, source, v_cm):

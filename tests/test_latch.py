@@ -98,10 +98,45 @@ def test_decks_share_one_bisection():
     source = {"cm_fraction": 0.7, "r_load": 1e4, "r_reference": 6e4, "c_vin": 2e-14, "c_vref": 2e-13}
     single = benches.offset_control(source)
     many = benches.monte_carlo_deck("* header", "* subcircuit", source, 3, 5, 1.26, lambda i: ["VDD"] * 8)
-    steps = f"while step < {benches.bisection_steps()}"
-    assert steps in single and steps in many
+    assert f"while step < {benches.bisection_steps()}" in many
+    assert f"let steps = {benches.bisection_steps(benches.NARROW_SPAN_V)}" in single
+    assert f"let steps = {benches.bisection_steps()}" in single
     assert many.count("meas tran up") == 3 and single.count("meas tran up") == 1
     assert f"at={benches.STROBE['t_sample']}n" in single
+
+
+def _offset_on_a_comparator(tmp_path, offset_mv):
+    """The offset bench around an ideal comparator that flips at `offset_mv`, and its strobe count."""
+    source = {"cm_fraction": 0.7, "r_load": 1e4, "r_reference": 6e4, "c_vin": 2e-14, "c_vref": 2e-13}
+    deck = "\n".join([
+        "* offset bench on an ideal comparator",
+        ".param vdd=1.8",
+        ".subckt sa_latch VDD VSS VIN VREF TRACK SAE OUTP OUTN",
+        f"BP OUTP VSS V=(v(VIN) - v(VREF) > {offset_mv * 1e-3:.6g}) ? 1.8 : 0",
+        f"BN OUTN VSS V=(v(VIN) - v(VREF) > {offset_mv * 1e-3:.6g}) ? 0 : 1.8",
+        ".ends",
+        "XDUT VDD VSS VIN VREF TRACK SAE OUTP OUTN sa_latch",
+        benches.offset_control(source),
+        ".end",
+    ])
+    output = spice.run(deck, tmp_path, "offset")
+    return output, output.count("up0 ")
+
+
+@pytest.mark.parametrize("offset_mv, strobes", [(3.03, 11), (-3.03, 11), (24.9, 11), (-24.9, 11),
+                                                (25.1, 15), (-25.1, 15), (62.0, 15), (-99.9, 15)])
+def test_offset_search_widens_only_when_the_narrow_bracket_misses(tmp_path, offset_mv, strobes):
+    output, count = _offset_on_a_comparator(tmp_path, offset_mv)
+    assert spice.single(output, "offset_mv") == pytest.approx(offset_mv, abs=0.1)
+    assert count == strobes
+
+
+@pytest.mark.parametrize("offset_mv", [100.1, -100.1])
+def test_offset_past_the_wide_span_is_not_bracketed(tmp_path, offset_mv):
+    output, count = _offset_on_a_comparator(tmp_path, offset_mv)
+    assert "not bracketed within 100 mV" in output and count == 15
+    with pytest.raises(spice.SpiceError):
+        spice.single(output, "offset_mv")
 
 
 def test_gain_deck_shifts_every_finger_of_the_device():

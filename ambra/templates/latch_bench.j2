@@ -15,9 +15,10 @@ CVREF{{ suffix }} VREF{{ suffix }} 0 {{ '%.4g' % source.c_vref }}
 {%- endmacro %}
 
 {#- Bisects the input difference of `count` copies, one strobe a step. The first two steps check
-    that -span and +span bracket the decision. caller(i) gives the lines that set copy i to
-    vdiff[i], and outputs(i) names its outputs. A 50 ps step cap gave offsets within 0.1 mV of a
-    10 ps cap, extracted, 6 samples at tt, ff_cold and ss_hot, in less than half the time. -#}
+    that -span and +span bracket the decision. With search.wide, a copy that the span does not
+    bracket starts the whole search again at the wide span. caller(i) gives the lines that set copy
+    i to vdiff[i], and outputs(i) names its outputs. A 50 ps step cap gave offsets within 0.1 mV of
+    a 10 ps cap, extracted, 6 samples at tt, ff_cold and ss_hot, in less than half the time. -#}
 {% macro bisect(count, search, timing, outputs) -%}
 {%- set slots = [count, 2] | max %}
 let lo = vector({{ slots }}) * 0 - {{ search.span }}
@@ -25,7 +26,12 @@ let hi = vector({{ slots }}) * 0 + {{ search.span }}
 let bracket = vector({{ slots }}) * 0
 let vdiff = lo
 let step = 0
+{%- if search.get("wide") %}
+let steps = {{ search.steps }}
+while step < steps
+{%- else %}
 while step < {{ search.steps }}
+{%- endif %}
   if step = 0
     let vdiff = lo
   else
@@ -66,6 +72,25 @@ while step < {{ search.steps }}
     end
   end
 {%- endfor %}
+{%- if search.get("wide") %}
+  if step = 1
+    if steps = {{ search.steps }}
+      let narrow = 0
+{%- for i in range(count) %}
+      if bracket[{{ i }}] < 2
+        let narrow = 1
+      end
+{%- endfor %}
+      if narrow = 1
+        let lo = vector({{ slots }}) * 0 - {{ search.wide }}
+        let hi = vector({{ slots }}) * 0 + {{ search.wide }}
+        let bracket = vector({{ slots }}) * 0
+        let steps = {{ search.wide_steps }}
+        let step = -1
+      end
+    end
+  end
+{%- endif %}
   let step = step + 1
 end
 {%- endmacro %}
