@@ -64,7 +64,7 @@ Every bench is a jinja2 template in ambra/templates/ and becomes an xschem testb
 | read_mc | sense_amp and bitline16, two rows | window_mv, t_valid_ns, errors |
 | wake | sense_amp and bitline16, VDD ramped from zero | wake_ns, idle_ua |
 
-latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The read benches stand in for the ladder with a divider of the sized R_LAD (650 kOhm) and taps at the clamp and trim codes, a 4 kOhm tap switch, 200 fF on V_REF and 2 pF on VCLAMP. The divider hangs from the same VDD source as the amplifier, so its current is counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
+latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The offset benches bracket the decision at plus and minus 25 mV and halve the bracket to 0.1 mV in 11 strobes. A sample that the bracket misses starts again at plus and minus 100 mV (15 strobes in all), and one outside that prints no offset_mv, so its run fails. The sizing's gain runs and the prediction check bracket at 100 mV alone. The read benches stand in for the ladder with a divider of the sized R_LAD (650 kOhm) and taps at the clamp and trim codes, a 4 kOhm tap switch, 200 fF on V_REF and 2 pF on VCLAMP. The divider hangs from the same VDD source as the amplifier, so its current is counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
 
 The read bench reads the checkerboard (R_OFF on even rows) from row 0 up and its inverse from row 15 down, after a preset read of row 1, so that every read changes OUT. Each cycle is 30 ns with EN and the word line high for 20 ns. The wake bench ramps VDD from zero in 100 ns and reads rows 0 and 1 in turn every 150 ns. wake_ns is the time from VDD at 90% to the first read of the last unbroken run of right reads, and idle_ua is the supply current over the last 5 ns with EN low, ladder included. The read, two-read and wake benches cap the step at 100 ps, since a 400 ps cap misread two of the wake-up reads on the extracted cells (review finding F27). The two-read bench reads the R_OFF row, then the R_ON row and the R_OFF row again, and judges the last two. On the schematic every row is alike, so it reads rows 1 and 0.
 

@@ -49,15 +49,16 @@ The two quarter-width faults re-run one offset row each (about 660 s and 700 s).
 
 Up to commit 614cbee the read bench simulated a 1.83 us wake-up ramp with 12 reads and then 33 reads of 30 ns, with a 100 ps step cap in the reads and 400 ps in the ramp. On the extracted cells the 400 ps cap misread two wake-up reads at tt (review finding F27), so from commit 047dee7 the wake-up is a bench of its own at 100 ps, run once at each corner, and the read bench keeps the 33 reads. A 200 ps cap in the reads moved the read energy at tt by 1.8%, so the reads keep 100 ps. The offset benches read the decision 7.8 ns after SAE (F10), so an offset sample simulates 10.5 ns.
 
-One sample of each read bench at tt on commit 047dee7, timed with `farm-bench -n 3 --pin N` while a CI run used five other processors, so the figures read high:
+One sample at tt, timed with `farm-bench --pin N` while a 2-core CI run used processors 6 and 7. The read bench of commit 047dee7 was paired with the combined bench of commit 9a7dd8d (`--vs`, three pairs), and the offset bench of commit 84442c9 with that of 9a7dd8d (five pairs).
 
-| bench | one sample, median of 3 | samples in the spec check | processor time |
-|---|---|---|---|
-| read (pattern alone) | 26.1 s | 45 (40 at tt, one at each corner) | 1170 s |
-| read_mc | 4.5 s | 200 | 900 s |
-| wake | 36.6 s | 5 (one at each corner) | 180 s |
+| bench | one sample, median | against the bench before | samples in the spec check | processor time |
+|---|---|---|---|---|
+| read (pattern alone) | 19.0 s | 25.9 s with the ramp, ratio 0.74 | 45 (40 at tt, one at each corner) | 855 s |
+| wake | 26.3 s | new | 5 (one at each corner) | 131 s |
+| read_mc | 4.5 s (five other runs at once) | unchanged | 200 | 900 s |
+| offset | 3.30 s | 3.35 s, ratio 0.92 | 200 | 660 s |
 
-The wake bench costs about what the read bench saved by dropping its ramp, since the ramp now runs at a quarter of the old step. The split fixes a wrong figure and makes no run cheaper.
+The split saves about 180 s of processor time a CI run, since the ramp at 100 ps costs 26 s once a corner instead of about 7 s in each of 45 samples. The offset bench brackets at 25 mV first, which saves two of 13 strobes. On the extracted latch at ff_cold, 40 samples gave the same sigma to the printed digits as the 100 mV bracket (3.859 mV for offset and 3.236 mV for offset_low), because the narrow search's points lie on the wide one's grid and no sample reached 25 mV. The quarter-width faults re-run one offset row each, and their samples past 25 mV take 15 strobes.
 
 ## 2-core projection
 
