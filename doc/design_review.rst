@@ -1005,7 +1005,9 @@ decks are not kept.
        with the current at tt, which the fixed VCLAMP fraction leaves 1.6
        times that at ss_cold (R21). The latch's resets charge nodes whose
        devices the offset sets (F24). Attempts, each on the extracted bench
-       at tt:
+       at tt. The second and third were probes on the extracted cells of
+       commit c4d9a4d with the stand-in at 650 kOhm (2.274 pJ), and the
+       fourth on those of commit b789531:
 
        - The ladder at 650 kOhm: 0.15 pJ saved, built.
        - Every logic width halved: 0.02 pJ saved (probe), not kept.
