@@ -64,7 +64,7 @@ The split saves about 180 s of processor time a CI run, since the ramp at 100 ps
 
 The 2-core run of commit b789531 took 45 min 19 s, inside the 60-minute budget with 14 minutes to spare. The run of commit 24b2d9c took 45 min 36 s.
 
-A 2-core run of commit cac6f15 (`taskset -c 6,7`, clean clone, nothing else running after its first minutes) took 62 min 8 s, over the budget: `make build` 360 s, signoff spec 1319 s, faults 1795 s and `make test` 239 s (347 tests), with 118 min of processor time against 86 min. Parts that the commit did not change ran slower by as much. From the times of the run folders, a two-read sample took 2.72 s against 1.82 s in the run of commit b789531 with the same deck, the tests took 239 s against 148 s, and dropped_sqrt, whose commands are the same, took 898 s against 500 s. The read sample without its ramp took 21.9 s against 22.1 s with it, where the paired timing above gives 0.74. The run therefore does not show what the commit costs, and the projection from the paired timings is about 44 minutes: 45 min 19 s less the 3 minutes of processor time that the split and the bracket save, shared over two processors. The 2-core run has to be repeated on a quiet machine before more rows are added. The spec check and the faults take 19 minutes each. Against the 39 minutes of commit d4a5a86 the run grew by 7 minutes. Most of it is the read rows on the extracted cells, and the two new faults add little, since one stops at the extraction and the other only draws and checks the layout.
+A 2-core run of commit cac6f15 (`taskset -c 6,7`, clean clone, nothing else running after its first minutes) took 62 min 8 s, over the budget: `make build` 360 s, signoff spec 1319 s, faults 1795 s and `make test` 239 s (347 tests), with 118 min of processor time against 86 min. Parts that the commit did not change ran slower by as much. From the times of the run folders, a two-read sample took 2.72 s against 1.82 s in the run of commit b789531 with the same deck, the tests took 239 s against 148 s, and dropped_sqrt, whose commands are the same, took 898 s against 500 s. The read sample without its ramp took 21.9 s against 22.1 s with it, where the paired timing above gives 0.74. The run therefore does not show what the commit costs, and the projection from the paired timings is about 43 minutes: 45 min 19 s less about 5.5 minutes of processor time that the split (180 s) and the bracket (about 150 s over 800 offset samples) save, or about 2.5 minutes on two processors. The 2-core run has to be repeated on a quiet machine before more rows are added. The spec check and the faults take 19 minutes each. Against the 39 minutes of commit d4a5a86 the run grew by 7 minutes. Most of it is the read rows on the extracted cells, and the two new faults add little, since one stops at the extraction and the other only draws and checks the layout.
 
 A further mismatch row on the two-read bench at five corners adds about 6 minutes on 2 cores, and one on the offset bench about as much. A read sample now costs 7 offset samples. If the self-test rows do not fit in the 14 minutes left, the read bench can drop its wake-up ramp to a bench of its own, which is about a third of its simulated steps, before any row is touched.
 
