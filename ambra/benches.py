@@ -31,15 +31,14 @@ def narrow_search():
                 wide_steps=bisection_steps())
 
 
-def render(name, **values):
-    return TEMPLATES.get_template(name).render(timing=STROBE, search=_search(), **values)
+def render(name, search=None, **values):
+    return TEMPLATES.get_template(name).render(timing=STROBE, search=search or _search(), **values)
 
 
 def offset_control(source):
     """Sources and control script of the xschem offset bench around one sa_latch."""
     # xschem cuts a code block at its first double quote, so this script uses none
-    return TEMPLATES.get_template("offset.spice.j2").render(timing=STROBE, search=narrow_search(), source=source,
-                                                             outputs=lambda i: ("OUTP", "OUTN"))
+    return render("offset.spice.j2", search=narrow_search(), source=source, outputs=lambda i: ("OUTP", "OUTN"))
 
 
 def gain_deck(header, subcircuits, source, v_cm):

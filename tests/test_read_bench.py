@@ -12,10 +12,9 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
 
 
-def _stand_in(levels, delays, outputs, track=True):
-    """A sense_amp of ideal sources: V_IN holds one level a read, TRACK falls 9 ns into each read, and
-    OUT moves to each read's level after its delay."""
-    starts = [BENCH["start_ns"] + index * BENCH["cycle_ns"] for index in range(len(levels))]
+def _stand_in(starts, levels, delays, outputs, track=True):
+    """A sense_amp of ideal sources: V_IN holds one level a read from each start, TRACK falls 9 ns
+    into each read, and OUT moves to each read's level after its delay."""
     vin, track_points, out = [(0, 1.8)], [(0, 1.8)], [(0, 0.0)]
     level_before = 0.0
     for start, level, delay, output in zip(starts, levels, delays, outputs):
@@ -39,19 +38,24 @@ def _stand_in(levels, delays, outputs, track=True):
     ])
 
 
-def _run(tmp_path, levels, delays, outputs, track=True):
-    control = benches.read_mc_control(BENCH, 1, 0)
+def _simulate(tmp_path, name, stand_in, control):
     deck = "\n".join([
-        "* read_mc bench on an ideal stand-in",
+        f"* {name} bench on an ideal stand-in",
         ".param vdd=1.8",
-        _stand_in(levels, delays, outputs, track),
+        stand_in,
         "XDUT VDD VSS EN BL VREF VCLAMP OUT DONE sense_amp",
         "XBL BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
         + " ".join(f"C{row}" for row in range(ROWS)) + " VSS bitline16",
         control,
         ".end",
     ])
-    output = spice.run(deck, tmp_path, "read_mc")
+    return spice.run(deck, tmp_path, name)
+
+
+def _run(tmp_path, levels, delays, outputs, track=True):
+    starts = [BENCH["start_ns"] + index * BENCH["cycle_ns"] for index in range(len(levels))]
+    output = _simulate(tmp_path, "read_mc", _stand_in(starts, levels, delays, outputs, track),
+                       benches.read_mc_control(BENCH, 1, 0))
     return {name: spice.single(output, name) for name in ("window_mv", "t_valid_ns", "errors")}
 
 
@@ -90,44 +94,12 @@ def test_a_bench_without_track_fails(tmp_path):
 
 # FULL READ BENCH AND WAKE-UP BENCH
 
-def _waves(starts, levels, delays, outputs):
-    vin, track_points, out = [(0, 1.8)], [(0, 1.8)], [(0, 0.0)]
-    level_before = 0.0
-    for start, level, delay, output in zip(starts, levels, delays, outputs):
-        vin += [(start, vin[-1][1]), (start + 1, level)]
-        track_points += [(start + TRACK_FALL_NS, 1.8), (start + TRACK_FALL_NS + 0.1, 0.0),
-                         (start + BENCH["high_ns"], 0.0), (start + BENCH["high_ns"] + 0.1, 1.8)]
-        out += [(start + delay, level_before), (start + delay + 0.1, output)]
-        level_before = output
-    return vin, track_points, out
-
-
 def _run_bench(tmp_path, name, control, reads, outputs):
     """`control` on a stand-in that reads 1.5 V (R_OFF) or 1.2 V (R_ON) with 10 ns to OUT in each of
     `reads`, and drives OUT to `outputs`."""
-    vin, track_points, out = _waves([read["start"] for read in reads],
-                                    [1.5 if read["expected"] else 1.2 for read in reads],
-                                    [10.0] * len(reads), outputs)
-    deck = "\n".join([
-        f"* {name} bench on an ideal stand-in",
-        ".param vdd=1.8",
-        ".subckt sense_amp VDD VSS EN BL VREF VCLAMP OUT DONE",
-        f"VIN vin VSS {_pwl(vin)}",
-        f"VTRACK track VSS {_pwl(track_points)}",
-        f"VOUT OUT VSS {_pwl(out)}",
-        "RLOAD VDD VSS 100k",
-        ".ends",
-        ".subckt bitline16 BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
-        + " ".join(f"C{row}" for row in range(ROWS)) + " VSS",
-        "RCOLUMN BL_COL VSS 1meg",
-        ".ends",
-        "XDUT VDD VSS EN BL VREF VCLAMP OUT DONE sense_amp",
-        "XBL BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
-        + " ".join(f"C{row}" for row in range(ROWS)) + " VSS bitline16",
-        control,
-        ".end",
-    ])
-    return spice.run(deck, tmp_path, name)
+    stand_in = _stand_in([read["start"] for read in reads], [1.5 if read["expected"] else 1.2 for read in reads],
+                         [10.0] * len(reads), outputs)
+    return _simulate(tmp_path, name, stand_in, control)
 
 
 def test_read_bench_figures_on_a_right_pattern(tmp_path):
