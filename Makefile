@@ -41,6 +41,11 @@ check-prediction: views
 check-energy: $(PYTHON)
 	$(PYTHON) -m ambra.cli check-energy --kit $(KIT) --build $(BUILD)
 
+# the sizing's bitline voltages, VCLAMP kick and t_CE against the last sign-off run's benches on sense_top
+.PHONY: check-ladder
+check-ladder: $(PYTHON)
+	$(PYTHON) -m ambra.cli check-ladder --kit $(KIT) --build $(BUILD)
+
 # wiring allowances of the sizing from the last extraction of the drawn amplifier
 .PHONY: allowances
 allowances: layout

@@ -1,5 +1,7 @@
 """sa_latch benches, rendered from the templates in ambra/templates."""
 
+import math
+
 from .views import TEMPLATES
 
 # timing of one strobe: the switches open, then SAE rises a gate delay later. Near its threshold the
@@ -8,6 +10,7 @@ from .views import TEMPLATES
 STROBE = {"t_open": 2.0, "t_open_end": 2.05, "t_strobe": 2.2, "t_strobe_end": 2.25,
           "t_sample": 10.0, "t_stop": 10.5}
 SPAN_V = 0.1
+CODE_BITS = 5
 NARROW_SPAN_V = 0.025  # the offset bench's first bracket, widened to SPAN_V only when it misses
 RESOLUTION_V = 1e-4
 
@@ -75,17 +78,33 @@ READ = {"start_ns": 2.0, "cycle_ns": 30.0, "high_ns": 20.0, "edge_ns": 0.1, "sam
         "step_ps": 100}
 
 
-def read_source(design, clamp_tap, trim_tap):
-    """Ladder stand-in, access resistor and cells of the read benches."""
+def read_source(design, trim_tap, r_source):
+    """Ladder stand-in, access resistor and cells of the read benches on sense_amp: the ladder as two
+    resistors split at the trim tap, with the rest of the tap's measured source resistance (the tap
+    switch) in series. The VCLAMP bias is the clamp_bias cell itself, which the bench schematic
+    places."""
     ladder, cells = design["ladder"], design["cells"]
     segments, total = ladder["segments"], ladder["r_total"]
     unit = total / segments
+    share = trim_tap / segments
+    r_thevenin = total * share * (1 - share)
     r_on, r_off = cells["r_on"], cells["r_off"]
     return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,
-                r_parallel=r_on * r_off / (r_off - r_on),
-                r_below_clamp=clamp_tap * unit, r_between=(trim_tap - clamp_tap) * unit,
-                r_above_ref=(segments - trim_tap) * unit, r_tap_switch=ladder["tap_switch_ohm"],
-                c_vref=ladder["c_vref"], c_clamp=ladder["c_clamp"])
+                r_parallel=r_on * r_off / (r_off - r_on), r_below_ref=trim_tap * unit,
+                r_above_ref=(segments - trim_tap) * unit, r_tap_switch=max(r_source - r_thevenin, 1.0),
+                c_vref=ladder["c_vref"], probe="xdut")
+
+
+def top_source(design, trim_tap, t_ce_ns, wake_ns):
+    """Cells, access resistor and CODE of the benches on sense_top. The wake-up bench reads over the
+    sizing's slowest wake-up estimate and two reads more, and at least its twelve reads."""
+    cells = design["cells"]
+    r_on, r_off = cells["r_on"], cells["r_off"]
+    reads = max(READ["wake_reads"], math.ceil(wake_ns / READ["wake_spacing_ns"]) + 2)
+    return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,
+                r_parallel=r_on * r_off / (r_off - r_on), trim=trim_tap, code_bits=CODE_BITS,
+                segments=design["ladder"]["segments"], t_ce_ns=round(t_ce_ns, 1), probe="xdut.xsa",
+                wake_reads=reads)
 
 
 def _schedule(reads, rows, bench, stop=None):
@@ -143,3 +162,27 @@ def read_mc_control(bench, on_row, off_row):
     reads = _timed([(off_row, True, False), (on_row, False, True), (off_row, True, True)], bench)
     return render("read_mc.spice.j2", bench=bench, lines=_pattern_lines(bench["rows"]),
                   pattern=_schedule(reads, bench["rows"], bench))
+
+
+def code_jump_cases(bench):
+    """(start code, cell is R_ON) of each read: R_ON and R_OFF after a jump from code 0 and from the
+    top code to the trim code."""
+    top = bench["segments"] - 1
+    return [(start, on) for start in (0, top) for on in (True, False)]
+
+
+def code_jump_control(bench):
+    """Each read starts from the operating point at its start code; CODE jumps to the trim code
+    1 ns in, and EN rises t_CE later. The first read of each cell also gives the bitline voltage and
+    VCLAMP's kick with the bias settled."""
+    jump = 1.0
+    enable = jump + bench["t_ce_ns"]
+    cases, seen = [], set()
+    for start, on in code_jump_cases(bench):
+        cell = "on" if on else "off"
+        cases.append({"start": [(start >> bit) & 1 for bit in range(bench["code_bits"])], "on": on,
+                      "expected": not on, "cell": cell, "first": cell not in seen})
+        seen.add(cell)
+    trim = [(bench["trim"] >> bit) & 1 for bit in range(bench["code_bits"])]
+    return render("code_jump.spice.j2", bench=bench, cases=cases, trim=trim, jump=jump, enable=enable,
+                  stop=enable + bench["high_ns"] + 2.0, lines=["CELLON"] * bench["rows"])

@@ -5,15 +5,18 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import (allowances, benches, design, energysplit, gmid, inputrange, kits, latch, layout, layoutcheck, prediction,
-               readpath, sense, spice, views)
+from . import (allowances, benches, biascheck, design, energysplit, gmid, inputrange, kits, ladder, latch, layout, layoutcheck,
+               prediction, readpath, sense, spice, views)
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
 C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
 OFFSET_BENCHES = tuple(latch.TERMS)
 LATCH_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "OUTP": "opin", "OUTN": "opin"}
 SENSE_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "BL": "iopin", "OUT": "opin", "DONE": "opin"}
-READ_BENCHES = ("read", "read_mc", "wake")
+READ_BENCHES = ("read", "read_mc")
+TOP_BENCHES = ("wake", "code_jump")
+LADDER_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "VREF": "opin", "VCLAMP": "opin"}
+TOP_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "BL": "iopin", "OUT": "opin", "DONE": "opin"}
 WIRED_NETS = ("vin", "x1_inp", "nd", "track", "sae")  # the allowance file must hold these
 
 
@@ -78,10 +81,15 @@ def size(kit_name, design_path, build_root, root="."):
     r_ladder = sense.ladder_resistance(spec["vdd"], spec["ladder"]["energy_share_pj"])
     spec = dict(spec, ladder=dict(spec["ladder"], r_total=r_ladder))
 
-    # currents through the clamp with the switches as simulated at each corner
+    # the clamp at the reference cell, the VCLAMP bias from its replica, and the currents through the
+    # clamp with the switches as simulated at each corner and VCLAMP less the kick of a read's start
     parts = sense.measure_parts(kit, sense_spec, table, spec["read"]["v_read"], work)
     switches = {name: parts[name]["r_men"] + parts[name]["r_msel"] for name in table}
-    read_path = readpath.size_read_path(spec, tables, kit, corners, switches)
+    selects = {name: parts[name]["r_msel"] for name in table}
+    clamp, i_ref, _ = readpath.size_clamp(spec, tables, kit, switches)
+    bias = ladder.size_bias(kit, spec, tables, parts, clamp, corners, i_ref)
+    v_clamps = {name: point["v_clamp"] - point["kick_mv"] * 1e-3 for name, point in bias["corners"].items()}
+    read_path = readpath.size_read_path(spec, tables, kit, corners, switches, v_clamps, selects)
     pairs = inputrange.pair_ranges(tables, kit, spec["latch"], corners)
     wiring = allowances.load(allowances.path_for(design_path), "sense_amp", WIRED_NETS)
 
@@ -128,14 +136,29 @@ def size(kit_name, design_path, build_root, root="."):
     timing = sense.size_timing(kit, sense_spec, table, parts, read_path, level, c_in, clamp, r_load,
                                 subcircuit, work, wiring)
     energy = sense.energy(kit, spec, table["tt"], read_path, level, c_in, timing, subcircuit,
-                          trim * corners["tt"] / segments, work, wiring)
+                          trim * corners["tt"] / segments, work, wiring, bias["corners"]["tt"]["i_rep"])
     trim_check = sense.check_trim(kit, level, trim, segments, cell["predictions"]["offset"], clamp, read_path,
                                   spec["cells"]["r_on"], tables)
+
+    # ladder: equal segments of the load's poly, minimum tap switches, and t_CE from its transient with
+    # the latch side's capacitance at every corner
+    segment_length = sense.length_for(parts["tt"]["load"], r_ladder / segments)
+    switch = {"n": spec["ladder"]["switch_n_width"], "p": spec["ladder"]["switch_p_width"]}
+    ladder_devices = ladder.ladder_devices(kit, segments, segment_length, switch)
+    c_vref = {name: c_in[name] + wiring.get("vref", 0.0) for name in table}
+    settling = ladder.ladder_settling(kit, table, ladder_devices, trim, segments, c_vref, work)
+    t_ce = ladder.code_to_enable(settling)
+    r_source = settling["tt"]["r_source"]
     return {
         "kit": kit.name,
         "vdd": spec["vdd"],
         "ladder": {"r_total": r_ladder, "energy_share_pj": spec["ladder"]["energy_share_pj"],
-                   "segments": segments},
+                   "segments": segments, "segment_length": segment_length, "t_ce": t_ce,
+                   "settling": settling, "c_vref_f": c_vref, "trim_r_source": r_source},
+        "bias": bias,
+        "ref_ladder": {"ports": ladder.PORTS, "devices": ladder_devices},
+        "clamp_bias": {"ports": ladder.BIAS_PORTS, "devices": ladder.bias_devices(kit, bias)},
+        "sense_top": {"ports": ladder.TOP_PORTS},
         "read": dict(read_path, r_load=r_load, windows_mv=windows, trim_tap=trim, levels=level,
                      load_bounds={f"{kind} {corner}": value for (kind, corner), value in {**upper, **lower}.items()},
                      c_in_f=c_in, kickback_v=kicks,
@@ -149,7 +172,9 @@ def size(kit_name, design_path, build_root, root="."):
                       "energy": energy, "trim": trim_check},
         "bitline16": {"devices": sense.bitline_devices(kit, sense_spec)},
         # every row of the schematic column is alike, so the two-read bench takes the first two
-        "read_bench": dict(benches.read_source(spec, clamp["tap"], trim), mc_rows={"on": 1, "off": 0}),
+        "read_bench": dict(benches.read_source(spec, trim, r_source), mc_rows={"on": 1, "off": 0}),
+        "top_bench": benches.top_source(spec, trim, t_ce["t_ce_ns"],
+                                        max(point["wake_ns"] for point in bias["corners"].values())),
     }
 
 
@@ -195,16 +220,42 @@ def draw_views(sizes, build_root):
     amplifier_nets = {port: port for port in amplifier["ports"]}
     dut = views.subcircuit_instance("XDUT", "sense_amp", amplifier["ports"], amplifier_nets, 0, 0)
     column = views.subcircuit_instance("XBL", "bitline16", column_ports, {port: port for port in column_ports}, 600, 0)
+
+    # clamp_bias, ref_ladder and sense_top
+    bias = sizes["clamp_bias"]
+    instances = [views.instance(name, device, *views.grid(index)) for index, (name, device) in enumerate(bias["devices"].items())]
+    _cell_views(xschem_dir, "clamp_bias", bias["ports"], LADDER_PORT_KINDS, instances)
+    bias_nets = {port: port for port in bias["ports"]}
+    ladder_cell = sizes["ref_ladder"]
+    instances = [views.instance(name, device, *views.grid(index, columns=12))
+                 for index, (name, device) in enumerate(ladder_cell["devices"].items())]
+    instances.append(views.subcircuit_instance("XBIAS", "clamp_bias", bias["ports"], bias_nets, -600, 0))
+    _cell_views(xschem_dir, "ref_ladder", ladder_cell["ports"], LADDER_PORT_KINDS, instances)
+    top = sizes["sense_top"]
+    top_nets = {port: port for port in top["ports"]}
+    ladder_nets = {port: port for port in ladder_cell["ports"]}
+    instances = [views.subcircuit_instance("XSA", "sense_amp", amplifier["ports"], amplifier_nets, 0, 0),
+                 views.subcircuit_instance("XLAD", "ref_ladder", ladder_cell["ports"], ladder_nets, 600, 0)]
+    _cell_views(xschem_dir, "sense_top", top["ports"], TOP_PORT_KINDS, instances)
+
+    # the read benches on sense_amp with the ladder stand-in and the bias cell, and the benches on
+    # sense_top
+    stand_in = views.subcircuit_instance("XBIAS", "clamp_bias", bias["ports"], bias_nets, 1000, 0)
     bench = sizes["read_bench"]
-    codes = {"read": benches.read_control(bench), "wake": benches.wake_control(bench),
+    codes = {"read": benches.read_control(bench),
              "read_mc": benches.read_mc_control(bench, bench["mc_rows"]["on"], bench["mc_rows"]["off"])}
     for name in READ_BENCHES:
-        (xschem_dir / f"{name}.sch").write_text(views.render_schematic([], [dut, column], code=codes[name]))
+        (xschem_dir / f"{name}.sch").write_text(views.render_schematic([], [dut, column, stand_in], code=codes[name]))
+    top_bench = sizes["top_bench"]
+    top_dut = views.subcircuit_instance("XDUT", "sense_top", top["ports"], top_nets, 0, 0)
+    codes = {"wake": benches.wake_control(top_bench), "code_jump": benches.code_jump_control(top_bench)}
+    for name in TOP_BENCHES:
+        (xschem_dir / f"{name}.sch").write_text(views.render_schematic([], [top_dut, column], code=codes[name]))
 
     netlist_dir = out / "netlist"
-    for cell_name in ("sa_latch", "sense_amp", "bitline16"):
+    for cell_name in ("sa_latch", "sense_amp", "bitline16", "clamp_bias", "ref_ladder", "sense_top"):
         views.netlist(xschem_dir / f"{cell_name}.sch", netlist_dir, kit, subckt=True)
-    for bench_name in (*OFFSET_BENCHES, *READ_BENCHES):
+    for bench_name in (*OFFSET_BENCHES, *READ_BENCHES, *TOP_BENCHES):
         views.netlist(xschem_dir / f"{bench_name}.sch", netlist_dir, kit, subckt=False)
     return netlist_dir
 
@@ -259,6 +310,22 @@ def check_energy(kit_name, build_root, report):
     except (design.DesignError, kits.KitError, prediction.PredictionError) as error:
         print(f"ambra: energy check could not run: {error}", file=sys.stderr)
         return 2
+    print(text, end="")
+    return 0 if passed else 1
+
+
+def check_ladder(kit_name, build_root, values):
+    """The sizing's bitline voltages, VCLAMP kick and t_CE against the sign-off run's benches on
+    sense_top, at every locked corner."""
+    try:
+        kit = kits.get(kit_name)
+        sizes = read_sizes(build_root, kit.name)
+        figures = biascheck.read_values(values or f"{build_root}/signoff/sense_{kit.name}/spec/values.csv")
+        results = biascheck.compare(sizes, figures, list(locked_corners(".", kit.name)))
+    except (design.DesignError, kits.KitError) as error:
+        print(f"ambra: bias and ladder check could not run: {error}", file=sys.stderr)
+        return 2
+    passed, text = biascheck.report(results)
     print(text, end="")
     return 0 if passed else 1
 
@@ -326,6 +393,10 @@ def main(argv=None):
     energy.add_argument("--kit", default="sky130")
     energy.add_argument("--build", default="build")
     energy.add_argument("--report", default=None)
+    bias_check = commands.add_parser("check-ladder")
+    bias_check.add_argument("--kit", default="sky130")
+    bias_check.add_argument("--build", default="build")
+    bias_check.add_argument("--values", default=None, help="signoff's spec/values.csv")
     wires = commands.add_parser("allowances")
     wires.add_argument("--kit", default="sky130")
     wires.add_argument("--design", default=None)
@@ -345,6 +416,8 @@ def main(argv=None):
         return check_layout(args.kit, args.build, args.cell)
     if args.command == "check-energy":
         return check_energy(args.kit, args.build, args.report)
+    if args.command == "check-ladder":
+        return check_ladder(args.kit, args.build, args.values)
     if args.command == "allowances":
         return write_allowances(args.kit, args.netlist, args.design)
     if args.command == "energy-split":
@@ -359,6 +432,7 @@ def main(argv=None):
             print(inputrange.table({name: ranges[name]["cells"] for name in ranges}, ranges))
             amplifier = sizes["sense_amp"]
             print(sense.table({"corners": amplifier["timing"]}, amplifier["trim"], amplifier["energy"]))
+            print(ladder.bias_table(sizes["bias"], sizes["read"]["corners"], sizes["ladder"]))
             predictions = sizes["sa_latch"]["predictions"]
             print(latch.table(predictions, ranges))
             sigmas = ", ".join(f"{bench} {predictions[bench]['sigma_mv']:.2f} mV at "

@@ -16,7 +16,7 @@ def load(path):
             design = tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path} is not valid TOML: {error}") from None
-    for section in ("cells", "read", "ladder", "latch"):
+    for section in ("cells", "read", "ladder", "bias", "latch"):
         if section not in design:
             raise DesignError(f"design file {path} has no [{section}] section")
     return design

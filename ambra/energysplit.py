@@ -11,6 +11,7 @@ from .views import TEMPLATES
 CELL = "sense_amp"
 LATCH_INSTANCE = "x1"
 LADDER_RESISTOR = "RLADC"  # ladder stand-in from the trim tap to VDD, in read_bench.j2
+BIAS_INSTANCE = "XBIAS"    # the VCLAMP bias cell of the read benches, counted with the ladder
 SUPPLY = "vdd"
 CELL_PARTS = tuple(part for part in ENERGY_PARTS if part != "ladder")
 REMAINDER = "wells and wiring to VDD"
@@ -169,7 +170,7 @@ def _element_nodes(tokens):
 
 def rewrite_deck(text):
     """run.sp with the part nets on XDUT, a 0 V source from VDD to each part, the ladder's VDD end
-    on its own part, and each part's charge beside every read's charge. Returns the text and the
+    and the VCLAMP bias cell's supply on the ladder's part, and each part's charge beside every read's charge. Returns the text and the
     reads' charge names."""
     macros = TEMPLATES.get_template("energy_split.spice.j2").module
     parts = tuple(ENERGY_PARTS)
@@ -207,6 +208,13 @@ def rewrite_deck(text):
             tokens[1 + ends[0]] = part_net("ladder")
             lines.append(" ".join(tokens))
             found[LADDER_RESISTOR] = True
+            continue
+        if name == BIAS_INSTANCE:
+            ends = [index for index, node in enumerate(nodes) if node.lower() == SUPPLY]
+            if len(ends) != 1:
+                raise SplitError(f"{BIAS_INSTANCE} in run.sp does not tie to VDD once")
+            tokens[1 + ends[0]] = part_net("ladder")
+            lines.append(" ".join(tokens))
             continue
         if name != "VDD" and any(node.lower() == SUPPLY for node in nodes):
             raise SplitError(f"{tokens[0]} in run.sp ties to VDD, and no part of the split holds it")

@@ -18,10 +18,9 @@ def cell_range(read_path, design, r_load, tables, kit):
     cells = design["cells"]
     reach = math.exp(SPREAD_SIGMAS * WIDE_SIGMA_LN_R)
     clamp = read_path["clamp"]
-    segments = design["ladder"]["segments"]
     ranges = {}
     for corner, values in read_path["corners"].items():
-        v_clamp = clamp["tap"] * values["vdd"] / segments
+        v_clamp = values["v_clamp"]
 
         def v_in(resistance):
             current = readpath.cell_current(tables[kit.nmos][corner], clamp["w"], clamp["l"], v_clamp,

@@ -235,12 +235,12 @@ class PairRun:
 
 
 def _run_latch_deck(kit, cell, source, copies, seed, folder):
-    output = spice.run(latch_deck(kit, cell, source, copies, seed), folder, "offset")
+    output = spice.cached_run(latch_deck(kit, cell, source, copies, seed), folder, "offset")
     return latch_offsets(output, copies)
 
 
 def _run_pair_deck(kit, device, count, seed, folder):
-    output = spice.run(pair_deck(kit, device, count, seed), folder, "pairs")
+    output = spice.cached_run(pair_deck(kit, device, count, seed), folder, "pairs")
     return pair_differences(output, count)
 
 
@@ -322,7 +322,7 @@ def read_window(output):
 def simulate_windows(kit, corners, netlist, folder):
     def one(name):
         deck = window_deck(kit, corners[name], netlist)
-        return read_window(spice.run(deck, Path(folder) / "window" / name, "window", init=READ_INIT))
+        return read_window(spice.cached_run(deck, Path(folder) / "window" / name, "window", init=READ_INIT))
     with ThreadPoolExecutor(max_workers=min(WORKERS, spice.cores())) as pool:
         return dict(zip(corners, pool.map(one, corners)))
 

@@ -31,42 +31,47 @@ def cell_current(table, width, length, v_clamp, r_series):
     return 0.5 * (low + high)
 
 
-def size_read_path(design, tables, kit, corners, r_switches=None):
-    """Clamp size and cell currents at every corner. `r_switches` holds MEN and the select device in
-    series at each corner; without it the design file's first-cut budgets stand in."""
-    cells, read, ladder = design["cells"], design["read"], design["ladder"]
+def size_clamp(design, tables, kit, r_switches):
+    """Clamp size for its gm/ID at the reference cell's current at tt, the geometric mean of the R_ON
+    and R_OFF currents at the read voltage. `r_switches` holds MEN and the select device in series at
+    each corner."""
+    cells, read = design["cells"], design["read"]
     vdd = design["vdd"]
     r_on, r_off = cells["r_on"], cells["r_off"]
     require(r_off > r_on, f"R_OFF ({r_off:g} ohm) must be above R_ON ({r_on:g} ohm)")
     v_read = read["v_read"]
     require(0.05 <= v_read <= 0.5 * vdd,
             f"read voltage {v_read:g} V has no headroom: it must lie between 0.05 V and VDD/2")
-
-    nmos = tables[kit.nmos]
-    budget = read.get("r_select", 500.0) + read.get("r_enable", 500.0)
-    r_switches = r_switches or {corner: budget for corner in corners}
     r_fixed = cells["r_access"] + r_switches["tt"]
-
-    # clamp sized for its gm/ID at the geometric mean current
-    current_guess = math.sqrt((v_read / (r_on + r_fixed)) * (v_read / (r_off + r_fixed)))
+    i_ref = math.sqrt((v_read / (r_on + r_fixed)) * (v_read / (r_off + r_fixed)))
     length = read["clamp_length"]
-    point = nmos["tt"].at_gm_id(length, min(v_read, 0.6), read["clamp_gm_id"])
-    width = max(kit.wmin, round(current_guess / point["id_w"], 2))
-    step = vdd / ladder["segments"]
-    clamp_tap = round((v_read + point["vgs"]) / step)
-    require(clamp_tap < ladder["segments"], "the clamp tap lies above the ladder's top tap")
+    point = tables[kit.nmos]["tt"].at_gm_id(length, min(v_read, 0.6), read["clamp_gm_id"])
+    width = max(kit.wmin, round(i_ref / point["id_w"], 2))
+    return {"w": width, "l": length}, i_ref, r_fixed
 
+
+def size_read_path(design, tables, kit, corners, r_switches, v_clamps, r_select):
+    """Cell currents and bitline voltages at every corner with the clamp's gate at `v_clamps`, the
+    VCLAMP of each corner while a read runs. `r_select` holds the select device alone."""
+    cells = design["cells"]
+    r_on, r_off = cells["r_on"], cells["r_off"]
+    clamp, i_ref, r_fixed = size_clamp(design, tables, kit, r_switches)
+    nmos = tables[kit.nmos]
     results = {}
     for corner, supply in corners.items():
-        v_clamp = clamp_tap * supply / ladder["segments"]
+        v_clamp = v_clamps[corner]
+        require(0 < v_clamp < supply, f"VCLAMP at {corner} is {v_clamp!r} V, outside the supply")
         series = cells["r_access"] + r_switches[corner]
         results[corner] = {
             "vdd": supply, "v_clamp": v_clamp, "r_fixed": series,
-            "i_on": cell_current(nmos[corner], width, length, v_clamp, r_on + series),
-            "i_off": cell_current(nmos[corner], width, length, v_clamp, r_off + series),
+            "i_on": cell_current(nmos[corner], clamp["w"], clamp["l"], v_clamp, r_on + series),
+            "i_off": cell_current(nmos[corner], clamp["w"], clamp["l"], v_clamp, r_off + series),
         }
-    return {"clamp": {"w": width, "l": length, "tap": clamp_tap}, "corners": results,
-            "r_fixed": r_fixed}
+        # the bitline at the amplifier's BL port, above the access resistor and the select device
+        below = cells["r_access"] + r_select[corner]
+        results[corner]["v_bl_on"] = results[corner]["i_on"] * (r_on + below)
+        results[corner]["v_bl_off"] = results[corner]["i_off"] * (r_off + below)
+    return {"clamp": clamp, "corners": results, "r_fixed": r_fixed, "i_ref": i_ref}
 
 
 def tap_source(design, tap):

@@ -1,6 +1,5 @@
 """sense_amp around the latch: load, switches, SAE delay, trim code, timing and energy."""
 
-import hashlib
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -36,13 +35,7 @@ INPUT_NETS = ("vin", "x1_inp")
 
 def _cached(deck, folder, name):
     """ngspice output of a deck, kept under its own text's digest."""
-    key = hashlib.sha256(deck.encode()).hexdigest()[:16]
-    cache = Path(folder) / f"{name}_{key}.log"
-    if cache.exists():
-        return cache.read_text()
-    output = spice.run(deck, Path(folder) / f"{name}_{key}", name)
-    cache.write_text(output)
-    return output
+    return spice.cached_run(deck, folder, name)
 
 
 def in_parallel(function, items):
@@ -190,7 +183,7 @@ READ_PATH = ("MPRE", "MPEN", "MCL", "MEN", "RL")
 
 # supply parts of the energy split, keyed by the name of each part's own supply net and source
 ENERGY_PARTS = {"read": "cell and clamp", "delay": "SAE delay", "latch": "latch", "logic": "logic and buffers",
-                "ladder": "ladder"}
+                "ladder": "ladder and VCLAMP bias"}
 CROSSINGS = ("SAE", "TRACK", "OUTP", "OUTN", "RUNB")  # cross the logic block in metal4
 
 
@@ -405,9 +398,10 @@ def size_timing(kit, spec, corners, parts, read_path, level, c_in, clamp, r_load
     return {"devices": devices, "corners": timing, "load_length": load_length, "delay_length": delay_length}
 
 
-def energy(kit, design, corner, read_path, level, c_in, timing, latch_subcircuit, v_ref, folder, wiring=None):
+def energy(kit, design, corner, read_path, level, c_in, timing, latch_subcircuit, v_ref, folder, wiring=None,
+           bias_current=0.0):
     """Read energy of the R_ON read at tt from the energy equation: VDD times the cell current until
-    DONE, the ladder's current over the cycle, and the switched charge of every node. The charge that
+    DONE, the ladder's and the VCLAMP bias's currents over the cycle, and the switched charge of every node. The charge that
     recharges V_IN is the part of the cell's charge that C_IN gave, so it has no term of its own. The latch's
     charge comes from its own strobe deck with its wiring, and the rest from gate capacitance and
     the wiring of the last extraction, each net rising once a read or, for the nets of the SR latch
@@ -423,6 +417,7 @@ def energy(kit, design, corner, read_path, level, c_in, timing, latch_subcircuit
     charges = {
         "cell": read_path["corners"]["tt"]["i_on"] * t_done,
         "ladder": vdd / design["ladder"]["r_total"] * CYCLE_NS * 1e-9,
+        "bias": bias_current * CYCLE_NS * 1e-9,
         "latch": latch_charge(kit, corner, wired_latch, level["tt"]["v_on"], v_ref, spec["latch_logic_ns"], folder),
         "delay": delay_cap * vdd,
         "logic": logic_capacitance(kit, devices) * vdd,

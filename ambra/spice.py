@@ -1,5 +1,6 @@
 """Small ngspice helpers for AMBRA's own sizing runs."""
 
+import hashlib
 import os
 import re
 import shutil
@@ -105,6 +106,18 @@ def run(deck, folder, name="deck", init=()):
              if re.match(r"\s*Error", line) or "could not find a valid modelname" in line]
     if fatal:
         raise SpiceError(f"ngspice reported errors on {path}: {fatal[0].strip()}")
+    return output
+
+
+def cached_run(deck, folder, name="deck", init=()):
+    """ngspice output of a deck, kept in `folder` under the digest of its text and its .spiceinit
+    lines, so that a deck met again, in this build or in a copy of it, is not run again."""
+    key = hashlib.sha256("\n".join([deck, *init]).encode()).hexdigest()[:16]
+    cache = Path(folder) / f"{name}_{key}.log"
+    if cache.exists():
+        return cache.read_text()
+    output = run(deck, Path(folder) / f"{name}_{key}", name, init)
+    cache.write_text(output)
     return output
 
 

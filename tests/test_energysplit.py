@@ -118,6 +118,13 @@ def test_deck_rewrite():
     assert len(lines) == len(deck().splitlines()) + 5 + 2 * (2 * 5 + 1) + 1
 
 
+def test_bias_cell_goes_on_the_ladder_part():
+    text, _ = energysplit.rewrite_deck(deck().replace("VSS VSS 0 0", "VSS VSS 0 0\nXBIAS VDD VSS VCLAMP clamp_bias"))
+    assert "XBIAS VDD_ladder VSS VCLAMP clamp_bias" in text.splitlines()
+    with pytest.raises(energysplit.SplitError, match="XBIAS"):
+        energysplit.rewrite_deck(deck().replace("VSS VSS 0 0", "VSS VSS 0 0\nXBIAS VDD VDD VCLAMP clamp_bias"))
+
+
 def test_bench_element_on_vdd_fails():
     with pytest.raises(energysplit.SplitError, match="CSTRAY"):
         energysplit.rewrite_deck(deck().replace("VSS VSS 0 0", "VSS VSS 0 0\nCSTRAY VDD VSS 1p"))
@@ -191,7 +198,7 @@ def test_split_of_the_resistor_bench(tmp_path, capsys):
     rows = {row[0]: row[1:] for row in (re.split(r"\s{2,}", line.strip()) for line in lines)}
     # 30 ns of 1.8 V at the currents of the resistor network
     expected = {"cell and clamp": 112.5e-6, "SAE delay": 180e-6, "latch": 180e-6, "logic and buffers": 180e-6,
-                "ladder": 20e-6, "wells and wiring to VDD": 18e-6}
+                "ladder and VCLAMP bias": 20e-6, "wells and wiring to VDD": 18e-6}
     for label, current in expected.items():
         assert float(rows[label][0]) == pytest.approx(current * 1.8 * 30e-9 * 1e12, abs=1e-3)
     assert float(rows["total"][0]) == pytest.approx(float(rows["bench energy_pj"][0]), abs=1e-3)

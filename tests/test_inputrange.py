@@ -132,7 +132,7 @@ def test_cell_range_matches_an_operating_point(sizes, tmp_path):
     reach = math.exp(inputrange.SPREAD_SIGMAS * inputrange.WIDE_SIGMA_LN_R)
     resistances = [cells["r_on"] / reach + read["r_fixed"], cells["r_off"] * reach + read["r_fixed"]]
     clamp = dict(read["clamp"], model=kits.SKY130.nmos)
-    v_clamp = read["clamp"]["tap"] * 1.8 / 32
+    v_clamp = read["corners"]["tt"]["v_clamp"]
     header = spice.header(kits.SKY130, "tt", 27, 1.8)
     r_load = read["levels"]["tt"]["r_load"]
     output = spice.run(benches.cell_read_deck(header, clamp, v_clamp, r_load, resistances), tmp_path, "read")

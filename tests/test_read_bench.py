@@ -1,10 +1,15 @@
+import math
+
 import pytest
 
 from ambra import benches, spice
 
 ROWS = 16
-BENCH = dict(benches.READ, rows=ROWS, r_access=1000.0, r_off=25000.0, r_parallel=9722.2, r_below_clamp=190000.0,
-             r_between=60000.0, r_above_ref=70000.0, r_tap_switch=4000.0, c_vref=2e-13, c_clamp=2e-12)
+BENCH = dict(benches.READ, rows=ROWS, r_access=1000.0, r_off=25000.0, r_parallel=9722.2, r_below_ref=250000.0,
+             r_above_ref=70000.0, r_tap_switch=4000.0, c_vref=2e-13, probe="xdut")
+# the benches on sense_top, whose stand-in holds the sense_amp stand-in and a 320 kOhm ladder
+TOP = dict(BENCH, trim=25, code_bits=5, segments=32, t_ce_ns=300.0, probe="xdut.xsa")
+CODE_PORTS = " ".join(f"CODE{bit}" for bit in range(5))
 TRACK_FALL_NS = 9.0
 
 
@@ -38,12 +43,21 @@ def _stand_in(starts, levels, delays, outputs, track=True):
     ])
 
 
-def _simulate(tmp_path, name, stand_in, control):
+def _top(stand_in):
+    """A sense_top around the sense_amp stand-in: the ladder as 320 kOhm across the supply."""
+    return "\n".join([stand_in, f".subckt sense_top VDD VSS EN {CODE_PORTS} BL OUT DONE",
+                      "XSA VDD VSS EN BL VREF VCLAMP OUT DONE sense_amp", "RLAD VDD VSS 320k",
+                      "RREF VREF VSS 1meg", "VCL VCLAMP VSS 1.0", ".ends"])
+
+
+def _simulate(tmp_path, name, stand_in, control, top=False):
+    dut = (f"XDUT VDD VSS EN {CODE_PORTS} BL OUT DONE sense_top" if top
+           else "XDUT VDD VSS EN BL VREF VCLAMP OUT DONE sense_amp")
     deck = "\n".join([
         f"* {name} bench on an ideal stand-in",
         ".param vdd=1.8",
-        stand_in,
-        "XDUT VDD VSS EN BL VREF VCLAMP OUT DONE sense_amp",
+        _top(stand_in) if top else stand_in,
+        dut,
         "XBL BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
         + " ".join(f"C{row}" for row in range(ROWS)) + " VSS bitline16",
         control,
@@ -94,12 +108,12 @@ def test_a_bench_without_track_fails(tmp_path):
 
 # FULL READ BENCH AND WAKE-UP BENCH
 
-def _run_bench(tmp_path, name, control, reads, outputs):
+def _run_bench(tmp_path, name, control, reads, outputs, top=False):
     """`control` on a stand-in that reads 1.5 V (R_OFF) or 1.2 V (R_ON) with 10 ns to OUT in each of
     `reads`, and drives OUT to `outputs`."""
     stand_in = _stand_in([read["start"] for read in reads], [1.5 if read["expected"] else 1.2 for read in reads],
                          [10.0] * len(reads), outputs)
-    return _simulate(tmp_path, name, stand_in, control)
+    return _simulate(tmp_path, name, stand_in, control, top)
 
 
 def test_read_bench_figures_on_a_right_pattern(tmp_path):
@@ -124,9 +138,9 @@ def test_read_bench_counts_a_wrong_pattern_read(tmp_path):
 
 def _run_wake(tmp_path, wake_right):
     """The wake-up bench on a stand-in whose reads are right where `wake_right` says."""
-    wake = benches.wake_reads(BENCH)
+    wake = benches.wake_reads(TOP)
     outputs = [1.8 if read["expected"] == right else 0.0 for read, right in zip(wake, wake_right)]
-    output = _run_bench(tmp_path, "wake", benches.wake_control(BENCH), wake, outputs)
+    output = _run_bench(tmp_path, "wake", benches.wake_control(TOP), wake, outputs, top=True)
     return {name: spice.single(output, name) for name in ("wake_ns", "idle_ua")}, wake
 
 
@@ -154,8 +168,77 @@ def test_a_wrong_last_wake_up_read_gives_the_whole_ramp(tmp_path):
 
 def test_the_read_bench_holds_no_ramp_and_the_wake_bench_no_pattern():
     read = benches.read_control(BENCH)
-    wake = benches.wake_control(BENCH)
+    wake = benches.wake_control(TOP)
     assert "print wake_ns" not in read and "print energy_pj" not in wake
     runs = [[line for line in deck.splitlines() if line.startswith("tran ")] for deck in (read, wake)]
     assert [len(lines) for lines in runs] == [1, 1]
     assert all(lines[0].startswith(f"tran {BENCH['step_ps']}p ") for lines in runs)
+
+
+# CODE JUMP BENCH
+
+def _jump_stand_in(margin=0.4, tau_ns=30.0):
+    """A sense_top whose V_REF follows CODE * VDD / 32 through one pole of `tau_ns`, whose BL reads
+    the cell through 10 kOhm from VDD, and whose OUT is high while V(BL) + `margin` lies above V_REF.
+    TRACK falls as EN rises."""
+    code = " + ".join(f"v(CODE{bit}) * {2 ** bit}" for bit in range(5))
+    return "\n".join([
+        f".subckt sense_top VDD VSS EN {CODE_PORTS} BL OUT DONE",
+        f"BTAP TAP VSS V = ({code}) / 32",
+        f"RTAP TAP VREF {tau_ns * 1e-9 / 100e-15:.6g}",
+        "CTAP VREF VSS 100f",
+        "RTOP VDD BL 10k",
+        f"BOUT OUT VSS V = (v(BL) + {margin} > v(VREF)) ? 1.8 : 0",
+        "XSA EN sense_amp",
+        "VCL VCLAMP VSS 1.0",
+        ".ends",
+        ".subckt sense_amp EN",
+        "BTRACK track 0 V = v(EN) > 0.9 ? 0 : 1.8",
+        ".ends",
+        ".subckt bitline16 BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
+        + " ".join(f"C{row}" for row in range(ROWS)) + " VSS",
+        "RSEL BL_COL C0 1k",
+        ".ends",
+    ])
+
+
+def _code_jump(tmp_path, bench, **stand_in):
+    deck = "\n".join(["* code_jump bench on an ideal stand-in", ".param vdd=1.8", _jump_stand_in(**stand_in),
+                      f"XDUT VDD VSS EN {CODE_PORTS} BL OUT DONE sense_top",
+                      "XBL BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
+                      + " ".join(f"C{row}" for row in range(ROWS)) + " VSS bitline16",
+                      benches.code_jump_control(bench), ".end"])
+    output = spice.run(deck, tmp_path, "code_jump")
+    names = ("errors", "vref_error_mv", "settle_ns", "v_bl_on_mv", "v_bl_off_mv", "kick_on_mv")
+    return {name: spice.single(output, name) for name in names}
+
+
+def test_code_jump_cases():
+    assert benches.code_jump_cases(TOP) == [(0, True), (0, False), (31, True), (31, False)]
+
+
+def test_code_jump_reads_right_and_times_the_slowest_jump(tmp_path):
+    figures = _code_jump(tmp_path, TOP)
+    assert figures["errors"] == 0
+    # from code 0 V_REF climbs 25/32 of 1.8 V, from 31 it falls 6/32: 30 ns ln(dV / 2 mV)
+    assert figures["settle_ns"] == pytest.approx(30.0 * math.log(1.8 * 25 / 32 / 2e-3) , abs=0.5)
+    assert figures["vref_error_mv"] == pytest.approx(1.8 * 25 / 32 * math.exp(-300.0 / 30.0) * 1e3, abs=0.02)
+    # BL through 10 kOhm from VDD into the cell, 1 kOhm of select and 1 kOhm of access
+    assert figures["v_bl_on_mv"] == pytest.approx(1.8 * 9000 / 19000 * 1e3, rel=0.01)
+    assert figures["v_bl_off_mv"] == pytest.approx(1.8 * 27000 / 37000 * 1e3, rel=0.01)
+    assert figures["kick_on_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_code_jump_counts_a_read_before_v_ref_has_settled(tmp_path):
+    # 2 ns after the jump from code 0 V_REF still lies below the R_ON read's BL + margin
+    early = _code_jump(tmp_path, dict(TOP, t_ce_ns=2.0))
+    assert early["errors"] == 1
+    assert early["vref_error_mv"] > 500.0
+    # the settling then is cut at EN, 2 ns after the jump
+    assert early["settle_ns"] == pytest.approx(2.0, abs=0.2)
+
+
+def test_code_jump_counts_every_wrong_read(tmp_path):
+    # a stand-in that reads every cell as R_OFF gets both R_ON reads wrong
+    figures = _code_jump(tmp_path, TOP, margin=1.0)
+    assert figures["errors"] == 2

@@ -2,6 +2,7 @@
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 {{ bench_parts.ladder(bench) }}
+{{ bench_parts.access(bench) }}
 {{ bench_parts.cells(bench, lines) }}
 VPEVEN PEVEN VSS PWL(0 0 {{ '%.6g' % bench.flip_ns }}n 0 {{ '%.6g' % (bench.flip_ns + bench.edge_ns) }}n {vdd})
 VPODD PODD VSS PWL(0 {vdd} {{ '%.6g' % bench.flip_ns }}n {vdd} {{ '%.6g' % (bench.flip_ns + bench.edge_ns) }}n 0)

@@ -1,14 +1,22 @@
-{#- shared parts of the read benches: ladder stand-in, cells, enable and word-line schedules, and the
+{#- shared parts of the read benches: ladder stand-in, CODE, cells, enable and word-line schedules, and the
     measurement of each read -#}
 
 {% macro ladder(bench) -%}
-RLADA VSS VCLAMP {{ '%.6g' % bench.r_below_clamp }}
-RLADB VCLAMP TREF {{ '%.6g' % bench.r_between }}
+RLADA VSS TREF {{ '%.6g' % bench.r_below_ref }}
 RLADC TREF VDD {{ '%.6g' % bench.r_above_ref }}
-CCLAMP VCLAMP VSS {{ '%.4g' % bench.c_clamp }}
 RTAP TREF VREF {{ '%.6g' % bench.r_tap_switch }}
 CREF VREF VSS {{ '%.4g' % bench.c_vref }}
+{%- endmacro %}
+
+{% macro access(bench) -%}
 RACCESS BL BL_COL {{ '%.6g' % bench.r_access }}
+{%- endmacro %}
+
+{#- CODE held at one value, bit 0 first -#}
+{% macro code(value, bits) -%}
+{%- for bit in range(bits) %}
+VCODE{{ bit }} CODE{{ bit }} VSS {{ '{vdd}' if (value // 2 ** bit) % 2 else '0' }}
+{%- endfor %}
 {%- endmacro %}
 
 {#- A cell is R_OFF, or R_OFF in parallel with the resistance that makes it R_ON while its pattern
@@ -33,7 +41,7 @@ V{{ name }} {{ name }} VSS 0
 {#- One read that starts at t_start: V_IN when ISO opens, OUT at the sampling time, enable to valid
     output where this read and the one before it are right, and the charge over the cycle. -#}
 {% macro read(index, read, bench, energy=True) -%}
-meas tran vin{{ index }} find v(xdut.vin) when v(xdut.track)=$&half fall=1 td={{ '%.6g' % read.start }}n
+meas tran vin{{ index }} find v({{ bench.probe }}.vin) when v({{ bench.probe }}.track)=$&half fall=1 td={{ '%.6g' % read.start }}n
 meas tran out{{ index }} find v(OUT) at={{ '%.6g' % (read.start + bench.sample_ns) }}n
 {%- if energy %}
 meas tran charge{{ index }} integ i(VDD) from={{ '%.6g' % read.start }}n to={{ '%.6g' % (read.start + bench.cycle_ns) }}n

@@ -2,6 +2,7 @@
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 {{ bench_parts.ladder(bench) }}
+{{ bench_parts.access(bench) }}
 {{ bench_parts.cells(bench, lines) }}
 VPEVEN PEVEN VSS 0
 VPODD PODD VSS {vdd}

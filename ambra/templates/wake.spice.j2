@@ -1,7 +1,8 @@
 {%- import "read_bench.j2" as bench_parts -%}
 VDD VDD 0 PWL(0 0 {{ bench.ramp_ns }}n {vdd})
 VSS VSS 0 0
-{{ bench_parts.ladder(bench) }}
+{{ bench_parts.code(bench.trim, bench.code_bits) }}
+{{ bench_parts.access(bench) }}
 {{ bench_parts.cells(bench, lines) }}
 VPEVEN PEVEN VSS 0
 VPODD PODD VSS {vdd}
@@ -10,7 +11,7 @@ VPODD PODD VSS {vdd}
 {{ bench_parts.schedule("WL" ~ row, wake.word_lines[row], bench) }}
 {%- endfor %}
 .control
-* VDD ramps from zero, and rows 0 (R_OFF) and 1 (R_ON) are read in turn
+* VDD ramps from zero, and rows 0 (R_OFF) and 1 (R_ON) are read in turn on sense_top at the trim code
 tran {{ bench.step_ps }}p {{ '%.6g' % wake.stop }}n
 {{ bench_parts.start(bench) }}
 let up_level = 0.9 * supply
