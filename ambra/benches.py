@@ -96,11 +96,11 @@ def read_source(design, trim_tap, r_source):
 
 
 def top_source(design, trim_tap, t_ce_ns, wake_ns):
-    """Cells, access resistor and CODE of the benches on sense_top. The wake-up bench reads over the
-    sizing's slowest wake-up estimate and two reads more, and at least its twelve reads."""
+    """Cells, access resistor and CODE of the benches on sense_top. The wake-up bench reads until the
+    sizing's slowest wake-up estimate has passed, and at least its twelve reads."""
     cells = design["cells"]
     r_on, r_off = cells["r_on"], cells["r_off"]
-    reads = max(READ["wake_reads"], math.ceil(wake_ns / READ["wake_spacing_ns"]) + 2)
+    reads = max(READ["wake_reads"], math.ceil(wake_ns / READ["wake_spacing_ns"]))
     return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,
                 r_parallel=r_on * r_off / (r_off - r_on), trim=trim_tap, code_bits=CODE_BITS,
                 segments=design["ladder"]["segments"], t_ce_ns=round(t_ce_ns, 1), probe="xdut.xsa",

@@ -34,6 +34,11 @@ class PredictionError(ValueError):
     pass
 
 
+def mismatch_corner(kit):
+    """The corner of the Monte Carlo runs: the kit's typical models at its supply."""
+    return {"name": CORNER, "process": CORNER, "temp": TEMPERATURE, "vdd": kit.vdd}
+
+
 @dataclass(frozen=True)
 class Comparison:
     predicted: float
@@ -148,7 +153,7 @@ def latch_deck(kit, cell, source, copies, seed):
             raise PredictionError(f"sa_latch port {unknown[0]} has no net in the offset deck")
         return [named[port] for port in ports]
 
-    header = spice.header(kit, corner=CORNER, temperature=TEMPERATURE, vdd=kit.vdd, mismatch=True)
+    header = spice.corner_header(kit, mismatch_corner(kit), mismatch=True)
     subcircuit = spice.subcircuit("sa_latch", ports, spice.as_drawn(cell["devices"]))
     return benches.monte_carlo_deck(header, subcircuit, source, copies, seed, kit.vdd * source["cm_fraction"], nets)
 
@@ -204,7 +209,7 @@ def pair_deck(kit, device, count, seed):
                     terminals = {"d": node, "g": node, "s": "0", "b": "0"}
                 fingers = spice.as_drawn({node: dict(device, w=w, **terminals)})
                 lines += [spice.device_line(name, finger) for name, finger in fingers.items()]
-    header = spice.header(kit, corner=CORNER, temperature=TEMPERATURE, mismatch=True)
+    header = spice.corner_header(kit, mismatch_corner(kit), mismatch=True)
     return benches.pair_deck(header, lines, count, seed, supply=kit.vdd if p_channel else None)
 
 

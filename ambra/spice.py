@@ -20,14 +20,16 @@ def header(kit, corner="tt", temperature=27, vdd=None, mismatch=False):
     return "\n".join(lines)
 
 
-def corner_header(kit, corner):
+def corner_header(kit, corner, mismatch=False):
     """Model files of one locked corner: the transistors' process with the corner's own resistors and
-    capacitors, which the .lib sections of the kit do not combine."""
+    capacitors, which the .lib sections of the kit do not combine. Included directly, they load in a
+    fraction of a second, where `.lib` takes 3.6 s a process (review finding R22). With `mismatch`
+    the kit's mismatch switch is on, as in its _mm sections."""
     root = kit.model_library.parent
     process = corner["process"]
     res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
     continuous = {"typical": "nom", "high": "high", "low": "low"}
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              f".include {root}/continuous/parameters_fet_{process}.spice",
              f".include {root}/continuous/parameters_res_{continuous[res]}.spice",

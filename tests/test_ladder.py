@@ -183,3 +183,13 @@ def test_the_bias_divider_holds_v_rd_at_tt(sizes):
     for name, point in bias["corners"].items():
         assert point["v_rd"] == pytest.approx(point["i_rep"] * point["r_bottom"], rel=1e-6)
         assert point["v_clamp"] > point["v_rd"] + 0.4, name
+
+
+def test_a_design_file_without_the_bias_section_is_refused(tmp_path):
+    text = (REPO / "designs" / "sky130.toml").read_text()
+    start = text.index("[bias]")
+    end = text.index("[", start + 1)
+    path = tmp_path / "nobias.toml"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(design.DesignError, match=r"\[bias\]"):
+        design.load(path)

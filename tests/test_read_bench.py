@@ -242,3 +242,11 @@ def test_code_jump_counts_every_wrong_read(tmp_path):
     # a stand-in that reads every cell as R_OFF gets both R_ON reads wrong
     figures = _code_jump(tmp_path, TOP, margin=1.0)
     assert figures["errors"] == 2
+
+
+def test_wake_reads_cover_the_sizing_estimate():
+    design = {"cells": {"rows": 16, "r_access": 1000.0, "r_on": 7000.0, "r_off": 25000.0}, "ladder": {"segments": 32}}
+    spacing = benches.READ["wake_spacing_ns"]
+    assert benches.top_source(design, 25, 100.0, 1000.0)["wake_reads"] == 12
+    assert benches.top_source(design, 25, 100.0, 12 * spacing)["wake_reads"] == 12
+    assert benches.top_source(design, 25, 100.0, 12 * spacing + 1.0)["wake_reads"] == 13

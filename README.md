@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 | `make build` | makes the venv, sizes the default SKY130 design, and writes its schematics, symbol, bench, netlists and layout under build/sky130/ |
 | `make test` | makes the venv and runs the tests with pytest |
 
-`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `make check-layout` runs the layout rule check on the drawn latch and amplifier. `make energy-split` splits the read energy at tt by block on the extracted bench (below), and `make check-energy` holds the sizing's predicted read energy within 10% of the figure of the last sign-off run. `make allowances` extracts the drawn sense_amp and writes the wiring capacitance of each net to designs/sky130.wiring.toml, which the sizing adds to C_IN, to the SAE delay deck and to the energy equation. That file is generated and committed, so it is remade after a layout change. `bash .ci/run` builds, checks the layout, signs off, checks the energy prediction and tests as CI does, and doc/ci_budget.md gives the time of each step.
+`make signoff` runs `signoff run signoff/sense_sky130.toml` on what was built. `make check-prediction` compares the predicted latch offset sigma and each pair's area-law ratio with a fixed-seed ngspice Monte Carlo at both offset benches, and the predicted read window with the two-read bench at every corner (about three minutes on 8 cores). `make check-layout` runs the layout rule check on the drawn latch and amplifier. `make energy-split` splits the read energy at tt by block on the extracted bench (below), and `make check-energy` holds the sizing's predicted read energy within 10% of the figure of the last sign-off run. `make allowances` extracts the drawn sense_amp and writes the wiring capacitance of each net to designs/sky130.wiring.toml, which the sizing adds to C_IN, to the SAE delay deck and to the energy equation. That file is generated and committed, so it is remade after a layout change. `make check-ladder` compares the sizing's bitline voltages, VCLAMP's kick and t_CE at every corner with the benches on sense_top of the last sign-off run (below). `bash .ci/run` builds, checks the layout, signs off, checks the energy and ladder predictions and tests as CI does, and doc/ci_budget.md gives the time of each step.
 
 `make size` prints, for every locked corner, the V_IN range of the self-test cells (R_ON * exp(-0.9) to R_OFF * exp(0.9)) beside the common modes where each input pair decides, and stops when the cells reach a band that neither pair covers with the design's range margin. It then prints the amplifier's timing and trim margin at every corner and the read energy at tt:
 
@@ -26,6 +26,8 @@ On a fresh machine, from the repository root:
 | trim margin | distance of the trim tap to V_IN(R_ON) below it and V_IN(R_OFF) above it |
 | 6 sigma+mean | six sigma of the read path's offset plus the latch's systematic offset, which the margin must exceed |
 
+Then it prints the ladder and the VCLAMP bias: R_LAD, the estimate of t_CE with its corner, the bias current and capacitor and the replica's sizes, and for every corner VCLAMP, V_RD, the bitline voltage of the R_ON and R_OFF reads, the bias's wake-up estimate and the ladder's settling time.
+
 It ends with the latch's predicted offset sigma for both offset benches at every corner and names the worst corner of each. The offset gains behind the prediction come from a threshold-perturbation run at that corner, and each input pair is sized for the design's offset target at the worst corner of its own bench. The gains are cached under build/sky130/gains, keyed on the text of each deck.
 
 ## Tools
@@ -36,7 +38,7 @@ xschem exits without a netlist when $HOME/.xschem is missing, so the build creat
 
 ## sense_amp
 
-sense_amp is the amplifier without the ladder. While EN is low, MPRE holds V_IN at VDD and the latch tracks it. When EN rises, MPEN and MEN connect the load RL (res_high_po) and the clamp MCL to the bitline, and the cell current pulls V_IN down to VDD - I_cell * RL. VCLAMP, a ladder tap, sits on MCL's gate and is never switched. EN also charges a delay stage of res_xhigh_po and a MOS capacitor, and when its output crosses the threshold TRACK falls, which opens the latch's input switches, and SAE rises a gate later. An SR latch of NAND gates takes the decision and drives OUT. DONE is set once the SR latch holds the latch's decision with the other output low, and it stays set until EN falls. DONE opens MEN and MPEN and ends the strobe, so the cell current and the latch's PMOS stage stop once OUT is valid.
+sense_amp is the amplifier without the ladder. While EN is low, MPRE holds V_IN at VDD and the latch tracks it. When EN rises, MPEN and MEN connect the load RL (res_high_po) and the clamp MCL to the bitline, and the cell current pulls V_IN down to VDD - I_cell * RL. VCLAMP, from the bias in ref_ladder, sits on MCL's gate and is never switched. EN also charges a delay stage of res_xhigh_po and a MOS capacitor, and when its output crosses the threshold TRACK falls, which opens the latch's input switches, and SAE rises a gate later. An SR latch of NAND gates takes the decision and drives OUT. DONE is set once the SR latch holds the latch's decision with the other output low, and it stays set until EN falls. DONE opens MEN and MPEN and ends the strobe, so the cell current and the latch's PMOS stage stop once OUT is valid.
 
 | port | direction | function |
 |---|---|---|
@@ -44,13 +46,41 @@ sense_amp is the amplifier without the ladder. While EN is low, MPRE holds V_IN 
 | EN | in | read enable, active high |
 | BL | inout | bitline, through the access resistance to bitline16 |
 | VREF | in | reference from the ladder's trim tap |
-| VCLAMP | in | clamp gate from a fixed ladder tap |
+| VCLAMP | in | clamp gate from the VCLAMP bias in ref_ladder |
 | OUT | out | 1 when V_IN > V_REF (cell resistance above the reference) |
 | DONE | out | the read has been decided, until EN falls |
 
 bitline16 holds 16 nfet_01v8 select devices with their drains on BL_COL, gates on WL0 to WL15 and sources on C0 to C15.
 
-The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell with MPEN's drop counted, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The read energy at tt comes from the energy equation, which sums the cell current until DONE, the ladder's current, the latch's strobe deck with its wiring, the delay capacitor, the logic's gate capacitance and the switched wiring of the allowances. The design is held to 1.8 pJ, 10% below the row. The ladder's total resistance is the smallest multiple of 10 kOhm that keeps VDD^2 * 30 ns / R_LAD within the ladder's share of 0.15 pJ, 650 kOhm at 1.8 V, and `make size` prints it.
+The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell with MPEN's drop counted, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The read energy at tt comes from the energy equation, which sums the cell current until DONE, the ladder's current, the latch's strobe deck with its wiring, the delay capacitor, the logic's gate capacitance and the switched wiring of the allowances. The design is held to 1.8 pJ, 10% below the row. The ladder's total resistance is the smallest multiple of 10 kOhm that keeps VDD^2 * 30 ns / R_LAD within the ladder's share of 0.15 pJ, 650 kOhm at 1.8 V, and `make size` prints it. The energy equation counts the VCLAMP bias's current over the cycle too.
+
+## ref_ladder and sense_top
+
+ref_ladder holds the reference ladder and the VCLAMP bias, apart from each other (review case C3).
+
+- The ladder is 32 equal segments of res_high_po_0p35, RL's poly, from VSS to VDD, with a dummy segment at each end. Tap k lies at k * VDD / 32.
+- Each tap has one transmission gate to VREF, of the narrowest devices, since the tap's Thevenin resistance (up to R_LAD / 4) is far above theirs.
+- A static decoder drives the gates. It predecodes the low two bits and the high three bits of CODE into active-low lines with NAND gates, and takes one NOR gate and one inverter per tap, so that exactly one tap is on.
+- The bias (cell clamp_bias) is a divider of its own in res_xhigh_po_0p35: a resistor from VDD to VCLAMP, a diode-connected replica of MCL, an always-on replica of MEN, and a resistor from the replica's source, V_RD, to VSS, with an NMOS capacitor on VCLAMP.
+- The replica carries I_rep at MCL's current density for the reference cell, the geometric mean of the R_ON and R_OFF currents at the read voltage. The replica's V_GS and the read current's V_GS then cancel, and the bitline sits near V_RD at every corner (review finding R21).
+- I_rep comes from the bias's energy share (0.05 pJ a cycle, 0.93 uA at 1.8 V). The divider puts V_RD at the design's read voltage at tt.
+- The capacitor holds the kick of MCL's gate when a read starts to the design's fraction of V_RD (5%). The sizing estimates that kick from MCL's gate capacitance and the fall of its source's V_GS while EN is low. The capacitor also sets the wake-up time.
+- The sizing estimates t_CE, the least time from a CODE change to the rise of EN, from a transient of the ladder's schematic at every corner. In that run CODE jumps from 0 and from 31 to the trim code, with the latch side's capacitance (C_IN and the V_REF wire) on VREF. t_CE is the slowest time for V_REF to come within 2 mV.
+
+sense_top joins sense_amp and ref_ladder.
+
+| port of sense_top | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V |
+| EN | in | read enable, active high |
+| CODE0 to CODE4 | in | ladder tap, bit 0 first; changed while EN is low and at least t_CE before EN rises |
+| BL | inout | bitline input |
+| OUT | out | 1 when V_IN > V_REF (cell resistance above the reference) |
+| DONE | out | the read has been decided, until EN falls |
+
+T_CE_LINE
+
+VREF and VCLAMP are nets of sense_top, so benches probe them as xdut.vref and xdut.vclamp. VIN is sense_amp's net, xdut.xsa.vin.
 
 ## Benches
 
@@ -62,11 +92,14 @@ Every bench is a jinja2 template in ambra/templates/ and becomes an xschem testb
 | offset_low | sa_latch at tap 9, where only the PMOS pair decides | offset_mv |
 | read | sense_amp and bitline16, 16 cells | window_mv, t_valid_ns, energy_pj, errors |
 | read_mc | sense_amp and bitline16, two rows | window_mv, t_valid_ns, errors |
-| wake | sense_amp and bitline16, VDD ramped from zero | wake_ns, idle_ua |
+| wake | sense_top and bitline16 at the trim code, VDD ramped from zero | wake_ns, idle_ua |
+| code_jump | sense_top and bitline16, four reads right after CODE jumps | errors, settle_ns, vref_error_mv, v_bl_on_mv, v_bl_off_mv, kick_on_mv, kick_off_mv |
 
-latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The offset benches bracket the decision at plus and minus 25 mV and halve the bracket to 0.1 mV in 11 strobes. A sample that the bracket misses starts again at plus and minus 100 mV (15 strobes in all), and one outside that prints no offset_mv, so its run fails. The sizing's gain runs and the prediction check bracket at 100 mV alone. The read benches stand in for the ladder with a divider of the sized R_LAD (650 kOhm) and taps at the clamp and trim codes, a 4 kOhm tap switch, 200 fF on V_REF and 2 pF on VCLAMP. The divider hangs from the same VDD source as the amplifier, so its current is counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
+latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The offset benches bracket the decision at plus and minus 25 mV and halve the bracket to 0.1 mV in 11 strobes. A sample that the bracket misses starts again at plus and minus 100 mV (15 strobes in all), and one outside that prints no offset_mv, so its run fails. The sizing's gain runs and the prediction check bracket at 100 mV alone. The read benches on sense_amp stand in for the ladder with a divider of the sized R_LAD (650 kOhm) split at the trim tap. The rest of the trim tap's source resistance from the sizing's ladder transient stands in for the tap switch, and 200 fF sits on V_REF. VCLAMP comes from the clamp_bias cell itself, so the bias follows every corner as it does in sense_top. The divider and the bias hang from the same VDD source as the amplifier, so their currents are counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
 
-The read bench reads the checkerboard (R_OFF on even rows) from row 0 up and its inverse from row 15 down, after a preset read of row 1, so that every read changes OUT. Each cycle is 30 ns with EN and the word line high for 20 ns. The wake bench ramps VDD from zero in 100 ns and reads rows 0 and 1 in turn every 150 ns. wake_ns is the time from VDD at 90% to the first read of the last unbroken run of right reads, and idle_ua is the supply current over the last 5 ns with EN low, ladder included. The read, two-read and wake benches cap the step at 100 ps, since a 400 ps cap misread two of the wake-up reads on the extracted cells (review finding F27). The two-read bench reads the R_OFF row, then the R_ON row and the R_OFF row again, and judges the last two. On the schematic every row is alike, so it reads rows 1 and 0.
+The read bench reads the checkerboard (R_OFF on even rows) from row 0 up and its inverse from row 15 down, after a preset read of row 1, so that every read changes OUT. Each cycle is 30 ns with EN and the word line high for 20 ns. The wake bench ramps VDD from zero in 100 ns and reads rows 0 and 1 of sense_top in turn every 150 ns, until the sizing's slowest wake-up estimate has passed (12 reads at least). wake_ns is the time from VDD at 90% to the first read of the last unbroken run of right reads, and idle_ua is the supply current over the last 5 ns with EN low, ladder and bias included.
+
+The code_jump bench starts each of its four reads from the operating point at code 0 or 31. CODE jumps to the trim code 1 ns in, and EN rises t_CE later, with an R_ON or an R_OFF cell on row 0. errors counts wrong reads. settle_ns is the longest time after a jump until V_REF stays within 2 mV of its settled value, cut at the rise of EN. vref_error_mv is V_REF's largest distance from that value when EN rises. The first R_ON and the first R_OFF read also print the bitline voltage when the switches open and VCLAMP's fall from before EN to that time. The read, two-read, wake and code_jump benches cap the step at 100 ps. A 400 ps cap misread two of the wake-up reads on the extracted cells (review finding F27). On sense_top a 200 ps cap gave another wake_ns at ff_cold (F28). The two-read bench reads the R_OFF row, then the R_ON row and the R_OFF row again, and judges the last two. On the schematic every row is alike, so it reads rows 1 and 0.
 
 The decks of the sizing and the prediction check are plain ngspice templates in the same folder.
 
