@@ -80,7 +80,8 @@ def compare(sizes, values, corners):
 
 
 def worst(results):
-    """The comparison furthest from its tolerance; a tie goes to the first row and corner in order."""
+    """The comparison whose error comes nearest its tolerance, or furthest past it; a tie goes to the
+    first row and corner in order."""
     if not results:
         raise CheckError("no comparison to judge")
     return max(results, key=lambda item: item[4] - item[5])
@@ -93,6 +94,6 @@ def report(results):
                      f"{'' if passed else '  FAIL'}")
     passed = all(item[6] for item in results)
     far = worst(results)
-    lines.append(f"furthest: {far[0]} at {far[1]}, {far[4]:.1%} apart against {far[5]:.0%}")
+    lines.append(f"nearest its tolerance: {far[0]} at {far[1]}, {far[4]:.1%} apart against {far[5]:.0%}")
     lines.append(f"BIAS AND LADDER PREDICTION {'PASS' if passed else 'FAIL'}")
     return passed, "\n".join(lines) + "\n"

@@ -164,7 +164,7 @@ def resistance(part, length):
 def length_for(part, ohms):
     length = (ohms - part["ends"]) / part["per_um"]
     require(length > 1.0, f"a poly resistor of {ohms:g} ohm is shorter than 1 um")
-    return math.ceil(length / SNAP - 1e-9) * SNAP
+    return round(math.ceil(length / SNAP - 1e-9) * SNAP, 6)
 
 
 # INPUT CAPACITANCE, DELAY AND ENERGY

@@ -7,8 +7,8 @@ findings R16 to R20 of the review of revision 3, the findings F1 to F6 that
 came up while sa_latch was built, F7 to F14 from sense_amp and the read
 benches, F15 to F21 from the layouts of sense_amp and bitline16, F22 to
 F24 from sizing the latch at every corner, the findings R21 to R25 of the
-review of revision 4, and F25 to F27 from the work on the read energy and the
-benches. Each
+review of revision 4, F25 to F27 from the work on the read energy and the
+benches, and F28 to F31 from the ladder and the VCLAMP bias. Each
 row gives the
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it now. Where the part is not built yet, the row says so, and the
@@ -244,18 +244,30 @@ Second review of the plan
      - A large CODE change draws its charge from the VCLAMP capacitor through
        the shared ladder, which moves VCLAMP by about 75 mV for several reads.
      - high
-     - VCLAMP gets its own divider, counted in the energy budget, and the read
-       bench reads R_ON and R_OFF right after CODE steps from 0 and from 31 to
-       the trim code.
-     - Not built yet (``ambra:cell:ref_ladder``).
+     - Built on the schematic. VCLAMP comes from a divider of its own
+       (clamp_bias in ref_ladder) with a replica of MCL and MEN and a 1.33 pF
+       NMOS capacitor, and no ladder current passes through it. The bias
+       costs 0.05 pJ a cycle, which the energy equation counts. The code_jump
+       bench reads R_ON and R_OFF cells right after CODE jumps from 0 and
+       from 31 to the trim code, with 0 wrong reads at every corner on the
+       schematic of sense_top (CI run of commit bddea7f).
+     - Row ``code_jump`` at every corner (pending as
+       ``sense_sky130:spec:code_jump`` until sense_top is drawn; its
+       schematic item is judged); ``tests/test_read_bench.py`` (the bench's
+       counting on an ideal stand-in).
    * - C4
      - The port table lets CODE change just before EN rises, which leaves
        V_REF some 50 mV from its final value at the strobe.
      - medium
-     - The datasheet states a minimum time from a CODE change to the rise of
-       EN, the V_REF settling is budgeted from that edge, and the bench makes
-       the worst code change at that limit.
-     - Not built yet (``ambra:cell:ref_ladder``, ``sense_sky130:spec:t_valid*``).
+     - Built on the schematic. The sizing estimates t_CE from a transient of
+       the ladder's schematic at every corner (102 ns, at ss_hot), the port
+       table of sense_top states it, and the code_jump bench makes each worst
+       code change with EN rising exactly t_CE later. V_REF is then within
+       0.06 to 1.26 mV of its settled value at every corner (CI run of commit
+       bddea7f).
+     - Row ``code_jump``; stretch rows ``code_jump_settle`` and
+       ``code_jump_vref``; ``make check-ladder`` (the estimate against the
+       bench at every corner); ``tests/test_ladder.py``.
 
 Review of revision 3
 --------------------
@@ -903,29 +915,47 @@ b789531 (``signoff run signoff/sense_sky130.toml`` on a clean clone) and from it
        supply spread and the whole V_GS spread of the clamp. On SG13G2 no
        load meets the window at every corner.
      - high
-     - Not built. The read benches still hold VCLAMP at the ladder tap of
-       the stand-in (1.069 V at tt). On SKY130 the window holds at every
-       corner (249.8 mV at ss_cold), but the R_ON current runs from 19.7 uA
-       at ss_cold to 31.9 uA at tt and 41.1 uA at ff_cold (``make size``),
-       and the read energy at tt follows the current at tt (F26).
-     - ``ambra:cell:ref_ladder`` in ``signoff/pending``.
+     - Built on SKY130 (clamp_bias). VCLAMP is V_RD plus the V_GS of a
+       replica of MCL (0.62 um of MCL's 12.85 um, L = 1 um) and MEN (0.42 by
+       0.44 um) at 0.93 uA, MCL's current density at the reference cell.
+       V_RD is the lower tap of the bias's own divider, so it follows
+       VDD - V_GS through the divider's ratio. The sizing gives V_RD from
+       0.237 V (ss_cold) to 0.340 V (ff_cold) and the R_ON bitline from
+       0.210 to 0.307 V. With the fixed fraction it ran from 0.174 to
+       0.346 V. The R_ON current now spans 24.3 uA (ss_cold) to 37.1 uA
+       (ff_cold), against 19.7 to 41.1 uA, and its value at tt is 1.25 times
+       that at ss_cold, against 1.62. The read benches take VCLAMP from the
+       clamp_bias cell, so the bias follows every corner there. SG13G2 is
+       not built yet.
+     - ``make check-ladder`` (the sizing's bitline voltages against the
+       code_jump bench on sense_top, within 10% at every corner); the window
+       rows at every corner; ``tests/test_ladder.py``.
    * - R22
      - AMBRA's own decks load the kit with ``.lib``, 3.6 s a process on
        SKY130.
      - high
-     - Built for the sizing's gain, delay, strobe and window decks, which
-       include the corner's model files through ``spice.corner_header``.
-       The gm/ID sweep still loads the kit with ``.lib``; it runs only when
-       the model files' digest changes.
-     - doc/ci_budget.md, sizing runs.
+     - Built for the sizing's gain, delay, strobe, window and ladder decks,
+       which include the corner's model files through
+       ``spice.corner_header``. From commit bddea7f the prediction check's
+       Monte Carlo decks do too, with the kit's mismatch switch on, as its
+       ``tt_mm`` section sets it. The gm/ID sweep still loads the kit with
+       ``.lib``; it runs only when the model files' digest changes.
+     - ``tests/test_spice.py`` (the header's parameters and files against
+       the kit's ``tt`` and ``tt_mm`` sections); doc/ci_budget.md.
    * - R23
      - V_REF settles to 2 mV in 80 to 127 ns at ss_hot through a 648 kOhm
        ladder, slower than a single pole says.
      - high
-     - Not built, since the ladder is not drawn. The read benches' stand-in
-       has 200 fF on V_REF behind the tap's Thevenin resistance and a 4 kOhm
-       switch, and holds its tap for the whole run.
-     - ``ambra:cell:ref_ladder`` in ``signoff/pending``.
+     - Built on the schematic. The sizing's t_CE comes from a transient of
+       the ladder's own schematic, whose 34 resistors carry the kit's
+       capacitance at both ends, into C_IN and the V_REF wire. It gives 73 to
+       102 ns, the slowest at ss_hot from code 0. The code_jump bench on the
+       schematic of sense_top, with the latch on V_REF, gives 64 to 95 ns (CI
+       run of commit bddea7f), 8 to 14% below the estimate at each corner.
+       The self-test bench, which will read from settled codes, is not built
+       yet.
+     - ``make check-ladder`` (the estimate within 30% of the bench at every
+       corner); stretch row ``code_jump_settle``; doc/ci_budget.md.
    * - R24
      - A short across segment 16 was listed as a self-test miss, but its
        error is at least 1.016 steps at zero offset, so the row fails.
@@ -1042,3 +1072,82 @@ decks are not kept.
        4.5 uA (``signoff sim`` on commit 047dee7).
      - Stretch rows ``wake`` and ``idle`` at every corner;
        ``tests/test_read_bench.py``.
+
+Findings while building the ladder and the VCLAMP bias
+------------------------------------------------------
+
+F28 to F31 came from building ref_ladder, clamp_bias and sense_top on the
+schematic (commits 2961a62 and bddea7f). The figures come from ``make size``,
+from ``signoff sim`` on single benches and from the CI run of commit bddea7f,
+as each row says. The timings come from paired runs, one ngspice thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F28
+     - The wake-up bench on sense_top costs 77 to 112 s a corner at the 100 ps
+       step, against 26 s for the amplifier alone, because the ladder's 330
+       transistors and 34 resistors are solved at every step. At a 200 ps step
+       it took 49 to 60 s, with the same wake_ns at tt, ss_hot, ss_cold and
+       ff_hot, but 660 ns against 360 ns at ff_cold, where one more read
+       came out wrong (``signoff sim`` at each corner on commit 2961a62 with
+       the step changed in a copy of the deck).
+     - medium
+     - The bench keeps 100 ps, and reads only until the sizing's slowest
+       wake-up estimate has passed (12 reads), not one and a half times it.
+       The saving that pays for it comes from the prediction check (F29).
+     - Stretch rows ``wake`` and ``idle``; doc/ci_budget.md.
+   * - F29
+     - The plan halves the cost of the dropped_sqrt fault by caching the
+       prediction check's runs by deck text. The patch changes
+       ``kits.sigma_vth``, which the latch sizing uses, so the patched copy
+       sizes a different latch. Its offset, pair and window decks then differ
+       from the clean copy's, and a cache shares none of them.
+     - low
+     - The cache is built (``spice.cached_run``), so a second
+       ``make check-prediction`` on one build runs nothing again, but it saves
+       nothing in the fault. The saving comes from the Monte Carlo decks'
+       header instead (R22): one latch deck of 8 copies took 15.4 s with the
+       model files included directly against 26.3 s with ``.lib`` (median of
+       three pairs on one processor, ratio 0.58), with the same offsets to
+       every printed digit.
+     - ``tests/test_spice.py``; doc/ci_budget.md.
+   * - F30
+     - The bias capacitor sets both the kick that MCL's gate puts on VCLAMP
+       when a read starts and the wake-up time. At a kick of 2% of V_RD the
+       sizing drew 3.32 pF and estimated the wake-up at 3.9 to 5.4 us. A wake
+       bench that reads over that estimate would simulate up to 5.4 us a
+       corner, where 3 us at tt already took 112 s.
+     - medium
+     - The design file allows 5% of V_RD (15 mV). Over a 30 ns cycle with EN
+       high for 20 ns, VCLAMP sits about a third of the kick below its rest
+       while a read runs, and the sizing takes the whole kick off VCLAMP when
+       it solves the read currents. The capacitor is 1.33 pF (10 fingers of
+       10 by 4 um), and the wake-up estimate is 1.3 to 1.8 us. The sizing's
+       kick of 13.3 mV lies within 18% of the code_jump bench's 11.3 to
+       14.4 mV at every corner, and wake_ns is 360 to 660 ns (CI run of
+       commit bddea7f).
+     - ``make check-ladder`` (kick within 40%); stretch rows
+       ``clamp_kick`` and ``wake``.
+   * - F31
+     - F26 expected the replica bias to cut the cell part of the read
+       energy by about a third. At tt the R_ON current fell only from 31.9 to
+       30.4 uA, since the bias holds V_RD at the design's 0.3 V there, where
+       the fixed fraction had given 0.277 V. The spread below tt is what
+       shrank, and RL stays at its largest allowed value (23.3 kOhm, the
+       latch's range at ss_hot), so the time to DONE hardly moved.
+     - high
+     - Not met. Attempt: RL at the window's bound (18.5 kOhm) would settle
+       V_IN about a fifth sooner, but the sizing then refuses the latch
+       (5.36 mV predicted at tt after ten passes, the cross-coupled NMOS term
+       4.97 mV), because V_IN and the trim tap sit higher (``make size`` with
+       the load rule changed in a copy). The remaining levers are a lower
+       read voltage, which the design file sets, and the latch's resets
+       (F26).
+     - Row ``energy``, open in ``signoff/pending``.

@@ -101,3 +101,10 @@ def test_a_missing_or_garbled_values_file_fails(tmp_path):
     infinite.write_text("row,where,value\nbitline_on,tt,inf\n")
     with pytest.raises(biascheck.CheckError, match="not finite"):
         biascheck.read_values(infinite)
+
+
+def test_the_command_fails_without_its_inputs(tmp_path, capsys):
+    from ambra import cli
+    # no sizes.json under the build folder, then no values file beside a real one
+    assert cli.main(["check-ladder", "--build", str(tmp_path), "--values", str(tmp_path / "values.csv")]) == 2
+    assert "could not run" in capsys.readouterr().err

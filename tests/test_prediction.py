@@ -187,9 +187,12 @@ def test_decks_carry_seed_and_mismatch_corner():
                                   3, 55)
     pairs = prediction.pair_deck(kits.SKY130, PAIR, 3, 56)
     pmos_pairs = prediction.pair_deck(kits.SKY130, PMOS_PAIR, 3, 57)
-    assert " tt_mm" in latch and ".option seed=55" in latch and "X2 " in latch
+    # the kit's tt_mm section, included file by file: typical models with the mismatch switch on
+    mismatch = (".param MC_MM_SWITCH=1", "continuous/parameters_fet_tt.spice", "rescap/res_typical__cap_typical.spice")
+    assert all(line in latch for line in mismatch) and ".lib" not in latch
+    assert ".option seed=55" in latch and "X2 " in latch
     assert "DC 0.506250" in latch and "RREF2 SN2 VREF2 68687.5" in latch
-    assert " tt_mm" in pairs and ".option seed=56" in pairs and pairs.count("sky130_fd_pr__nfet_01v8") == 12 * PAIR["nf"]
+    assert all(line in pairs for line in mismatch) and ".option seed=56" in pairs and pairs.count("sky130_fd_pr__nfet_01v8") == 12 * PAIR["nf"]
     assert pmos_pairs.count("sky130_fd_pr__pfet_01v8_lvt") == 12 * PMOS_PAIR["nf"] and "VDD VDD 0 1.8" in pmos_pairs
 
 

@@ -78,7 +78,7 @@ sense_top joins sense_amp and ref_ladder.
 | OUT | out | 1 when V_IN > V_REF (cell resistance above the reference) |
 | DONE | out | the read has been decided, until EN falls |
 
-T_CE_LINE
+t_CE is 102 ns. That is the sizing's estimate, from the ladder's transient at ss_hot, and the code_jump bench on the schematic of sense_top reads right at every corner with EN exactly 102 ns after the change. In that bench V_REF comes within 2 mV 64 to 95 ns after the change (CI run of commit bddea7f). The wake-up after power-up is set by the bias capacitor: the sizing estimates 1.3 to 1.8 us for VCLAMP to come within its kick allowance, and the wake bench reads right from 360 to 660 ns after VDD reaches 90%.
 
 VREF and VCLAMP are nets of sense_top, so benches probe them as xdut.vref and xdut.vclamp. VIN is sense_amp's net, xdut.xsa.vin.
 
@@ -173,15 +173,16 @@ The five crossings carry 46.9 fF, or 0.152 pJ a read (6.5%). Review findings F15
 
 ## Status
 
-sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. The figures are from `bash .ci/run` on a clean clone of commit b789531.
+sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. ref_ladder and sense_top are built on the schematic, and the wake and code_jump benches run there. The read benches take VCLAMP from the schematic of the bias cell (clamp_bias) and the reference from a stand-in of the sized ladder. The figures are from `bash .ci/run` on a clean clone of commit bddea7f.
 
 | row | figure | limit |
 |---|---|---|
 | area of sense_amp | 555.2 um2 (sa_latch 283.5, sense_logic 121.5 um2 of it) | 600 um2 |
-| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 473.1 / 249.8 / 248.1 mV at least | 150 mV |
-| t_valid, same three | 14.6 / 18.2 / 18.8 ns at most | 20 ns |
-| energy at tt | 2.32 pJ (missed), 2.32 pJ predicted | 2 pJ |
+| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 456.0 / 322.9 / 318.4 mV at least, the last two at ss_cold | 150 mV |
+| t_valid, same three | 14.8 / 18.4 / 19.2 ns at most, the last two at ss_hot | 20 ns |
+| energy at tt | 2.36 pJ (missed), 2.31 pJ predicted | 2 pJ |
 | pattern and pattern_mc | 0 wrong reads | 0 |
 | offset sigma at the trim tap / in the PMOS-only range, 40 samples at each corner | 3.27 to 3.86 / 3.15 to 3.24 mV | 5 mV |
+| code_jump, on the schematic of sense_top | 0 wrong reads at every corner | 0 (project row) |
 
-The read energy misses its row. The sizing now counts the extracted wiring and predicts the measured figure, but the cell current until DONE is 0.84 pJ of it, and at tt that current is 1.6 times the one at ss_cold, where the window sets RL, because VCLAMP is still a fixed fraction of VDD (review findings F26 and R21). The latch is sized for 4.2 mV at its worst corner. At 3.8 mV the sizing refuses the design, because the pairs' gate area grows to 283 um2 against the 130 um2 that the latch's share of the area leaves (review findings R25 and F24). The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt, open_guard_ring and the lvs entry of the bitline to word line bridge are caught in the same sign-off run. signoff cannot extract the bridged column for the bridge's pattern entry, so that entry stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
+The replica-biased VCLAMP (review finding R21) raised the worst window from 249.9 to 322.9 mV, because the sizing's R_ON bitline now spans 0.21 to 0.31 V over the corners instead of 0.17 to 0.35 V, and the R_ON current at ss_cold rose from 19.7 to 24.3 uA. The read energy still misses its row. At tt the bias holds V_RD at the design's 0.3 V, so the cell current there hardly fell (review finding F31), and the bias adds its 0.05 pJ. The latch is sized for 4.2 mV at its worst corner. At 3.8 mV the sizing refuses the design, because the pairs' gate area grows to 283 um2 against the 130 um2 that the latch's share of the area leaves (review findings R25 and F24). The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt, open_guard_ring and the lvs entry of the bitline to word line bridge are caught in the same sign-off run. signoff cannot extract the bridged column for the bridge's pattern entry, so that entry stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
