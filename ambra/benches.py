@@ -11,7 +11,7 @@ STROBE = {"t_open": 2.0, "t_open_end": 2.05, "t_strobe": 2.2, "t_strobe_end": 2.
           "t_sample": 10.0, "t_stop": 10.5}
 SPAN_V = 0.1
 CODE_BITS = 5
-NARROW_SPAN_V = 0.025  # the offset bench's first bracket, widened to SPAN_V only when it misses
+NARROW_SPAN_V = 0.0125  # the offset bench's first bracket, widened to SPAN_V only when it misses
 RESOLUTION_V = 1e-4
 
 
@@ -51,8 +51,19 @@ def gain_deck(header, subcircuits, source, v_cm):
 
 
 def monte_carlo_deck(header, subcircuit, source, count, seed, v_cm, nets):
-    return render("offset_mc.spice.j2", header=header, subcircuit=subcircuit, source=source, count=count,
-                  seed=seed, v_cm=v_cm, nets=nets, outputs=lambda i: (f"OUTP{i}", f"OUTN{i}"))
+    """Copies of one latch with mismatch, bisected together from the narrow bracket, as the offset
+    bench is."""
+    return render("offset_mc.spice.j2", search=narrow_search(), header=header, subcircuit=subcircuit,
+                  source=source, count=count, seed=seed, v_cm=v_cm, nets=nets,
+                  outputs=lambda i: (f"OUTP{i}", f"OUTN{i}"))
+
+
+def strobe_counts(search):
+    """Strobes that a search takes: its own steps, or its two bracket checks and the wide search."""
+    counts = (search["steps"],)
+    if search.get("wide"):
+        counts += (2 + search["wide_steps"],)
+    return counts
 
 
 def pair_deck(header, lines, count, seed, supply=None):
@@ -74,7 +85,7 @@ def cell_read_deck(header, clamp, v_clamp, r_load, resistances):
 # READ BENCHES
 
 READ = {"start_ns": 2.0, "cycle_ns": 30.0, "high_ns": 20.0, "edge_ns": 0.1, "sample_ns": 20.0,
-        "ramp_ns": 100.0, "wake_reads": 12, "wake_spacing_ns": 150.0, "idle_ns": 5.0,
+        "ramp_ns": 100.0, "wake_reads": 8, "wake_spacing_ns": 150.0, "idle_ns": 5.0,
         "step_ps": 100}
 
 
@@ -96,11 +107,13 @@ def read_source(design, trim_tap, r_source):
 
 
 def top_source(design, trim_tap, t_ce_ns, wake_ns):
-    """Cells, access resistor and CODE of the benches on sense_top. The wake-up bench reads until the
-    sizing's slowest wake-up estimate has passed, and at least its twelve reads."""
+    """Cells, access resistor and CODE of the benches on sense_top. The wake-up estimate is the time for
+    VCLAMP to come within the kick allowance, and reads turn right well before that; once they are
+    right, VCLAMP only comes closer. The wake-up bench therefore reads over half the estimate, and
+    at least its eight reads."""
     cells = design["cells"]
     r_on, r_off = cells["r_on"], cells["r_off"]
-    reads = max(READ["wake_reads"], math.ceil(wake_ns / READ["wake_spacing_ns"]))
+    reads = max(READ["wake_reads"], math.ceil(0.5 * wake_ns / READ["wake_spacing_ns"]))
     return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,
                 r_parallel=r_on * r_off / (r_off - r_on), trim=trim_tap, code_bits=CODE_BITS,
                 segments=design["ladder"]["segments"], t_ce_ns=round(t_ce_ns, 1), probe="xdut.xsa",

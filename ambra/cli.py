@@ -5,8 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import (allowances, benches, biascheck, design, energysplit, gmid, inputrange, kits, ladder, latch, layout, layoutcheck,
-               prediction, readpath, sense, spice, views)
+from . import (allowances, benches, biascheck, design, energysplit, gmid, inputrange, kits, ladder, latch, layout,
+               layoutcheck, prediction, readpath, sense, spice, views)
 
 C_VIN = 20e-15     # first cut of the V_IN node: load, clamp drain and precharge
 C_VREF = 200e-15   # first cut of the V_REF node: 32 tap switches and the wire
@@ -86,10 +86,10 @@ def size(kit_name, design_path, build_root, root="."):
     parts = sense.measure_parts(kit, sense_spec, table, spec["read"]["v_read"], work)
     switches = {name: parts[name]["r_men"] + parts[name]["r_msel"] for name in table}
     selects = {name: parts[name]["r_msel"] for name in table}
-    clamp, i_ref, _ = readpath.size_clamp(spec, tables, kit, switches)
+    clamp, i_ref = readpath.size_clamp(spec, tables, kit, switches)
     bias = ladder.size_bias(kit, spec, tables, parts, clamp, corners, i_ref)
     v_clamps = {name: point["v_clamp"] - point["kick_mv"] * 1e-3 for name, point in bias["corners"].items()}
-    read_path = readpath.size_read_path(spec, tables, kit, corners, switches, v_clamps, selects)
+    read_path = readpath.size_read_path(spec, tables, kit, corners, switches, v_clamps, selects, clamp, i_ref)
     pairs = inputrange.pair_ranges(tables, kit, spec["latch"], corners)
     wiring = allowances.load(allowances.path_for(design_path), "sense_amp", WIRED_NETS)
 
@@ -223,7 +223,8 @@ def draw_views(sizes, build_root):
 
     # clamp_bias, ref_ladder and sense_top
     bias = sizes["clamp_bias"]
-    instances = [views.instance(name, device, *views.grid(index)) for index, (name, device) in enumerate(bias["devices"].items())]
+    instances = [views.instance(name, device, *views.grid(index))
+                 for index, (name, device) in enumerate(bias["devices"].items())]
     _cell_views(xschem_dir, "clamp_bias", bias["ports"], LADDER_PORT_KINDS, instances)
     bias_nets = {port: port for port in bias["ports"]}
     ladder_cell = sizes["ref_ladder"]

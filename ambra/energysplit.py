@@ -201,20 +201,13 @@ def rewrite_deck(text):
             found["XDUT"] = True
             continue
         nodes = _element_nodes(tokens)
-        if name == LADDER_RESISTOR:
+        if name in (LADDER_RESISTOR, BIAS_INSTANCE):
             ends = [index for index, node in enumerate(nodes) if node.lower() == SUPPLY]
             if len(ends) != 1:
-                raise SplitError(f"{LADDER_RESISTOR} in run.sp does not tie to VDD")
+                raise SplitError(f"{tokens[0]} in run.sp does not tie to VDD once")
             tokens[1 + ends[0]] = part_net("ladder")
             lines.append(" ".join(tokens))
-            found[LADDER_RESISTOR] = True
-            continue
-        if name == BIAS_INSTANCE:
-            ends = [index for index, node in enumerate(nodes) if node.lower() == SUPPLY]
-            if len(ends) != 1:
-                raise SplitError(f"{BIAS_INSTANCE} in run.sp does not tie to VDD once")
-            tokens[1 + ends[0]] = part_net("ladder")
-            lines.append(" ".join(tokens))
+            found[name] = True
             continue
         if name != "VDD" and any(node.lower() == SUPPLY for node in nodes):
             raise SplitError(f"{tokens[0]} in run.sp ties to VDD, and no part of the split holds it")

@@ -268,9 +268,10 @@ def size(kit, design, tables, sources, corners, build_dir):
     min_finger = 4 * kit.wmin
     point = tables[kit.nmos]["tt"].at_vgs(spec["pair_length"], 0.0, sources["offset"]["v_cm"])
 
-    # gains at a first guess, then sizes for the target and gains again at those sizes, until the target
-    # is met and no size moves by more than SETTLED
-    sizes = (2 * min_finger, spec["cross_n_width"], 4 * min_finger)
+    # gains at the design file's first guess, then sizes for the target and gains again at those sizes,
+    # until the target is met and no size moves by more than SETTLED
+    sizes = (max(min_finger, spec.get("pair_finger_width", 2 * min_finger)), spec["cross_n_width"],
+             max(min_finger, spec.get("pmos_pair_finger_width", 4 * min_finger)))
     for attempt in range(PASSES):
         finger, cross_width, pmos_finger = sizes
         cap_width = _cap_width(kit, spec, point, finger)

@@ -171,13 +171,18 @@ def _values(output, name, count):
 
 
 def latch_offsets(output, copies):
-    """Offsets in mV of every copy, after checking that every strobe was measured."""
-    steps = benches.bisection_steps()
+    """Offsets in mV of every copy, after checking that every strobe was measured: the narrow search's,
+    or its two bracket checks and the wide search's where a copy missed the narrow bracket."""
+    counts = benches.strobe_counts(benches.narrow_search())
     for i in range(copies):
         if f"offset[{i}] not bracketed" in output:
             raise spice.SpiceError(f"the offset of copy {i} is not bracketed within {benches.SPAN_V * 1e3:g} mV")
-        _values(output, f"up{i}", steps)
-        _values(output, f"down{i}", steps)
+        strobes = len(spice.figures(output, f"up{i}"))
+        if strobes not in counts:
+            raise spice.SpiceError(f"expected {' or '.join(map(str, counts))} values of up{i} in the ngspice "
+                                   f"output, found {strobes}")
+        _values(output, f"up{i}", strobes)
+        _values(output, f"down{i}", strobes)
     return _values(output, "offset", copies)
 
 

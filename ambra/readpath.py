@@ -47,15 +47,15 @@ def size_clamp(design, tables, kit, r_switches):
     length = read["clamp_length"]
     point = tables[kit.nmos]["tt"].at_gm_id(length, min(v_read, 0.6), read["clamp_gm_id"])
     width = max(kit.wmin, round(i_ref / point["id_w"], 2))
-    return {"w": width, "l": length}, i_ref, r_fixed
+    return {"w": width, "l": length}, i_ref
 
 
-def size_read_path(design, tables, kit, corners, r_switches, v_clamps, r_select):
-    """Cell currents and bitline voltages at every corner with the clamp's gate at `v_clamps`, the
-    VCLAMP of each corner while a read runs. `r_select` holds the select device alone."""
+def size_read_path(design, tables, kit, corners, r_switches, v_clamps, r_select, clamp, i_ref):
+    """Cell currents and bitline voltages at every corner through `clamp`, with its gate at `v_clamps`,
+    the VCLAMP of each corner while a read runs. `r_select` holds the select device alone."""
     cells = design["cells"]
     r_on, r_off = cells["r_on"], cells["r_off"]
-    clamp, i_ref, r_fixed = size_clamp(design, tables, kit, r_switches)
+    r_fixed = cells["r_access"] + r_switches["tt"]
     nmos = tables[kit.nmos]
     results = {}
     for corner, supply in corners.items():

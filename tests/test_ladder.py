@@ -54,8 +54,8 @@ def test_a_replica_just_below_the_narrowest_width_is_refused():
         ladder.replica_sizes(kits.SKY130, clamp, 3.0, 0.15, 1.0, (wmin - 0.011) / 10.0)
 
 
-def test_bias_point_matches_a_hand_solution():
-    """With a square law the divider solves by hand: VDD - I (R_t + R_b + R_s) = V_T + sqrt(I / (W k))."""
+def test_bias_point_satisfies_the_square_law():
+    """With a square law the solved point must satisfy VDD - I (R_t + R_b + R_s) = V_T + sqrt(I / (W k))."""
     table = SquareLaw()
     replica = {"clamp": {"w": 1.0, "l": 1.0}}
     r_top, r_bottom, r_switch, vdd = 800e3, 300e3, 5e3, 1.8
@@ -166,7 +166,7 @@ def sizes():
 
 
 def test_trim_tap_source_matches_the_thevenin_resistance(sizes):
-    """The ladder transient's source resistance at the trim tap against R_LAD k/32 (1 - k/32) by hand,
+    """The ladder transient's source resistance at the trim tap against the Thevenin formula R_LAD k/32 (1 - k/32),
     plus one tap switch, which must lie between zero and 20 kOhm."""
     share = sizes["read"]["trim_tap"] / 32
     thevenin = sizes["ladder"]["r_total"] * share * (1 - share)
@@ -193,3 +193,28 @@ def test_a_design_file_without_the_bias_section_is_refused(tmp_path):
     path.write_text(text[:start] + text[end:])
     with pytest.raises(design.DesignError, match=r"\[bias\]"):
         design.load(path)
+
+
+def _read_path(v_clamps):
+    from ambra import readpath
+    cells = {"r_on": 7000.0, "r_off": 25000.0, "r_access": 1000.0}
+    tables = {kits.SKY130.nmos: {name: SquareLaw() for name in v_clamps}}
+    switches = {name: 500.0 for name in v_clamps}
+    corners = {name: 1.8 for name in v_clamps}
+    return readpath.size_read_path({"cells": cells}, tables, kits.SKY130, corners, switches, v_clamps,
+                                   {name: 300.0 for name in v_clamps}, {"w": 10.0, "l": 1.0}, 20e-6)
+
+
+def test_bitline_voltages_follow_the_cell_currents():
+    path = _read_path({"tt": 1.0})
+    tt = path["corners"]["tt"]
+    # the bitline sits above the access resistor and the select device, below MEN
+    assert tt["v_bl_on"] == pytest.approx(tt["i_on"] * (7000 + 1000 + 300))
+    assert tt["v_bl_off"] == pytest.approx(tt["i_off"] * (25000 + 1000 + 300))
+    assert tt["v_bl_off"] > tt["v_bl_on"] and tt["i_on"] > tt["i_off"]
+
+
+def test_vclamp_outside_the_supply_is_refused():
+    for value in (0.0, 1.8, 2.0):
+        with pytest.raises(design.DesignError, match="outside the supply"):
+            _read_path({"tt": value})

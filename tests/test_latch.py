@@ -98,9 +98,13 @@ def test_decks_share_one_bisection():
     source = {"cm_fraction": 0.7, "r_load": 1e4, "r_reference": 6e4, "c_vin": 2e-14, "c_vref": 2e-13}
     single = benches.offset_control(source)
     many = benches.monte_carlo_deck("* header", "* subcircuit", source, 3, 5, 1.26, lambda i: ["VDD"] * 8)
-    assert f"while step < {benches.bisection_steps()}" in many
-    assert f"let steps = {benches.bisection_steps(benches.NARROW_SPAN_V)}" in single
-    assert f"let steps = {benches.bisection_steps()}" in single
+    gains = benches.gain_deck("* header", ["* subcircuit"] * 2, source, 1.26)
+    # the offset bench and the prediction's Monte Carlo decks start at the narrow bracket, and the gain
+    # decks search the wide span alone
+    for deck in (single, many):
+        assert f"let steps = {benches.bisection_steps(benches.NARROW_SPAN_V)}" in deck
+        assert f"let steps = {benches.bisection_steps()}" in deck
+    assert f"while step < {benches.bisection_steps()}" in gains and "let steps" not in gains
     assert many.count("meas tran up") == 3 and single.count("meas tran up") == 1
     assert f"at={benches.STROBE['t_sample']}n" in single
 
@@ -123,8 +127,8 @@ def _offset_on_a_comparator(tmp_path, offset_mv):
     return output, output.count("up0 ")
 
 
-@pytest.mark.parametrize("offset_mv, strobes", [(3.03, 11), (-3.03, 11), (24.9, 11), (-24.9, 11),
-                                                (25.1, 15), (-25.1, 15), (62.0, 15), (-99.9, 15)])
+@pytest.mark.parametrize("offset_mv, strobes", [(3.03, 10), (-3.03, 10), (12.4, 10), (-12.4, 10),
+                                                (12.6, 15), (-12.6, 15), (62.0, 15), (-99.9, 15)])
 def test_offset_search_widens_only_when_the_narrow_bracket_misses(tmp_path, offset_mv, strobes):
     output, count = _offset_on_a_comparator(tmp_path, offset_mv)
     assert spice.single(output, "offset_mv") == pytest.approx(offset_mv, abs=0.1)
@@ -245,3 +249,34 @@ def test_a_garbled_cache_is_dropped(tmp_path, text):
     cache.write_text(text)
     assert latch._read_cache(cache, TERMS) is None
     assert not cache.exists()
+
+
+class _FirstPass(Exception):
+    pass
+
+
+@pytest.mark.parametrize("nmos, pmos, expected", [
+    (2.06, 7.24, (2.06, 7.24)),
+    # a first guess below four times the narrowest width starts there instead
+    (0.5, 1.0, (4 * kits.SKY130.wmin, 4 * kits.SKY130.wmin)),
+])
+def test_the_search_starts_at_the_design_file_first_guess(monkeypatch, nmos, pmos, expected):
+    seen = {}
+
+    def first_pass(kit, devices, sources, corners, build_dir):
+        seen.update(devices)
+        raise _FirstPass
+
+    class Table:
+        def at_vgs(self, l, vsb, vgs):
+            return {"cgg_w": 1e-15}
+
+    monkeypatch.setattr(latch, "cached_gains", first_pass)
+    spec = _spec(pair_finger_width=nmos, pmos_pair_finger_width=pmos)
+    with pytest.raises(_FirstPass):
+        latch.size(kits.SKY130, spec, tables={kits.SKY130.nmos: {"tt": Table()}},
+                   sources={"offset": {"v_cm": 1.3}}, corners=CORNERS, build_dir="unused")
+    fingers = spec["latch"]["pair_fingers"], spec["latch"]["pmos_pair_fingers"]
+    assert seen["MIP"]["w"] == pytest.approx(fingers[0] * expected[0])
+    assert seen["MQP"]["w"] == pytest.approx(fingers[1] * expected[1])
+    assert seen["MNP"]["w"] == spec["latch"]["cross_n_width"]

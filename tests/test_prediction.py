@@ -139,9 +139,9 @@ def test_missing_or_garbled_sizes_fail(path, value):
         _read_inputs(sizes)
 
 
-def _latch_output(copies, offsets):
+def _latch_output(copies, offsets, strobes=None):
     lines = []
-    for _ in range(benches.bisection_steps()):
+    for _ in range(strobes or benches.narrow_search()["steps"]):
         for i in range(copies):
             lines += [f"up{i}                 =  1.799995e+00", f"down{i}               =  2.6e-05"]
     lines += offsets
@@ -161,6 +161,16 @@ def test_latch_output_is_read_in_full():
 def test_latch_output_without_every_offset_fails(offsets):
     with pytest.raises(spice.SpiceError):
         prediction.latch_offsets(_latch_output(2, offsets), 2)
+
+
+def test_latch_output_after_the_wide_search_is_read():
+    # the two narrow bracket checks, then the whole search at the wide span
+    search = benches.narrow_search()
+    output = _latch_output(2, ["offset[0] = -31.2", "offset[1] = 0.2"], strobes=2 + search["wide_steps"])
+    assert prediction.latch_offsets(output, 2) == [-31.2, 0.2]
+    for strobes in (search["steps"] - 1, search["steps"] + 1, benches.bisection_steps()):
+        with pytest.raises(spice.SpiceError, match="values of up0"):
+            prediction.latch_offsets(_latch_output(2, ["offset[0] = -1.2", "offset[1] = 0.2"], strobes), 2)
 
 
 def test_latch_output_with_a_missing_strobe_fails():

@@ -36,11 +36,14 @@ def _stand_in(starts, levels, delays, outputs, track=True):
         f"VOUT OUT VSS {_pwl(out)}",
         "RLOAD VDD VSS 100k",
         ".ends",
-        ".subckt bitline16 BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
-        + " ".join(f"C{row}" for row in range(ROWS)) + " VSS",
-        "RCOLUMN BL_COL VSS 1meg",
-        ".ends",
+        _column("RCOLUMN BL_COL VSS 1meg"),
     ])
+
+
+def _column(body):
+    """A bitline16 of the given elements."""
+    return "\n".join([".subckt bitline16 BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
+                      + " ".join(f"C{row}" for row in range(ROWS)) + " VSS", body, ".ends"])
 
 
 def _top(stand_in):
@@ -195,10 +198,7 @@ def _jump_stand_in(margin=0.4, tau_ns=30.0):
         ".subckt sense_amp EN",
         "BTRACK track 0 V = v(EN) > 0.9 ? 0 : 1.8",
         ".ends",
-        ".subckt bitline16 BL_COL " + " ".join(f"WL{row}" for row in range(ROWS)) + " "
-        + " ".join(f"C{row}" for row in range(ROWS)) + " VSS",
-        "RSEL BL_COL C0 1k",
-        ".ends",
+        _column("RSEL BL_COL C0 1k"),
     ])
 
 
@@ -244,9 +244,9 @@ def test_code_jump_counts_every_wrong_read(tmp_path):
     assert figures["errors"] == 2
 
 
-def test_wake_reads_cover_the_sizing_estimate():
+def test_wake_reads_cover_half_the_sizing_estimate():
     design = {"cells": {"rows": 16, "r_access": 1000.0, "r_on": 7000.0, "r_off": 25000.0}, "ladder": {"segments": 32}}
     spacing = benches.READ["wake_spacing_ns"]
-    assert benches.top_source(design, 25, 100.0, 1000.0)["wake_reads"] == 12
-    assert benches.top_source(design, 25, 100.0, 12 * spacing)["wake_reads"] == 12
-    assert benches.top_source(design, 25, 100.0, 12 * spacing + 1.0)["wake_reads"] == 13
+    assert benches.top_source(design, 25, 100.0, 1000.0)["wake_reads"] == 8
+    assert benches.top_source(design, 25, 100.0, 2 * 8 * spacing)["wake_reads"] == 8
+    assert benches.top_source(design, 25, 100.0, 2 * 8 * spacing + 1.0)["wake_reads"] == 9

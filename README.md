@@ -73,7 +73,7 @@ sense_top joins sense_amp and ref_ladder.
 |---|---|---|
 | VDD, VSS | supply | 1.8 V |
 | EN | in | read enable, active high |
-| CODE0 to CODE4 | in | ladder tap, bit 0 first; changed while EN is low and at least t_CE before EN rises |
+| CODE0 to CODE4 | in | ladder tap, bit 0 first; changed while EN is low and at least t_CE = 102 ns before EN rises (code_jump reads right at 102 ns at every corner; the sizing's estimate is 102 ns) |
 | BL | inout | bitline input |
 | OUT | out | 1 when V_IN > V_REF (cell resistance above the reference) |
 | DONE | out | the read has been decided, until EN falls |
@@ -95,9 +95,9 @@ Every bench is a jinja2 template in ambra/templates/ and becomes an xschem testb
 | wake | sense_top and bitline16 at the trim code, VDD ramped from zero | wake_ns, idle_ua |
 | code_jump | sense_top and bitline16, four reads right after CODE jumps | errors, settle_ns, vref_error_mv, v_bl_on_mv, v_bl_off_mv, kick_on_mv, kick_off_mv |
 
-latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The offset benches bracket the decision at plus and minus 25 mV and halve the bracket to 0.1 mV in 11 strobes. A sample that the bracket misses starts again at plus and minus 100 mV (15 strobes in all), and one outside that prints no offset_mv, so its run fails. The sizing's gain runs and the prediction check bracket at 100 mV alone. The read benches on sense_amp stand in for the ladder with a divider of the sized R_LAD (650 kOhm) split at the trim tap. The rest of the trim tap's source resistance from the sizing's ladder transient stands in for the tap switch, and 200 fF sits on V_REF. VCLAMP comes from the clamp_bias cell itself, so the bias follows every corner as it does in sense_top. The divider and the bias hang from the same VDD source as the amplifier, so their currents are counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
+latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The offset benches bracket the decision at plus and minus 12.5 mV and halve the bracket to 0.1 mV in 10 strobes. A sample that the bracket misses starts again at plus and minus 100 mV (15 strobes in all), and one outside that prints no offset_mv, so its run fails. The prediction check's Monte Carlo decks search in the same way, and the sizing's gain runs bracket at 100 mV alone. The read benches on sense_amp stand in for the ladder with a divider of the sized R_LAD (650 kOhm) split at the trim tap. The rest of the trim tap's source resistance from the sizing's ladder transient stands in for the tap switch, and 200 fF sits on V_REF. VCLAMP comes from the clamp_bias cell itself, so the bias follows every corner as it does in sense_top. The divider and the bias hang from the same VDD source as the amplifier, so their currents are counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
 
-The read bench reads the checkerboard (R_OFF on even rows) from row 0 up and its inverse from row 15 down, after a preset read of row 1, so that every read changes OUT. Each cycle is 30 ns with EN and the word line high for 20 ns. The wake bench ramps VDD from zero in 100 ns and reads rows 0 and 1 of sense_top in turn every 150 ns, until the sizing's slowest wake-up estimate has passed (12 reads at least). wake_ns is the time from VDD at 90% to the first read of the last unbroken run of right reads, and idle_ua is the supply current over the last 5 ns with EN low, ladder and bias included.
+The read bench reads the checkerboard (R_OFF on even rows) from row 0 up and its inverse from row 15 down, after a preset read of row 1, so that every read changes OUT. Each cycle is 30 ns with EN and the word line high for 20 ns. The wake bench ramps VDD from zero in 100 ns and reads rows 0 and 1 of sense_top in turn every 150 ns, over half the sizing's slowest wake-up estimate, and 8 reads at least. That estimate is the time for VCLAMP to come within its kick allowance, and the reads turn right well before it, after which VCLAMP only comes closer. wake_ns is the time from VDD at 90% to the first read of the last unbroken run of right reads, and idle_ua is the supply current over the last 5 ns with EN low, ladder and bias included.
 
 The code_jump bench starts each of its four reads from the operating point at code 0 or 31. CODE jumps to the trim code 1 ns in, and EN rises t_CE later, with an R_ON or an R_OFF cell on row 0. errors counts wrong reads. settle_ns is the longest time after a jump until V_REF stays within 2 mV of its settled value, cut at the rise of EN. vref_error_mv is V_REF's largest distance from that value when EN rises. The first R_ON and the first R_OFF read also print the bitline voltage when the switches open and VCLAMP's fall from before EN to that time. The read, two-read, wake and code_jump benches cap the step at 100 ps. A 400 ps cap misread two of the wake-up reads on the extracted cells (review finding F27). On sense_top a 200 ps cap gave another wake_ns at ff_cold (F28). The two-read bench reads the R_OFF row, then the R_ON row and the R_OFF row again, and judges the last two. On the schematic every row is alike, so it reads rows 1 and 0.
 

@@ -1,6 +1,6 @@
 # CI budget
 
-CI runs `bash .ci/run` on a clean clone with an empty HOME. It makes the venv, builds the SKY130 design (`make build`), runs the layout rule check (`make check-layout`), runs `signoff run signoff/sense_sky130.toml` and then `make test`. The budget is 60 minutes on a 2-core machine.
+CI runs `bash .ci/run` on a clean clone with an empty HOME. It makes the venv, builds the SKY130 design (`make build`), runs the layout rule check (`make check-layout`), runs `signoff run signoff/sense_sky130.toml`, checks the energy and the ladder and bias predictions against that run (`make check-energy`, `make check-ladder`) and then runs `make test`. The budget is 60 minutes on a 2-core machine, and the 2-core projection is held to 45 minutes while the ladder and the self-test rows come in.
 
 ## Measured runs
 
@@ -59,6 +59,26 @@ One sample at tt, timed with `farm-bench --pin N` while a 2-core CI run used pro
 | offset | 3.30 s | 3.35 s, ratio 0.92 | 200 | 660 s |
 
 The split saves about 180 s of processor time a CI run, since the ramp at 100 ps costs 26 s once a corner instead of about 7 s in each of 45 samples. The offset bench brackets at 25 mV first, which saves two of 13 strobes. On the extracted latch at ff_cold, 40 samples gave the same sigma to the printed digits as the 100 mV bracket (3.859 mV for offset and 3.236 mV for offset_low), because the narrow search's points lie on the wide one's grid and no sample reached 25 mV. The quarter-width faults re-run one offset row each, and their samples past 25 mV take 15 strobes.
+
+## The ladder, the bias and sense_top
+
+Commits 2961a62 to 88294c5 add ref_ladder, the VCLAMP bias and sense_top on the schematic. The wake-up bench moves onto sense_top, the code_jump bench is new, the read benches take VCLAMP from the bias cell, and the sizing gains a ladder transient. Each bench sample below was timed with `farm-bench`, pinned to one processor, on the run folders of the CI run of commit bddea7f (run.sp and cells.spice as signoff wrote them, one ngspice thread). The wake, read and code_jump samples ran while that CI run used processors 0 to 5, so they include its load. The two decks of the prediction check were timed as a pair on a quiet processor. Each process's model load is inside these figures: every deck below includes the corner's model files directly, which loads in about 0.2 s (review finding R22).
+
+| bench or deck | before | after | samples a CI run | processor time a CI run, after |
+|---|---|---|---|---|
+| read, one sample at tt | 19.0 s (commit 047dee7) | 19.2 s, with the five devices of the bias cell | 45 | 864 s |
+| wake, one corner | 26.3 s on sense_amp, 12 reads (commit 047dee7) | 70.7 s on sense_top, 12 reads | 5 | 354 s |
+| code_jump, one corner | new | 36.1 s, median of 3 (32.9 to 39.8 s); 18.9 and 22.2 s alone under `signoff sim` | 5 | 100 to 180 s |
+| offset, offset_low | 3.30 s (commit 84442c9) | unchanged | 400, and 400 more in the two quarter-width faults | |
+| read_mc | 4.5 s (five other runs at once) | unchanged but for the bias cell | 200 | |
+| prediction check, one latch deck of 8 copies | 26.3 s with `.lib` | 15.4 s with the model files included, median of three pairs, ratio 0.58 | 20 a check, 2 checks in dropped_sqrt | about 440 s saved |
+| sizing, ladder transient at one corner | 54.4 s (four ladder copies, 600 ns at 200 ps) | 10.3 s (one copy, two jumps of 300 ns at 500 ps) | 5 a sizing | 52 s |
+
+The wake-up bench is dearer on sense_top because the ladder's 330 transistors and 34 resistors are solved at every step. A 200 ps step halved it but gave another wake_ns at ff_cold (review finding F28), so it keeps 100 ps. It reads until the sizing's slowest wake-up estimate has passed, 12 reads here, and not one and a half times that estimate, which had taken 112 s at tt with 20 reads. The ladder transient gave the same settling times and source resistance as the four-copy deck to within 0.3 ns and 0.01%.
+
+The plan's cache of the prediction check's runs is built (`spice.cached_run`), so a second `make check-prediction` on one build runs nothing again. In the dropped_sqrt fault it saves nothing: the patch changes `kits.sigma_vth`, which the latch sizing uses, and the patched copy drew pairs of 7.32 and 37.28 um against 8.24 and 57.92 um in the clean copy (CI run of commit bddea7f), so none of their decks match (review finding F29). The saving in that fault comes from the Monte Carlo decks' direct includes instead, twice over.
+
+The CI run of commit bddea7f, pinned to six processors, took 21 min 32 s (101.5 min of processor time): `make build` 150 s, `make check-layout` 10 s, signoff spec 472 s, faults 563 s, the energy and ladder checks under a second each, and `make test` 95 s. One test failed there (it looked for the `.lib` section's name in the Monte Carlo deck), and commit 88294c5 mends it.
 
 ## 2-core projection
 
