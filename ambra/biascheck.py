@@ -1,10 +1,4 @@
-"""The sizing's bitline voltages, VCLAMP kick and code-to-enable time against the benches on sense_top.
-
-signoff writes every row's figure at every corner to spec/values.csv. The wake-up bench measures the
-bitline and VCLAMP's move in its last, settled reads, and the code_jump bench the time that V_REF
-takes to come within 2 mV after CODE jumps. Each is compared here with the sizing's own figure at
-the same corner.
-"""
+"""The sizing's bitline voltages, VCLAMP kick and t_CE against the benches on sense_top."""
 
 import csv
 import math
@@ -63,7 +57,9 @@ def _sizing_figure(sizes, path, corner):
 
 def compare(sizes, values, corners):
     """One row a figure and corner: (row, corner, predicted, measured in the sizing's unit, error,
-    tolerance, passed). A figure that the run does not hold fails the check."""
+    tolerance, passed). The code_jump bench measures the bitline and VCLAMP's move in its first R_ON
+    and R_OFF reads, with the bias settled, and the time that V_REF takes to come within 2 mV after
+    CODE jumps. A figure that the run does not hold fails the check."""
     results = []
     for row, (kind, path, scale) in ROWS.items():
         for corner in corners:

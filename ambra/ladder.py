@@ -1,12 +1,4 @@
-"""ref_ladder: the 32-segment reference ladder, its tap switches and decoder, and the VCLAMP bias.
-
-The bias is a divider of its own: a resistor from VDD to VCLAMP, a diode-connected replica of MCL,
-an always-on replica of MEN, and a resistor from the replica's source node V_RD to VSS. The replica
-carries I_rep at MCL's current density for the reference cell, so that the read current's V_GS and
-the replica's cancel, and the bitline sits at V_RD whatever the transistor corner. V_RD itself is a
-fraction of VDD - V_GS, so the V_GS spread reaches it only through that fraction (review finding
-R21). A MOS capacitor holds VCLAMP against the kick of MCL's gate when a read starts.
-"""
+"""ref_ladder: the reference ladder, its tap switches and decoder, and the VCLAMP bias."""
 
 import math
 
@@ -29,7 +21,8 @@ TOP_PORTS = ["VDD", "VSS", "EN", *(f"CODE{bit}" for bit in range(CODE_BITS)), "B
 
 def bias_current(vdd, share_pj, cycle_ns=sense.CYCLE_NS):
     """The bias divider's current, which is the replica's, from the bias's energy share of a cycle."""
-    require(is_number(share_pj) and share_pj > 0, f"the VCLAMP bias's energy share must be positive, not {share_pj!r}")
+    require(is_number(share_pj) and share_pj > 0,
+            f"the VCLAMP bias's energy share must be positive, not {share_pj!r}")
     require(is_number(vdd) and vdd > 0, f"the supply must be positive, not {vdd!r}")
     return share_pj * 1e-12 / (vdd * cycle_ns * 1e-9)
 
@@ -88,7 +81,12 @@ def kick_charge(kit, table, clamp, i_ref, v_source):
 
 
 def size_bias(kit, design, tables, parts, clamp, corners, i_ref):
-    """Replica, divider and capacitor of the VCLAMP bias, and its operating point at every corner."""
+    """Replica, divider and capacitor of the VCLAMP bias, and its operating point at every corner.
+
+    The bias is a divider of its own: a resistor from VDD to VCLAMP, a diode-connected replica of MCL,
+    an always-on replica of MEN, and a resistor from the replica's source, V_RD, to VSS. At MCL's
+    current density for the reference cell the replica's V_GS cancels the read current's, so the
+    bitline sits near V_RD, and V_RD sees the V_GS spread only through the divider's ratio."""
     spec, read, bias = design["sense"], design["read"], design["bias"]
     vdd, v_read = design["vdd"], read["v_read"]
     nmos = tables[kit.nmos]

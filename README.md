@@ -28,7 +28,7 @@ On a fresh machine, from the repository root:
 
 Then it prints the ladder and the VCLAMP bias: R_LAD, the estimate of t_CE with its corner, the bias current and capacitor and the replica's sizes, and for every corner VCLAMP, V_RD, the bitline voltage of the R_ON and R_OFF reads, the bias's wake-up estimate and the ladder's settling time.
 
-It ends with the latch's predicted offset sigma for both offset benches at every corner and names the worst corner of each. The offset gains behind the prediction come from a threshold-perturbation run at that corner, and each input pair is sized for the design's offset target at the worst corner of its own bench. The gains are cached under build/sky130/gains, keyed on the text of each deck.
+It ends with the latch's predicted offset sigma for both offset benches at every corner and names the worst corner of each. The offset gains behind the prediction come from a threshold-perturbation run at that corner, and each input pair is sized for the design's offset target at the worst corner of its own bench. The search starts from the design file's first guess of each pair finger, and a guess near the result saves whole passes of gain runs. The gains are cached under build/sky130/gains, keyed on the text of each deck.
 
 ## Tools
 
@@ -173,7 +173,7 @@ The five crossings carry 46.9 fF, or 0.152 pJ a read (6.5%). Review findings F15
 
 ## Status
 
-sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. ref_ladder and sense_top are built on the schematic, and the wake and code_jump benches run there. The read benches take VCLAMP from the schematic of the bias cell (clamp_bias) and the reference from a stand-in of the sized ladder. The figures are from `bash .ci/run` on a clean clone of commit bddea7f.
+sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. ref_ladder and sense_top are built on the schematic, and the wake and code_jump benches run there. The read benches take VCLAMP from the schematic of the bias cell (clamp_bias) and the reference from a stand-in of the sized ladder. The figures are from `bash .ci/run` on a clean clone of commit 5f6be4e, on 2 processors in 43 min 44 s.
 
 | row | figure | limit |
 |---|---|---|

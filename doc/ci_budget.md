@@ -80,13 +80,37 @@ The plan's cache of the prediction check's runs is built (`spice.cached_run`), s
 
 The CI run of commit bddea7f, pinned to six processors, took 21 min 32 s (101.5 min of processor time): `make build` 150 s, `make check-layout` 10 s, signoff spec 472 s, faults 563 s, the energy and ladder checks under a second each, and `make test` 95 s. One test failed there (it looked for the `.lib` section's name in the Monte Carlo deck), and commit 88294c5 mends it.
 
+A 2-core run of commit 88294c5 (`taskset -c 6,7`, clean clone, nothing else running) took 51 min 9 s (94 min of processor time): `make build` 409 s, `make check-layout` 12 s, signoff 2516 s (spec 1286 s, faults 1229 s) and `make test` 131 s (412 tests). That is inside the 60 minutes but over the 45. Against commit b789531 the spec check grew by 201 s, about what the wake and code_jump benches cost, and the build by 117 s. In the faults the two quarter-width entries ran side by side for 7.7 minutes, the bridge and guard-ring entries and the clean run of dropped_sqrt's `make check-prediction` (4.1 minutes) came next, and the patched run of dropped_sqrt, which sizes the latch again from its first guess, ran alone at the end for 8.7 minutes.
+
+Commit 5f6be4e makes four benches and checks cheaper, each with the same figures:
+
+- The latch search starts at the design file's first guess of each pair finger, and the design file now holds the finger widths that the search settles at (2.06 and 7.24 um). The build's sizing then takes one pass of ten gain runs instead of five passes of ten, and writes the same sizes.json (every figure equal, compared with that of the CI run of commit 88294c5). A re-sized design, and dropped_sqrt's patched copy, still search from there.
+- The offset searches bracket at plus and minus 12.5 mV first, 10 strobes instead of 11, and widen to 100 mV only where that misses. The points lie on the same grid as before, and 40 samples at ff_cold (offset) and at ss_cold (offset_low) gave the same offset_mv in every sample as the 25 mV bracket. One offset_low sample took 3.29 s against 3.63 s (median of five pairs on one processor, ratio 0.93).
+- The prediction check's Monte Carlo decks search in the same way as the offset bench, and gave the same sigma, mean and area-law figures to every printed digit.
+- The wake-up bench reads over half the sizing's wake-up estimate, 8 reads here instead of 12. Its estimate is the time for VCLAMP to come within its kick allowance, and the reads turn right well before it (360 to 660 ns at every corner), after which VCLAMP only comes closer.
+
+A strobe that starts at 1 ns instead of 2 ns gave the same offsets in all 80 samples, but took 0.98 times as long (median of five pairs), so the strobe timing stays as it is.
+
 ## 2-core projection
 
-The 2-core run of commit b789531 took 45 min 19 s, inside the 60-minute budget with 14 minutes to spare. The run of commit 24b2d9c took 45 min 36 s.
+A 2-core run of commit 5f6be4e (`taskset -c 6,7`, clean clone, nothing else running) took 43 min 44 s, 80.8 min of processor time, inside the 45 minutes with 1.3 to spare:
 
-A 2-core run of commit cac6f15 (`taskset -c 6,7`, clean clone, nothing else running after its first minutes) took 62 min 8 s, over the budget: `make build` 360 s, signoff spec 1319 s, faults 1795 s and `make test` 239 s (347 tests), with 118 min of processor time against 86 min. Parts that the commit did not change ran slower by as much. From the times of the run folders, a two-read sample took 2.72 s against 1.82 s in the run of commit b789531 with the same deck, the tests took 239 s against 148 s, and dropped_sqrt, whose commands are the same, took 898 s against 500 s. The read sample without its ramp took 21.9 s against 22.1 s with it, where the paired timing above gives 0.74. The run therefore does not show what the commit costs, and the projection from the paired timings is about 43 minutes: 45 min 19 s less about 5.5 minutes of processor time that the split (180 s) and the bracket (about 150 s over 800 offset samples) save, or about 2.5 minutes on two processors. The 2-core run has to be repeated on a quiet machine before more rows are added. The spec check and the faults take 19 minutes each. Against the 39 minutes of commit d4a5a86 the run grew by 7 minutes. Most of it is the read rows on the extracted cells, and the two new faults add little, since one stops at the extraction and the other only draws and checks the layout.
+| step | wall, 2 cores |
+|---|---|
+| `make build` | 175 s |
+| `make check-layout` | 11 s |
+| signoff spec | 1196 s |
+| signoff faults, all six entries | 1098 s |
+| signoff run, whole | 2295 s |
+| `make check-energy`, `make check-ladder` | under 1 s each |
+| `make test` (417 tests) | 142 s |
+| `bash .ci/run`, whole | 2624 s |
 
-A further mismatch row on the two-read bench at five corners adds about 6 minutes on 2 cores, and one on the offset bench about as much. A read sample now costs 7 offset samples. If the self-test rows do not fit in the 14 minutes left, the read bench can drop its wake-up ramp to a bench of its own, which is about a third of its simulated steps, before any row is touched.
+Against the run of commit 88294c5 the build fell by 234 s (one sizing pass instead of five), the spec check by 90 s (the 12.5 mV bracket and the shorter wake-up bench) and the faults by 131 s (the bracket in the quarter-width rows and the prediction's Monte Carlo decks, and a shorter patched sizing in dropped_sqrt). Every spec figure came out as in the run of commit bddea7f, but for two window and t_valid samples at tt that moved in the fifth digit, and idle_ua, which is read at the end of the shorter wake-up run (3.59 to 7.53 uA against 3.58 to 7.52 uA).
+
+The self-test rows are still to come: the bist bench on sense_top with 40 samples at tt, where one sample prints both the 5-bit and the 6-bit figure, and the two ladder faults that re-run its row. The plan holds a self-test sample to 8 s, so the 40 samples cost about 320 s of processor time and each fault about as much, or about 8 minutes on 2 cores for the row and its two faults. That would take the run to about 52 minutes, inside the 60-minute budget but over the 45 minutes, so the bist bench has to come with its own cuts. The largest parts left are the two quarter-width faults, which re-run 400 offset samples between them (7 minutes on 2 cores), and the patched sizing and prediction check of dropped_sqrt (about 8 minutes).
+
+The earlier runs, for the record: commit b789531 took 45 min 19 s on 2 cores and commit 24b2d9c 45 min 36 s. A run of commit cac6f15 took 62 min 8 s on a machine whose other processors were busy, with parts that the commit did not change running 20 to 60% slower (a two-read sample 2.72 s against 1.82 s), so it did not show what that commit cost.
 
 ## Sizing runs
 
