@@ -67,8 +67,8 @@ Commits 2961a62 to 88294c5 add ref_ladder, the VCLAMP bias and sense_top on the 
 | bench or deck | before | after | samples a CI run | processor time a CI run, after |
 |---|---|---|---|---|
 | read, one sample at tt | 19.0 s (commit 047dee7) | 19.2 s, with the five devices of the bias cell | 45 | 864 s |
-| wake, one corner | 26.3 s on sense_amp, 12 reads (commit 047dee7) | 70.7 s on sense_top, 12 reads | 5 | 354 s |
-| code_jump, one corner | new | 36.1 s, median of 3 (32.9 to 39.8 s); 18.9 and 22.2 s alone under `signoff sim` | 5 | 100 to 180 s |
+| wake, one corner | 26.3 s on sense_amp, 12 reads (commit 047dee7) | 70.7 s on sense_top, 12 reads; 60.0 s with 8 reads (commit 5f6be4e) | 5 | 300 s |
+| code_jump, one corner | new | 36.1 s, median of 3 (32.9 to 39.8 s); 37.9 s on a quiet machine (commit 5f6be4e, median of 3) | 5 | 190 s |
 | offset, offset_low | 3.30 s (commit 84442c9) | unchanged | 400, and 400 more in the two quarter-width faults | |
 | read_mc | 4.5 s (five other runs at once) | unchanged but for the bias cell | 200 | |
 | prediction check, one latch deck of 8 copies | 26.3 s with `.lib` | 15.4 s with the model files included, median of three pairs, ratio 0.58 | 20 a check, 2 checks in dropped_sqrt | about 440 s saved |
