@@ -89,21 +89,32 @@ READ = {"start_ns": 2.0, "cycle_ns": 30.0, "high_ns": 20.0, "edge_ns": 0.1, "sam
         "step_ps": 100}
 
 
+def code_bits(code, bits=CODE_BITS):
+    """CODE as its bits, bit 0 first."""
+    return [(code >> bit) & 1 for bit in range(bits)]
+
+
+def _cells(design):
+    """Rows, access resistor and cells of every read bench: a cell is R_OFF, or R_OFF in parallel
+    with the resistance that makes it R_ON."""
+    cells = design["cells"]
+    r_on, r_off = cells["r_on"], cells["r_off"]
+    return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,
+                r_parallel=r_on * r_off / (r_off - r_on))
+
+
 def read_source(design, trim_tap, r_source):
     """Ladder stand-in, access resistor and cells of the read benches on sense_amp: the ladder as two
     resistors split at the trim tap, with the rest of the tap's measured source resistance (the tap
     switch) in series. The VCLAMP bias is the clamp_bias cell itself, which the bench schematic
     places."""
-    ladder, cells = design["ladder"], design["cells"]
+    ladder = design["ladder"]
     segments, total = ladder["segments"], ladder["r_total"]
     unit = total / segments
     share = trim_tap / segments
     r_thevenin = total * share * (1 - share)
-    r_on, r_off = cells["r_on"], cells["r_off"]
-    return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,
-                r_parallel=r_on * r_off / (r_off - r_on), r_below_ref=trim_tap * unit,
-                r_above_ref=(segments - trim_tap) * unit, r_tap_switch=max(r_source - r_thevenin, 1.0),
-                c_vref=ladder["c_vref"], probe="xdut")
+    return dict(_cells(design), r_below_ref=trim_tap * unit, r_above_ref=(segments - trim_tap) * unit,
+                r_tap_switch=max(r_source - r_thevenin, 1.0), c_vref=ladder["c_vref"], probe="xdut")
 
 
 def top_source(design, trim_tap, t_ce_ns, wake_ns):
@@ -111,13 +122,9 @@ def top_source(design, trim_tap, t_ce_ns, wake_ns):
     VCLAMP to come within the kick allowance, and reads turn right well before that; once they are
     right, VCLAMP only comes closer. The wake-up bench therefore reads over half the estimate, and
     at least its eight reads."""
-    cells = design["cells"]
-    r_on, r_off = cells["r_on"], cells["r_off"]
     reads = max(READ["wake_reads"], math.ceil(0.5 * wake_ns / READ["wake_spacing_ns"]))
-    return dict(READ, rows=cells["rows"], r_access=cells["r_access"], r_off=r_off,
-                r_parallel=r_on * r_off / (r_off - r_on), trim=trim_tap, code_bits=CODE_BITS,
-                segments=design["ladder"]["segments"], t_ce_ns=round(t_ce_ns, 1), probe="xdut.xsa",
-                wake_reads=reads)
+    return dict(_cells(design), trim=trim_tap, code_bits=CODE_BITS, segments=design["ladder"]["segments"],
+                t_ce_ns=round(t_ce_ns, 1), probe="xdut.xsa", wake_reads=reads)
 
 
 def _schedule(reads, rows, bench, stop=None):
@@ -193,9 +200,9 @@ def code_jump_control(bench):
     cases, seen = [], set()
     for start, on in code_jump_cases(bench):
         cell = "on" if on else "off"
-        cases.append({"start": [(start >> bit) & 1 for bit in range(bench["code_bits"])], "on": on,
-                      "expected": not on, "cell": cell, "first": cell not in seen})
+        cases.append({"start": code_bits(start, bench["code_bits"]), "on": on, "expected": not on,
+                      "cell": cell, "first": cell not in seen})
         seen.add(cell)
-    trim = [(bench["trim"] >> bit) & 1 for bit in range(bench["code_bits"])]
+    trim = code_bits(bench["trim"], bench["code_bits"])
     return render("code_jump.spice.j2", bench=bench, cases=cases, trim=trim, jump=jump, enable=enable,
                   stop=enable + bench["high_ns"] + 2.0, lines=["CELLON"] * bench["rows"])

@@ -170,8 +170,8 @@ def _element_nodes(tokens):
 
 def rewrite_deck(text):
     """run.sp with the part nets on XDUT, a 0 V source from VDD to each part, the ladder's VDD end
-    and the VCLAMP bias cell's supply on the ladder's part, and each part's charge beside every read's charge. Returns the text and the
-    reads' charge names."""
+    and the VCLAMP bias cell's supply on the ladder's part, and each part's charge beside every
+    read's charge. Returns the text and the reads' charge names."""
     macros = TEMPLATES.get_template("energy_split.spice.j2").module
     parts = tuple(ENERGY_PARTS)
     lines, reads = [], []

@@ -2,12 +2,12 @@
 
 import math
 
-from . import sense, spice
+from . import benches, sense, spice
 from .design import is_number, require
 from .readpath import vgs_at_density
 from .views import TEMPLATES
 
-CODE_BITS = 5
+CODE_BITS = benches.CODE_BITS
 BIAS_RESISTOR = sense.DELAY_RESISTOR    # the highest sheet poly, which keeps the 1 MOhm divider short
 LADDER_RESISTOR = sense.LOAD_RESISTOR   # the load's poly, so that the taps follow RL over the corners
 SUBTHRESHOLD_DECADES = 2.5              # how far MCL's current falls while EN is low and its source floats up
@@ -219,10 +219,6 @@ def netlist_lines(devices):
 
 # TAP SOURCE AND CODE TO ENABLE TIME
 
-def code_bits(code):
-    return [(code >> bit) & 1 for bit in range(CODE_BITS)]
-
-
 def settle_deck(kit, corner, devices, trim, segments, c_load, stop_ns, step_ps=500):
     """One ladder into the latch side's capacitance: its settled V_REF and source resistance at the
     trim code (1 uA drawn from V_REF), then a jump to the trim code from code 0 and one from the top
@@ -230,7 +226,8 @@ def settle_deck(kit, corner, devices, trim, segments, c_load, stop_ns, step_ps=5
     lines = [f".subckt ref_ladder {' '.join(PORTS)}", *netlist_lines(devices), ".ends"]
     return TEMPLATES.get_template("ladder_settle.spice.j2").render(
         header=spice.corner_header(kit, corner), subcircuit="\n".join(lines), bits=CODE_BITS,
-        starts={"up": code_bits(0), "down": code_bits(segments - 1)}, trim=code_bits(trim),
+        starts={"up": benches.code_bits(0), "down": benches.code_bits(segments - 1)},
+        trim=benches.code_bits(trim),
         c_load=c_load, stop_ns=stop_ns, step_ps=step_ps, jump_ns=1.0, error_v=sense.SETTLE_ERROR_V)
 
 

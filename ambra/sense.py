@@ -401,9 +401,9 @@ def size_timing(kit, spec, corners, parts, read_path, level, c_in, clamp, r_load
 def energy(kit, design, corner, read_path, level, c_in, timing, latch_subcircuit, v_ref, folder, wiring=None,
            bias_current=0.0):
     """Read energy of the R_ON read at tt from the energy equation: VDD times the cell current until
-    DONE, the ladder's and the VCLAMP bias's currents over the cycle, and the switched charge of every node. The charge that
-    recharges V_IN is the part of the cell's charge that C_IN gave, so it has no term of its own. The latch's
-    charge comes from its own strobe deck with its wiring, and the rest from gate capacitance and
+    DONE, the ladder's and the VCLAMP bias's currents over the cycle, and the switched charge of every
+    node. The charge that recharges V_IN is the part of the cell's charge that C_IN gave, so it has no
+    term of its own. The latch's charge comes from its own strobe deck with its wiring, and the rest from gate capacitance and
     the wiring of the last extraction, each net rising once a read or, for the nets of the SR latch
     and the output, once in two reads."""
     spec = design["sense"]

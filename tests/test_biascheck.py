@@ -82,7 +82,8 @@ def test_a_bench_figure_of_zero_fails():
 
 def test_values_file(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nbitline_on,tt,265.7,mV,schematic\ncode_jump,tt,0.0,reads,schematic\n")
+    path.write_text("row,where,value,unit,netlist\n"
+                    "bitline_on,tt,265.7,mV,schematic\ncode_jump,tt,0.0,reads,schematic\n")
     assert biascheck.read_values(path) == {("bitline_on", "tt"): 265.7, ("code_jump", "tt"): 0.0}
 
 
