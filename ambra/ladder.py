@@ -132,8 +132,7 @@ def size_bias(kit, design, tables, parts, clamp, corners, i_ref):
 
 # DEVICES
 
-def _mos(model, w, l, d, g, s, b, nf=1):
-    return sense._mos(model, w, l, d, g, s, b, nf)
+_mos = sense._mos
 
 
 def _inverter(kit, name, output, gate):
@@ -236,7 +235,7 @@ def ladder_settling(kit, corners, devices, trim, segments, c_load, folder, stop_
     from code 0 and from the top code, and the trim tap's source resistance, at every corner."""
     def one(name):
         deck = settle_deck(kit, corners[name], devices, trim, segments, c_load[name], stop_ns)
-        output = sense._cached(deck, folder, f"ladder_{name}")
+        output = spice.cached_run(deck, folder, f"ladder_{name}")
         values = {key: spice.single(output, key) for key in ("settle_up_ns", "settle_down_ns", "r_source")}
         for key, value in values.items():
             require(is_number(value) and value > 0, f"the ladder transient at {name} gives {key} = {value!r}")

@@ -33,11 +33,6 @@ QUIET_NETS = ("vdd", "vss", "vclamp", "vref", "bl", "cs", "en", "x1_inn")
 INPUT_NETS = ("vin", "x1_inp")
 
 
-def _cached(deck, folder, name):
-    """ngspice output of a deck, kept under its own text's digest."""
-    return spice.cached_run(deck, folder, name)
-
-
 def in_parallel(function, items):
     """`function` of every item, on as many workers as there are processors, keyed by item."""
     with ThreadPoolExecutor(max_workers=min(len(items), spice.cores())) as pool:
@@ -143,7 +138,7 @@ def measure_parts(kit, spec, corners, v_read, folder):
         deck = TEMPLATES.get_template("sense_parts.spice.j2").render(
             header=spice.corner_header(kit, corners[name]), resistors=resistors, lengths=RESISTOR_LENGTHS,
             switches=switches, v_source=v_read, drop=SWITCH_DROP_V)
-        output = _cached(deck, folder, f"parts_{name}")
+        output = spice.cached_run(deck, folder, f"parts_{name}")
         parts = {}
         for label, key in (("RLOAD", "load"), ("RDELAY", "delay")):
             short, long = (spice.single(output, f"r_{label.lower()}_{index}") for index in range(2))
@@ -173,7 +168,7 @@ def input_capacitance(kit, corner, latch_subcircuit, clamp, precharge, levels, f
     deck = TEMPLATES.get_template("input_cap.spice.j2").render(
         header=spice.corner_header(kit, corner), subcircuit=latch_subcircuit, clamp=clamp, precharge=precharge,
         frequency="1e6", **levels)
-    return spice.single(_cached(deck, folder, f"cin_{corner['name']}"), "c_in")
+    return spice.single(spice.cached_run(deck, folder, f"cin_{corner['name']}"), "c_in")
 
 
 DELAY_NETS = ("ENB", "END", "ND", "NB", "NBB", "TRACK", "SAE", "SAEM")
@@ -212,7 +207,7 @@ def sae_delays(kit, corner, devices, lengths, latch_subcircuit, folder, wiring=N
     deck = TEMPLATES.get_template("sae_delay.spice.j2").render(
         header=spice.corner_header(kit, corner), subcircuit=latch_subcircuit, lines=lines, resistor=resistor,
         lengths=lengths, t_stop=EN_HIGH_NS + 20, half=corner["vdd"] / 2, wiring=delay_wiring(wiring or {}))
-    output = _cached(deck, folder, f"delay_{corner['name']}")
+    output = spice.cached_run(deck, folder, f"delay_{corner['name']}")
     return [(spice.single(output, f"delay{index}") * 1e9, spice.single(output, f"strobe{index}") * 1e9)
             for index in range(len(lengths))]
 
@@ -223,7 +218,7 @@ def latch_charge(kit, corner, latch_subcircuit, v_in, v_ref, strobe_ns, folder):
     deck = TEMPLATES.get_template("latch_energy.spice.j2").render(
         header=spice.corner_header(kit, corner), subcircuit=latch_subcircuit, v_in=v_in, v_ref=v_ref,
         timing=STROBE, cycle_ns=CYCLE_NS, high_ns=EN_HIGH_NS, strobe_ns=strobe_ns)
-    return spice.single(_cached(deck, folder, "latch_energy"), "q_latch")
+    return spice.single(spice.cached_run(deck, folder, "latch_energy"), "q_latch")
 
 
 def with_wiring(subcircuit, wiring):
@@ -506,7 +501,7 @@ def kickback(kit, corner, latch_subcircuit, source, folder, name):
     """Held input before SAE and its largest move down and up while the latch decides, in volts."""
     deck = TEMPLATES.get_template("latch_kick.spice.j2").render(
         header=spice.corner_header(kit, corner), subcircuit=latch_subcircuit, source=source, timing=STROBE)
-    output = _cached(deck, folder, f"kick_{name}_{corner['name']}")
+    output = spice.cached_run(deck, folder, f"kick_{name}_{corner['name']}")
     return {key: spice.single(output, key) for key in ("held", "kick_down", "kick_up")}
 
 
