@@ -183,6 +183,6 @@ sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every rea
 | energy at tt | 2.36 pJ (missed), 2.31 pJ predicted | 2 pJ |
 | pattern and pattern_mc | 0 wrong reads | 0 |
 | offset sigma at the trim tap / in the PMOS-only range, 40 samples at each corner | 3.27 to 3.86 / 3.15 to 3.24 mV | 5 mV |
-| code_jump, on the schematic of sense_top | 0 wrong reads at every corner | 0 (project row) |
+| code_jump, on the schematic of sense_top | 0 wrong reads at every corner | 0 (project row, printed until sense_top is drawn) |
 
 The replica-biased VCLAMP (review finding R21) raised the worst window from 249.9 to 322.9 mV, because the sizing's R_ON bitline now spans 0.21 to 0.31 V over the corners instead of 0.17 to 0.35 V, and the R_ON current at ss_cold rose from 19.7 to 24.3 uA. The read energy still misses its row. At tt the bias holds V_RD at the design's 0.3 V, so the cell current there hardly fell (review finding F31), and the bias adds its 0.05 pJ. The latch is sized for 4.2 mV at its worst corner. At 3.8 mV the sizing refuses the design, because the pairs' gate area grows to 283 um2 against the 130 um2 that the latch's share of the area leaves (review findings R25 and F24). The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt, open_guard_ring and the lvs entry of the bitline to word line bridge are caught in the same sign-off run. signoff cannot extract the bridged column for the bridge's pattern entry, so that entry stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
