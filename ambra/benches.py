@@ -206,3 +206,34 @@ def code_jump_control(bench):
     trim = code_bits(bench["trim"], bench["code_bits"])
     return render("code_jump.spice.j2", bench=bench, cases=cases, trim=trim, jump=jump, enable=enable,
                   stop=enable + bench["high_ns"] + 2.0, lines=["CELLON"] * bench["rows"])
+
+
+# SELF-TEST BENCH
+
+# EN rises 0.5 ns after the operating point at each code, and a read ends when DONE rises; it is void
+# where DONE has not risen by stop_ns. Six halvings take a range's V_IN bracket of up to one and a half
+# steps to about 1.3 mV.
+BIST = {"t_en_ns": 0.5, "edge_ns": 0.1, "stop_ns": 30.0, "step_ps": 100, "halvings": 6, "vin_lead_ns": 0.5}
+
+
+def bist_cells(design, levels, reach):
+    """(name, resistance) of the cells that the self-test reads end to end: the lowest self-test cell,
+    R_ON and R_OFF, each with the code that its tt V_IN would first read low at (`levels`, volts)."""
+    cells = design["cells"]
+    step = design["vdd"] / design["ladder"]["segments"]
+    top = design["ladder"]["segments"] - 1
+    resistances = {"low": cells["r_on"] / reach, "on": cells["r_on"], "off": cells["r_off"]}
+    return [{"name": name, "r": resistances[name], "guess": min(top, math.floor(levels[name] / step) + 1)}
+            for name in ("low", "on", "off")]
+
+
+def bist_source(design, cells, split_fraction, bits=CODE_BITS):
+    """The self-test bench on sense_top: its cells, the code count and the fraction of VDD below which
+    a tap belongs to the PMOS-only range."""
+    return dict(BIST, rows=design["cells"]["rows"], r_access=design["cells"]["r_access"],
+                r_off=design["cells"]["r_off"], cells=cells, bits=bits, codes=2 ** bits,
+                split_fraction=split_fraction, probe="xdut.xsa", vref="xdut.vref")
+
+
+def bist_control(bench):
+    return render("bist.spice.j2", bench=bench)

@@ -14,7 +14,7 @@ OFFSET_BENCHES = tuple(latch.TERMS)
 LATCH_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "OUTP": "opin", "OUTN": "opin"}
 SENSE_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "BL": "iopin", "OUT": "opin", "DONE": "opin"}
 READ_BENCHES = ("read", "read_mc")
-TOP_BENCHES = ("wake", "code_jump")
+TOP_BENCHES = ("wake", "code_jump", "bist")
 LADDER_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "VREF": "opin", "VCLAMP": "opin"}
 TOP_PORT_KINDS = {"VDD": "iopin", "VSS": "iopin", "BL": "iopin", "OUT": "opin", "DONE": "opin"}
 WIRED_NETS = ("vin", "x1_inp", "nd", "track", "sae")  # the allowance file must hold these
@@ -175,6 +175,12 @@ def size(kit_name, design_path, build_root, root="."):
         "read_bench": dict(benches.read_source(spec, trim, r_source), mc_rows={"on": 1, "off": 0}),
         "top_bench": benches.top_source(spec, trim, t_ce["t_ce_ns"],
                                         max(point["wake_ns"] for point in bias["corners"].values())),
+        # the self-test guesses each cell's flip code from its tt V_IN, and a tap lies in the PMOS-only
+        # range below the NMOS pair's range at tt
+        "bist_bench": benches.bist_source(
+            spec, benches.bist_cells(spec, {"low": cells["tt"][0], "on": level["tt"]["v_on"],
+                                            "off": level["tt"]["v_off"]}, reach),
+            pairs["tt"]["nmos_from"] / corners["tt"]),
     }
 
 
@@ -249,7 +255,8 @@ def draw_views(sizes, build_root):
         (xschem_dir / f"{name}.sch").write_text(views.render_schematic([], [dut, column, stand_in], code=codes[name]))
     top_bench = sizes["top_bench"]
     top_dut = views.subcircuit_instance("XDUT", "sense_top", top["ports"], top_nets, 0, 0)
-    codes = {"wake": benches.wake_control(top_bench), "code_jump": benches.code_jump_control(top_bench)}
+    codes = {"wake": benches.wake_control(top_bench), "code_jump": benches.code_jump_control(top_bench),
+             "bist": benches.bist_control(sizes["bist_bench"])}
     for name in TOP_BENCHES:
         (xschem_dir / f"{name}.sch").write_text(views.render_schematic([], [top_dut, column], code=codes[name]))
 

@@ -237,9 +237,12 @@ Second review of the plan
        corner (R16). The 2.85 kOhm cell (R_ON at -3 sigma of the wide
        spread) puts V_IN at 0.31 V (ff_cold) to 0.86 V (ss_cold), inside the
        PMOS pair's range.
+       The bist bench reads this cell end to end on sense_top at every
+       corner, and finds the PMOS-only range's V_os with it (F36 for
+       ss_cold).
      - The range check and its second simulation in
-       ``tests/test_inputrange.py``. The self-test bench that reads this
-       cell is not built yet (``sense_sky130:spec:bist_error*``).
+       ``tests/test_inputrange.py``; the bist bench (rows ``bist_error`` and
+       ``bist_error_corners``) and ``tests/test_bist.py``.
    * - C3
      - A large CODE change draws its charge from the VCLAMP capacitor through
        the shared ladder, which moves VCLAMP by about 75 mV for several reads.
@@ -391,8 +394,15 @@ Review of revision 3
        ``quarter_width_pmos_pair``, which raised the PMOS-range sigma to
        6.83 to 8.32 mV in the CI run of commit d4a5a86 (the NMOS fault
        ``quarter_width_pair`` gave 10.09 to 11.31 mV on ``offset_sigma``);
-       ``make check-prediction``. The second
-       V_os is not built yet (``sense_sky130:spec:bist_error*``).
+       ``make check-prediction``. The bist bench finds the second V_os
+       with the 2.85 kOhm cell at its flip code, and a tap below the NMOS
+       pair's range at tt takes it. A 10 mV shift on the gate of one PMOS
+       input device moved that V_os by +11.22 mV and offset_low by
+       -11.43 mV, and one on an NMOS input device moved the NMOS range's
+       V_os by +9.44 mV and offset by -9.47 mV (schematics, tt; the two
+       figures have opposite signs by definition, V_REF less V_IN against
+       V_IN less V_REF); stretch rows ``bist_vos_low`` and
+       ``bist_vos_high``.
 
 Findings while building sa_latch
 --------------------------------
@@ -952,10 +962,12 @@ b789531 (``signoff run signoff/sense_sky130.toml`` on a clean clone) and from it
        102 ns, the slowest at ss_hot from code 0. The code_jump bench on the
        schematic of sense_top, with the latch on V_REF, gives 64 to 95 ns (CI
        run of commit bddea7f), 8 to 14% below the estimate at each corner.
-       The self-test bench, which will read from settled codes, is not built
-       yet.
+       The bist bench reads from the operating point at each code and
+       leaves the settling to code_jump. Its sample still costs more than
+       the plan's 8 s (F35).
      - ``make check-ladder`` (the estimate within 30% of the bench at every
-       corner); stretch row ``code_jump_settle``; doc/ci_budget.md.
+       corner); stretch row ``code_jump_settle``; the bist bench;
+       doc/ci_budget.md.
    * - R24
      - A short across segment 16 was listed as a self-test miss, but its
        error is at least 1.016 steps at zero offset, so the row fails.
@@ -1184,3 +1196,38 @@ The bench timings come from paired runs, one ngspice thread each.
        ``ambra:cell:sense_top`` row says so. ``signoff lock`` passes.
      - Stretch row ``code_jump``; ``ambra:cell:sense_top`` in
        ``signoff/pending``.
+   * - F34
+     - The falling edge of TRACK kicks V_IN down by some 20 mV within
+       0.1 ns, and V_REF by some 10 mV. V_IN taken where TRACK crosses
+       VDD/2 lies inside that kick: in one read of a 2.9 kOhm cell at code
+       11 (schematic of sense_top, tt) it was 588.2, 590.9, 591.9 and
+       597.9 mV at step caps of 20, 50, 100 and 200 ps. The bist bench's
+       first V_os figures, from V_IN at that crossing, were 26 mV in the
+       PMOS-only range and 9 mV in the NMOS range at tt, nominal.
+     - medium
+     - The bist bench takes V_IN 0.5 ns before TRACK crosses VDD/2. 0.3 ns
+       before it, V_IN was 616.49, 616.49, 616.48 and 616.34 mV at the same
+       four caps. With that V_IN the nominal V_os is 0.3 to 1.8 mV, and
+       error_steps5 at tt came out as 0.5350, 0.5348 and 0.5352 steps at 50,
+       100 and 200 ps. The read and two-read benches still take V_IN at the
+       crossing, so their window_mv moves by a few mV with the step cap;
+       both reads of a window carry the kick.
+     - ``tests/test_bist.py``; the README's bench section.
+   * - F35
+     - The plan holds a bist sample to 8 s on one processor. On the
+       schematic of sense_top one sample took 28 s at tt with the 100 ps
+       step cap: 2.4 s to read the netlist, most of it the kit's expansion
+       of the ladder's 330 transistors, 1 s for the 32-point DC sweep of
+       the taps, and about 0.8 s for each of 29 reads, since every time step
+       solves the ladder and its decoder with the amplifier. The plan's
+       figure took the cost of a read on sense_amp alone.
+     - medium
+     - Not met. Built: each read starts from the operating point at its
+       code through ``alter``, with no reset, and ends when DONE rises
+       instead of at 20 ns; the guessed read is reused where it lies in the
+       window. Tried: a 200 ps step cap, 20 s a sample, moved V_os by up to
+       1.6 mV and error_steps5 by up to 0.023 steps against 100 ps at ss_hot
+       and ff_cold, so the bench keeps 100 ps; caps of 400 ps and 1 ns gave
+       wrong decisions. The CI time is paid by the offset benches' cut
+       (doc/ci_budget.md).
+     - doc/ci_budget.md.

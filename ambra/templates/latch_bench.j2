@@ -14,6 +14,20 @@ CVIN{{ suffix }} VIN{{ suffix }} 0 {{ '%.4g' % source.c_vin }}
 CVREF{{ suffix }} VREF{{ suffix }} 0 {{ '%.4g' % source.c_vref }}
 {%- endmacro %}
 
+{#- The inputs as a common mode and a difference source, which a search alters in place: a reset would
+    parse the latch and the kit's models again at every strobe, 0.27 s of the 0.3 s that a strobe of
+    the extracted latch took at tt. -#}
+{% macro difference_block(source) -%}
+VCM CM 0 {vcm}
+VD D 0 0
+ESP SP CM D 0 0.5
+ESN SN CM D 0 -0.5
+RL SP VIN {{ '%.6g' % source.r_load }}
+RREF SN VREF {{ '%.6g' % source.r_reference }}
+CVIN VIN 0 {{ '%.4g' % source.c_vin }}
+CVREF VREF 0 {{ '%.4g' % source.c_vref }}
+{%- endmacro %}
+
 {#- Bisects the input difference of `count` copies, one strobe a step. The first two steps check
     that -span and +span bracket the decision. With search.wide, a copy that the span does not
     bracket starts the whole search again at the wide span. caller(i) gives the lines that set copy

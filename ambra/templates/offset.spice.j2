@@ -1,15 +1,13 @@
 {%- import "latch_bench.j2" as bench -%}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-{{ bench.source_block("", source, "{vcm+vd/2}", "{vcm-vd/2}") }}
+{{ bench.difference_block(source) }}
 {{ bench.strobe(timing) }}
-.param vd=0
 .param vcm={vdd*{{ '%.5f' % source.cm_fraction }}}
 .control
 {%- call(i) bench.bisect(1, search, timing, outputs) %}
   let value = vdiff[0]
-  alterparam vd = $&value
-  reset
+  alter vd dc = $&value
 {%- endcall %}
 if bracket[0] = 2
   let offset_mv = (lo[0] + hi[0]) / 2 * 1000

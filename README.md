@@ -94,12 +94,22 @@ Every bench is a jinja2 template in ambra/templates/ and becomes an xschem testb
 | read_mc | sense_amp and bitline16, two rows | window_mv, t_valid_ns, errors |
 | wake | sense_top and bitline16 at the trim code, VDD ramped from zero | wake_ns, idle_ua |
 | code_jump | sense_top and bitline16, four reads right after CODE jumps | errors, settle_ns, vref_error_mv, v_bl_on_mv, v_bl_off_mv, kick_on_mv, kick_off_mv |
+| bist | sense_top and bitline16, the self-test of three cells | error_steps5, range_steps, tap_error_steps, vos_low_mv, vos_high_mv, code_low, code_on, code_off, vin_low_mv, vin_on_mv, vin_off_mv, reads |
 
-latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The offset benches bracket the decision at plus and minus 12.5 mV and halve the bracket to 0.1 mV in 10 strobes. A sample that the bracket misses starts again at plus and minus 100 mV (15 strobes in all), and one outside that prints no offset_mv, so its run fails. The prediction check's Monte Carlo decks search in the same way, and the sizing's gain runs bracket at 100 mV alone. The read benches on sense_amp stand in for the ladder with a divider of the sized R_LAD (650 kOhm) split at the trim tap. The rest of the trim tap's source resistance from the sizing's ladder transient stands in for the tap switch, and 200 fF sits on V_REF. VCLAMP comes from the clamp_bias cell itself, so the bias follows every corner as it does in sense_top. The divider and the bias hang from the same VDD source as the amplifier, so their currents are counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
+latch_bench.j2 holds what the offset benches share (the strobe, the input sources behind their source resistances, and the bisection), and read_bench.j2 what the read benches share. The offset benches set the input difference with a source that the search alters in place, with no reset between strobes. The offset benches bracket the decision at plus and minus 12.5 mV and halve the bracket to 0.1 mV in 10 strobes. A sample that the bracket misses starts again at plus and minus 100 mV (15 strobes in all), and one outside that prints no offset_mv, so its run fails. The prediction check's Monte Carlo decks search in the same way, and the sizing's gain runs bracket at 100 mV alone. The read benches on sense_amp stand in for the ladder with a divider of the sized R_LAD (650 kOhm) split at the trim tap. The rest of the trim tap's source resistance from the sizing's ladder transient stands in for the tap switch, and 200 fF sits on V_REF. VCLAMP comes from the clamp_bias cell itself, so the bias follows every corner as it does in sense_top. The divider and the bias hang from the same VDD source as the amplifier, so their currents are counted in energy_pj. Cells are ideal resistors from C0 to C15 to VSS behind a 1 kOhm access resistor.
 
 The read bench reads the checkerboard (R_OFF on even rows) from row 0 up and its inverse from row 15 down, after a preset read of row 1, so that every read changes OUT. Each cycle is 30 ns with EN and the word line high for 20 ns. The wake bench ramps VDD from zero in 100 ns and reads rows 0 and 1 of sense_top in turn every 150 ns, over half the sizing's slowest wake-up estimate, and 8 reads at least. That estimate is the time for VCLAMP to come within its kick allowance, and the reads turn right well before it, after which VCLAMP only comes closer. wake_ns is the time from VDD at 90% to the first read of the last unbroken run of right reads, and idle_ua is the supply current over the last 5 ns with EN low, ladder and bias included.
 
 The code_jump bench starts each of its four reads from the operating point at code 0 or 31. CODE jumps to the trim code 1 ns in, and EN rises t_CE later, with an R_ON or an R_OFF cell on row 0. errors counts wrong reads. settle_ns is the longest time after a jump until V_REF stays within 2 mV of its settled value, cut at the rise of EN. vref_error_mv is V_REF's largest distance from that value when EN rises. The first R_ON and the first R_OFF read also print the bitline voltage when the switches open and VCLAMP's fall from before EN to that time. The read, two-read, wake and code_jump benches cap the step at 100 ps. A 400 ps cap misread two of the wake-up reads on the extracted cells (review finding F27). On sense_top a 200 ps cap gave another wake_ns at ff_cold (F28). The two-read bench reads the R_OFF row, then the R_ON row and the R_OFF row again, and judges the last two. On the schematic every row is alike, so it reads rows 1 and 0.
+
+The bist bench measures the self-test as "A Built-In Self-Test Structure (BIST) for Resistive RAMs Characterization" (sections 3.1 and 3.2) uses it, in four parts, all in one ngspice run of sense_top:
+
+- V_REF(k) for k = 0 to 31 from one DC sweep of a code index with EN low. CODE's bits follow the index through behavioural sources of the bench. tap_error_steps is the largest distance of a tap from k VDD/32, in steps of VDD/32.
+- Three cells, the lowest self-test cell (R_ON / e^0.9, 2.85 kOhm), R_ON and R_OFF, each read end to end. A first read at the code that the sizing's tt V_IN gives measures V_IN. The expected flip is then the first code whose V_REF lies above that V_IN, and the cell is read at every code from two below it to two above, within the ladder. The first code that reads low going up is the reported code. A cell that reads high at every code of its window reports the code above the window, so an open cell reports 32.
+- V_os of each range: the lowest cell at its reported code for the PMOS-only range, and R_ON at its code for the NMOS range. The cell resistance is bisected in six halvings of the V_IN bracket, each read at the resistance that interpolates ln R to the bracket's middle. V_os is V_REF at that code less the V_IN of the flip, to about 0.7 mV.
+- error_steps5: T(k) = V_REF(k) - V_os of its range, where a tap below the NMOS pair's range at tt belongs to the PMOS-only range. A cell that first reads low at code c is reported as (c - 1/2) VDD/32. range_steps is the largest distance from (c - 1/2) VDD/32 to T(c - 1) and to T(c), for c from 1 to 31, in steps. error_steps5 is the largest of range_steps and the three cells' errors. Missing taps, taps outside the supply, cells that do not pair up, and a void read or search print no figure.
+
+Each read starts from the operating point at its code, since the code_jump bench judges the settling after a code change (review finding R23). EN rises 0.5 ns into the read and the read ends when DONE rises, with OUT then at a rail, or else it is void. V_IN is taken 0.5 ns before TRACK falls. The falling edge of TRACK kicks V_IN down by some 20 mV within 0.1 ns, and V_IN in the middle of that edge moved by up to 10 mV between step caps of 20 and 200 ps, where V_IN 0.3 ns before it agreed within 0.15 mV (review finding F34). The reads keep the 100 ps step cap of the other read benches.
 
 The decks of the sizing and the prediction check are plain ngspice templates in the same folder.
 
