@@ -235,11 +235,13 @@ Second review of the plan
      - Fixed in the latch. The complementary input stage decides from VSS
        up to VDD, and the sizing checks the whole self-test range at every
        corner (R16). The 2.85 kOhm cell (R_ON at -3 sigma of the wide
-       spread) puts V_IN at 0.31 V (ff_cold) to 0.86 V (ss_cold), inside the
-       PMOS pair's range.
+       spread) puts V_IN at 0.64 V (tt) to 0.87 V (ss_cold) by the sizing,
+       inside the PMOS pair's range, and at 0.56 V (ss_hot) to 0.79 V
+       (ss_cold) on the bist bench (CI run of commit ff08784).
        The bist bench reads this cell end to end on sense_top at every
-       corner, and finds the PMOS-only range's V_os with it (F36 for
-       ss_cold).
+       corner, and finds the PMOS-only range's V_os with it. At ss_cold it
+       reports the cell three codes high, because the latch's sampling
+       switches leave the hold node up to 0.21 V above V_IN there (F36).
      - The range check and its second simulation in
        ``tests/test_inputrange.py``; the bist bench (rows ``bist_error`` and
        ``bist_error_corners``) and ``tests/test_bist.py``.
@@ -402,7 +404,12 @@ Review of revision 3
        V_os by +9.44 mV and offset by -9.47 mV (schematics, tt; the two
        figures have opposite signs by definition, V_REF less V_IN against
        V_IN less V_REF); stretch rows ``bist_vos_low`` and
-       ``bist_vos_high``.
+       ``bist_vos_high``. Over the 40 samples at tt the bist V_os had a
+       sigma of 3.88 mV in the PMOS-only range and 2.87 mV in the NMOS
+       range, against 3.23 mV (offset_low) and 3.66 mV (offset) from the
+       offset benches (CI run of commit ff08784). The benches draw their
+       mismatch on other netlists (sense_top's schematic against the
+       extracted sa_latch), so only the sigmas compare, not the samples.
 
 Findings while building sa_latch
 --------------------------------
@@ -1229,5 +1236,56 @@ The bench timings come from paired runs, one ngspice thread each.
        1.6 mV and error_steps5 by up to 0.023 steps against 100 ps at ss_hot
        and ff_cold, so the bench keeps 100 ps; caps of 400 ps and 1 ns gave
        wrong decisions. The CI time is paid by the offset benches' cut
-       (doc/ci_budget.md).
+       (doc/ci_budget.md). The machine of the CI run of commit ff08784 runs
+       these decks 1.5 to 2.1 times slower (an offset sample 1.85 s against
+       1.22 s, a read sample 41.0 s against 19.2 s), and there one bist
+       sample at tt took 51.5 s alone on a processor. ngspice's own count
+       on that run folder: the 32-point DC sweep of the taps takes 1413
+       Newton iterations, a read about 500 (about 47 of them for its
+       operating point), and loading the device equations is three
+       quarters of the analysis time. Tried on that machine: the KLU
+       solver, 80 s against 72 s for the same sample under the same load,
+       so it is slower; ``.option bypass=1``, 4 to 11% less time, moved
+       V_os by up to 0.6 mV at tt and gave 14.9 steps at ff_cold against
+       0.537, so neither is used.
      - doc/ci_budget.md.
+   * - F36
+     - At ss_cold (1.62 V, -40 C), nominal, the bist bench on the schematic
+       of sense_top gives error_steps5 = 3.79 steps: the 2.85 kOhm cell,
+       whose V_IN is 0.794 V, reads high up to code 18 (V_REF 0.911 V) and
+       reports 19, and the PMOS-only range's V_os comes out as 166.6 mV (CI
+       run of commit ff08784). The cause is the latch's sampling switches,
+       not its pairs. The transmission gates MSNP and MSPP (and MSNN and
+       MSPN on the V_REF side), nfet_01v8 and pfet_01v8 of 1.0/0.15 um, are
+       both near cut-off at mid-rail at ss_cold. The hold node INP starts
+       at VDD from the precharge and is still 161 to 226 mV above V_IN when
+       TRACK falls, for V_IN of 0.69 to 0.85 V, and 10.5 mV above it at
+       R_ON's 1.11 V. The same reads at code 18 of cells from 2.0 to
+       7.0 kOhm left INP within 8 mV of V_IN at tt, ss_hot, ff_cold and
+       ff_hot (reruns of that CI run's bist folders, 100 ps cap). The
+       latch's pairs are sound there: the offset bench of sa_latch at
+       ss_cold, with the common mode moved from 0.456 to 1.0 V, gave offsets
+       within 4 mV in its first mismatch sample, and with V_IN at 0.79 V it decided right for V_REF 5 to
+       400 mV above it. The range rule (R16) checks the pairs and not the
+       switches. The window and pattern rows hold at ss_cold, since R_ON
+       and R_OFF put V_IN at 1.11 and 1.42 V.
+     - high
+     - Open. In a copy of the ss_cold netlist, INP's error over the same
+       reads was at most 172 mV with 2 um switches, 128 mV with 4 um and
+       93 mV with 8 um; 152 mV with nfet_01v8_lvt alone; 15 mV with
+       nfet_01v8_lvt 1.0/0.15 um and pfet_01v8_lvt 1.0/0.35 um, 4.7 mV at
+       2.0 um and 2.1 mV at 4.0 um. With the 2.0 um low-threshold switches
+       in copies of the five corners' netlists, the whole bist run gave
+       error_steps5 of 0.561 (tt), 0.514 (ss_hot), 0.548 (ff_cold), 0.535
+       (ss_cold) and 0.619 (ff_hot) steps, nominal, and V_os of -3.4 to
+       1.8 mV in both ranges. The fix is low-threshold switches of
+       about 2 um, with a sizing rule that the hold node settles from VDD
+       to the lowest self-test V_IN within the track time at every corner,
+       and the layout of sa_latch with the NMOS low-threshold implant,
+       which the layout procedures do not draw yet. It changes a drawn and
+       signed-off cell, its offset and its area, so it is left for its own
+       change. Until then the row bist_error is unmet at ss_cold, and
+       signoff/pending says so.
+     - Stretch row ``bist_error_corners`` (3.79 steps at ss_cold, printed
+       by every CI run); ``sense_sky130:spec:bist_error*`` in
+       ``signoff/pending``.

@@ -109,6 +109,8 @@ The bist bench measures the self-test as "A Built-In Self-Test Structure (BIST) 
 - V_os of each range: the lowest cell at its reported code for the PMOS-only range, and R_ON at its code for the NMOS range. The cell resistance is bisected in six halvings of the V_IN bracket, each read at the resistance that interpolates ln R to the bracket's middle. V_os is V_REF at that code less the V_IN of the flip, to about 0.7 mV.
 - error_steps5: T(k) = V_REF(k) - V_os of its range, where a tap below the NMOS pair's range at tt belongs to the PMOS-only range. A cell that first reads low at code c is reported as (c - 1/2) VDD/32. range_steps is the largest distance from (c - 1/2) VDD/32 to T(c - 1) and to T(c), for c from 1 to 31, in steps. error_steps5 is the largest of range_steps and the three cells' errors. Missing taps, taps outside the supply, cells that do not pair up, and a void read or search print no figure.
 
+In the CI run of commit ff08784, on the schematic of sense_top, error_steps5 was 0.536 to 0.707 steps over the 40 samples at tt (mean 0.597, worst in sample 16), and 0.530 (tt), 0.571 (ss_hot), 0.537 (ff_cold) and 0.611 (ff_hot) nominal, each with at least 0.29 steps of margin. At ss_cold it was 3.79 steps: the latch's sampling switches do not pass mid-rail there, so the 2.85 kOhm cell at 0.794 V reads three codes high (review finding F36). At tt the taps lie within 0.01 mV of k VDD/32. At ff_hot they bow by up to +3.1 mV at code 7 and -6.2 mV at code 31 (tap_error_steps 0.12). With an ideal ladder and V_os = 0 the error is half a step exactly, which tests/test_bist.py checks on literal taps and on an ideal stand-in of sense_top. Over the 40 samples V_os had a sigma of 3.88 mV in the PMOS-only range and 2.87 mV in the NMOS range, against 3.23 and 3.66 mV from the offset benches of sa_latch in the same run. A 10 mV shift planted on the gate of one input device moved each V_os by 9.4 to 11.2 mV, opposite in sign to the offset bench's figure, as the two are defined (review finding R20). One sample costs 51.5 s at tt on one processor of that machine, against the plan's 8 s (F35).
+
 Each read starts from the operating point at its code, since the code_jump bench judges the settling after a code change (review finding R23). EN rises 0.5 ns into the read and the read ends when DONE rises, with OUT then at a rail, or else it is void. V_IN is taken 0.5 ns before TRACK falls. The falling edge of TRACK kicks V_IN down by some 20 mV within 0.1 ns, and V_IN in the middle of that edge moved by up to 10 mV between step caps of 20 and 200 ps, where V_IN 0.3 ns before it agreed within 0.15 mV (review finding F34). The reads keep the 100 ps step cap of the other read benches.
 
 The decks of the sizing and the prediction check are plain ngspice templates in the same folder.
@@ -183,7 +185,7 @@ The five crossings carry 46.9 fF, or 0.152 pJ a read (6.5%). Review findings F15
 
 ## Status
 
-sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. ref_ladder and sense_top are built on the schematic, and the wake and code_jump benches run there. The read benches take VCLAMP from the schematic of the bias cell (clamp_bias) and the reference from a stand-in of the sized ladder. The figures are from `bash .ci/run` on a clean clone of commit 5f6be4e, on 2 processors in 43 min 44 s.
+sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. ref_ladder and sense_top are built on the schematic, and the wake, code_jump and bist benches run there. The read benches take VCLAMP from the schematic of the bias cell (clamp_bias) and the reference from a stand-in of the sized ladder. The figures are from `bash .ci/run` on a clean clone of commit ff08784 (8 processors, 35 min 37 s); doc/ci_budget.md gives the 2-core runs.
 
 | row | figure | limit |
 |---|---|---|
@@ -194,5 +196,6 @@ sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every rea
 | pattern and pattern_mc | 0 wrong reads | 0 |
 | offset sigma at the trim tap / in the PMOS-only range, 40 samples at each corner | 3.27 to 3.86 / 3.15 to 3.24 mV | 5 mV |
 | code_jump, on the schematic of sense_top | 0 wrong reads at every corner | 0 (project row, printed until sense_top is drawn) |
+| bist_error, on the schematic of sense_top: 40 samples at tt / every corner, nominal | 0.707 / 0.611 steps at most (ff_hot), and 3.79 steps at ss_cold (missed, review finding F36) | 1 step |
 
 The replica-biased VCLAMP (review finding R21) raised the worst window from 249.9 to 322.9 mV, because the sizing's R_ON bitline now spans 0.21 to 0.31 V over the corners instead of 0.17 to 0.35 V, and the R_ON current at ss_cold rose from 19.7 to 24.3 uA. The read energy still misses its row. At tt the bias holds V_RD at the design's 0.3 V, so the cell current there hardly fell (review finding F31), and the bias adds its 0.05 pJ. The latch is sized for 4.2 mV at its worst corner. At 3.8 mV the sizing refuses the design, because the pairs' gate area grows to 283 um2 against the 130 um2 that the latch's share of the area leaves (review findings R25 and F24). The faults quarter_width_pair, quarter_width_pmos_pair, dropped_sqrt, open_guard_ring and the lvs entry of the bitline to word line bridge are caught in the same sign-off run. signoff cannot extract the bridged column for the bridge's pattern entry, so that entry stays open with a stand-in in tests/test_bridge.py (F18). doc/design_review.rst keeps the review findings and what covers each. Everything not yet built or not yet met is listed in signoff/pending with its reason.
