@@ -1235,11 +1235,12 @@ The bench timings come from paired runs, one ngspice thread each.
        window. Tried: a 200 ps step cap, 20 s a sample, moved V_os by up to
        1.6 mV and error_steps5 by up to 0.023 steps against 100 ps at ss_hot
        and ff_cold, so the bench keeps 100 ps; caps of 400 ps and 1 ns gave
-       wrong decisions. The CI time is paid by the offset benches' cut
-       (doc/ci_budget.md). The machine of the CI run of commit ff08784 runs
-       these decks 1.5 to 2.1 times slower (an offset sample 1.85 s against
-       1.22 s, a read sample 41.0 s against 19.2 s), and there one bist
-       sample at tt took 51.5 s alone on a processor. ngspice's own count
+       wrong decisions. The offset benches' cut pays about a quarter of
+       the bench's processor time (doc/ci_budget.md). The machine of the
+       CI run of commit ff08784 runs these decks about twice as slowly (a
+       read sample at tt took 41.0 s alone, against 19.2 s on the run
+       folders of commit bddea7f), and there one bist sample at tt took
+       51.5 s alone on a processor. ngspice's own count
        on that run folder: the 32-point DC sweep of the taps takes 1413
        Newton iterations, a read about 500 (about 47 of them for its
        operating point), and loading the device equations is three

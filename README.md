@@ -185,7 +185,7 @@ The five crossings carry 46.9 fF, or 0.152 pJ a read (6.5%). Review findings F15
 
 ## Status
 
-sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. ref_ladder and sense_top are built on the schematic, and the wake, code_jump and bist benches run there. The read benches take VCLAMP from the schematic of the bias cell (clamp_bias) and the reference from a stand-in of the sized ladder. The figures are from `bash .ci/run` on a clean clone of commit ff08784 (8 processors, 35 min 37 s); doc/ci_budget.md gives the 2-core runs.
+sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every read row is judged on the extracted amplifier and column. ref_ladder and sense_top are built on the schematic, and the wake, code_jump and bist benches run there. The read benches take VCLAMP from the schematic of the bias cell (clamp_bias) and the reference from a stand-in of the sized ladder. The figures are from `bash .ci/run` on a clean clone of commit ff08784 (8 processors, 35 min 37 s). Scaled to the machine of the earlier 2-core runs, a 2-core run now takes about 50 minutes, 5 over the 45 that the CI budget holds, mostly for the bist bench, whose sample costs several times the plan's 8 s (doc/ci_budget.md, review finding F35).
 
 | row | figure | limit |
 |---|---|---|

@@ -108,9 +108,40 @@ A 2-core run of commit 5f6be4e (`taskset -c 6,7`, clean clone, nothing else runn
 
 Against the run of commit 88294c5 the build fell by 234 s (one sizing pass instead of five), the spec check by 90 s (the 12.5 mV bracket and the shorter wake-up bench) and the faults by 131 s (the bracket in the quarter-width rows and the prediction's Monte Carlo decks, and a shorter patched sizing in dropped_sqrt). Every spec figure came out as in the run of commit bddea7f, but for two window and t_valid samples at tt that moved in the fifth digit, and idle_ua, which is read at the end of the shorter wake-up run (3.59 to 7.53 uA against 3.58 to 7.52 uA).
 
-The self-test rows are still to come: the bist bench on sense_top with 40 samples at tt, where one sample prints both the 5-bit and the 6-bit figure, and the two ladder faults that re-run its row. The plan holds a self-test sample to 8 s, so the 40 samples cost about 320 s of processor time and each fault about as much, or about 8 minutes on 2 cores for the row and its two faults. That would take the run to about 52 minutes, inside the 60-minute budget but over the 45 minutes, so the bist bench has to come with its own cuts. The largest parts left are the two quarter-width faults, which re-run 400 offset samples between them (7 minutes on 2 cores), and the patched sizing and prediction check of dropped_sqrt (about 8 minutes).
+Before the self-test bench was built, its cost was taken from the plan's 8 s a sample: 40 samples of about 320 s of processor time, and as much again in each ladder fault. The bench as built costs much more (next section).
 
 The earlier runs, for the record: commit b789531 took 45 min 19 s on 2 cores and commit 24b2d9c 45 min 36 s. A run of commit cac6f15 took 62 min 8 s on a machine whose other processors were busy, with parts that the commit did not change running 20 to 60% slower (a two-read sample 2.72 s against 1.82 s), so it did not show what that commit cost.
+
+## The self-test bench and the offset cut (commit ff08784)
+
+Commit ff08784 adds the bist bench on the schematic of sense_top. The locked row bist_error runs it 40 times at tt with mismatch, and the stretch row bist_error_corners once nominal at each corner, so a CI run makes 45 bist runs: 41 at tt and one at each of the four other corners. The same commit makes the offset benches alter a difference source in place instead of resetting ngspice at every strobe.
+
+These figures come from a machine that runs the decks more slowly than the one of the earlier sections: a read sample at tt took 41.0 s alone on one of its processors, against 19.2 s on the run folders of commit bddea7f in the section above. Each sample was timed on the run folders of the 8-processor CI run of commit ff08784, pinned to one processor.
+
+| bench | one sample | runs a CI run | processor time a CI run |
+|---|---|---|---|
+| bist, tt, nominal | 51.5 s alone on the machine (one run); 71.6 s, median of 3 (65.7 to 85.6 s), while two 2-core CI runs used four other processors | 45 | about 2300 s alone, more at ss_hot and ff_cold |
+| offset, tt sample 1, new deck against the old one | 1.75 s against 2.45 s, median of 7 pairs, ratio 0.70 (0.57 to 1.10) | 400 in the spec check, 400 in the two quarter-width faults | about 560 s saved |
+
+The old deck was rebuilt from the template of commit 2aa1d8a and compared line by line with the one that commit writes; both gave the same offset_mv. The offset benches gave the same sigma at every corner as in the run of commit 5f6be4e (3.27 to 3.86 mV and 3.15 to 3.24 mV). The bist run at ss_hot and ff_cold takes longer than at tt (88.6 and 124.0 s against 69.8 s, eight runs at once).
+
+The 8-processor CI run of commit ff08784 (clean clone, empty HOME) took 35 min 37 s and 219 min of processor time: `make build` 122 s, `make check-layout` 19 s, signoff 1847 s (spec 1064 s, faults 783 s) and `make test` 148 s (443 tests). Runs of the ss_cold study (review finding F36) shared its processors during part of the spec check, so its processor time is high.
+
+Two clean clones ran side by side on this machine from 04:28 and 04:42 UTC, each pinned to two processors: commit ff08784 on processors 6 and 7, and commit 5f6be4e, the last one with a 2-core run on the earlier machine, on processors 4 and 5. A 4-processor CI run of commit da0ca51 used processors 0 to 3 from 06:00, during the faults of both. The run of commit 5f6be4e ended after signoff, since its pending list fails the lock (review finding F33), so it has no test time.
+
+| step | 5f6be4e, this machine | ff08784, this machine | ratio | 5f6be4e, earlier machine | ff08784, projected |
+|---|---|---|---|---|---|
+| `make build` | 429 s | 262 s | | 175 s | 175 s, unchanged code |
+| `make check-layout` | 27 s | 31 s | | 11 s | 11 s |
+| signoff spec | 3710 s | 5063 s | 1.36 | 1196 s | 1632 s |
+| signoff faults, all six entries | 3548 s | 3241 s | 0.91 | 1098 s | 1003 s |
+| signoff run, whole | 7259 s | 8306 s | 1.14 | 2295 s | 2670 s |
+| `make test` | not run | 290 s (443 tests) | | 142 s (417 tests) | about 150 s |
+| `bash .ci/run`, whole | | 8891 s (148 min 11 s) | | 2624 s | about 3010 s |
+
+The spec check grows by the bist bench and shrinks by the offset cut, and the faults shrink by the offset cut in the two quarter-width entries. Scaled step by step from the earlier machine's run of commit 5f6be4e, the 2-core run of commit ff08784 comes to about 50 minutes: inside the 60-minute budget, but over the 45 minutes that this budget holds, by about 5 minutes. The bist bench's 45 runs are about 11 minutes of that on 2 cores, and at the plan's 8 s a sample they would be about 3 (review finding F35). On this machine the same run took 148 minutes, which is over the 60-minute budget, as the runs of commit 5f6be4e (129 minutes without its tests) already were: this machine runs the benches two to three times slower than the earlier one.
+
+Cuts that were measured and left out: a 200 ps step cap in the bist reads (figures moved by up to 1.6 mV), the KLU solver (slower) and device bypass (figures moved by up to 14 steps). The test suite runs in one process and took 349 s on 2 processors of this machine (commit ff08784, `pytest --durations`), the slowest tests being the latch sizing's refusals (74 s) and the input-range check (64 s).
 
 ## Sizing runs
 
