@@ -241,7 +241,7 @@ Second review of the plan
        The bist bench reads this cell end to end on sense_top at every
        corner, and finds the PMOS-only range's V_os with it. At ss_cold it
        reports the cell three codes high, because the latch's sampling
-       switches leave the hold node up to 0.21 V above V_IN there (F36).
+       switches leave the hold node up to 0.23 V above V_IN there (F36).
      - The range check and its second simulation in
        ``tests/test_inputrange.py``; the bist bench (rows ``bist_error`` and
        ``bist_error_corners``) and ``tests/test_bist.py``.
@@ -1240,14 +1240,14 @@ The bench timings come from paired runs, one ngspice thread each.
        CI run of commit ff08784 runs these decks about twice as slowly (a
        read sample at tt took 41.0 s alone, against 19.2 s on the run
        folders of commit bddea7f), and there one bist sample at tt took
-       51.5 s alone on a processor. ngspice's own count
-       on that run folder: the 32-point DC sweep of the taps takes 1413
+       51.5 s alone on a processor. ngspice's own count on that run
+       folder: the 32-point DC sweep of the taps takes 1413
        Newton iterations, a read about 500 (about 47 of them for its
        operating point), and loading the device equations is three
        quarters of the analysis time. Tried on that machine: the KLU
        solver, 80 s against 72 s for the same sample under the same load,
-       so it is slower; ``.option bypass=1``, 4 to 11% less time, moved
-       V_os by up to 0.6 mV at tt and gave 14.9 steps at ff_cold against
+       so it is slower; ``.option bypass=1``, 0.5 to 11% less time, moved
+       V_os by up to 2.1 mV (ff_hot) and gave 14.9 steps at ff_cold against
        0.537, so neither is used.
      - doc/ci_budget.md.
    * - F36
@@ -1266,8 +1266,8 @@ The bench timings come from paired runs, one ngspice thread each.
        ff_hot (reruns of that CI run's bist folders, 100 ps cap). The
        latch's pairs are sound there: the offset bench of sa_latch at
        ss_cold, with the common mode moved from 0.456 to 1.0 V, gave offsets
-       within 4 mV in its first mismatch sample, and with V_IN at 0.79 V it decided right for V_REF 5 to
-       400 mV above it. The range rule (R16) checks the pairs and not the
+       within 4 mV in its first mismatch sample, and with V_IN at 0.79 V
+       it decided right for V_REF 5 to 400 mV above it. The range rule (R16) checks the pairs and not the
        switches. The window and pattern rows hold at ss_cold, since R_ON
        and R_OFF put V_IN at 1.11 and 1.42 V.
      - high
