@@ -1290,3 +1290,10 @@ The bench timings come from paired runs, one ngspice thread each.
      - Stretch row ``bist_error_corners`` (3.79 steps at ss_cold, printed
        by every CI run); ``sense_sky130:spec:bist_error*`` in
        ``signoff/pending``.
+   * - F37
+     - At ss_hot the trim tap lies close to V_IN(R_OFF), so R_OFF cells a
+       little below 25 kOhm read as R_ON. Every read bench uses the nominal
+       cells.
+     - medium
+     - Documented, no circuit change.
+     - The README's sense_amp section and Status.

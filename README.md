@@ -52,7 +52,7 @@ sense_amp is the amplifier without the ladder. While EN is low, MPRE holds V_IN 
 
 bitline16 holds 16 nfet_01v8 select devices with their drains on BL_COL, gates on WL0 to WL15 and sources on C0 to C15.
 
-The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell with MPEN's drop counted, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The read energy at tt comes from the energy equation, which sums the cell current until DONE, the ladder's current, the latch's strobe deck with its wiring, the delay capacitor, the logic's gate capacitance and the switched wiring of the allowances. The design is held to 1.8 pJ, 10% below the row. The ladder's total resistance is the smallest multiple of 10 kOhm that keeps VDD^2 * 30 ns / R_LAD within the ladder's share of 0.15 pJ, 650 kOhm at 1.8 V, and `make size` prints it. The energy equation counts the VCLAMP bias's current over the cycle too.
+The sizing solves the cell currents through the clamp at every corner, with MEN and the select device as simulated there, and sizes RL as the largest value that keeps V_IN(R_ON) inside the NMOS pair's range and the clamp saturated for the lowest self-test cell with MPEN's drop counted, and that lets V_IN settle to 2 mV within the budget. The window must reach 1.5 x 150 mV at the worst corner. The delay resistor is sized so that TRACK falls only after V_IN has settled at every corner. The trim code is the tap with the largest worst-case margin over all corners, and the sizing refuses it if that margin is less than six sigma of the read path's offset (latch and clamp) plus the latch's systematic offset. The sizing puts the trim tap of designs/sky130.toml at 25 (`make size` on commit 82d3a0e). Reads are specified at the nominal R_ON and R_OFF, and every read bench uses those two cells. At ss_hot the trim tap lies close to V_IN(R_OFF), so R_OFF cells a little below 25 kOhm read as R_ON there, and cells of a narrow spread are not read reliably at that corner. The read energy at tt comes from the energy equation, which sums the cell current until DONE, the ladder's current, the latch's strobe deck with its wiring, the delay capacitor, the logic's gate capacitance and the switched wiring of the allowances. The design is held to 1.8 pJ, 10% below the row. The ladder's total resistance is the smallest multiple of 10 kOhm that keeps VDD^2 * 30 ns / R_LAD within the ladder's share of 0.15 pJ, 650 kOhm at 1.8 V, and `make size` prints it. The energy equation counts the VCLAMP bias's current over the cycle too.
 
 ## ref_ladder and sense_top
 
@@ -190,7 +190,7 @@ sa_latch, sense_amp and bitline16 pass drc, lvs and pex on SKY130, and every rea
 | row | figure | limit |
 |---|---|---|
 | area of sense_amp | 555.2 um2 (sa_latch 283.5, sense_logic 121.5 um2 of it) | 600 um2 |
-| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 456.0 / 322.9 / 318.4 mV at least, the last two at ss_cold | 150 mV |
+| window, 40 samples at tt / every corner / two-read bench at every corner with mismatch | 456.0 / 322.9 / 318.4 mV at least, the last two at ss_cold, with nominal cells (R_OFF cells a little below 25 kOhm read as R_ON at ss_hot) | 150 mV |
 | t_valid, same three | 14.8 / 18.4 / 19.2 ns at most, the last two at ss_hot | 20 ns |
 | energy at tt | 2.36 pJ (missed), 2.31 pJ predicted | 2 pJ |
 | pattern and pattern_mc | 0 wrong reads | 0 |
